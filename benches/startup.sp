@@ -1,0 +1,49 @@
+roastrip bias start-up after supply ramps
+
+* ============================================================================
+* startup.sp   references after 1 us and 1 ms supply ramps
+* ============================================================================
+
+.include detector.spice
+.include loads.spice
+.include ../circuits/follower_bank.spice
+.include ../circuits/frontend.spice
+.include ../circuits/shaper.spice
+.include ../circuits/channel.spice
+
+.param ramp=1u
+
+Vdd       vdd 0   PWL(0 0 {ramp} {vdd})
+Xdetector in      detector
+Xchannel  in eout tout trim0 trim1 trim2 vdd 0 channel
+Xloads    eout tout trim0 trim1 trim2 channel_loads code=4
+
+* Each reference current is read in the diode of the block that takes it,
+* and VREF at the CSA input. roastrip.settle judges every saved vector.
+.control
+set num_threads=1
+
+* fast ramp
+save v(vdd) v(in) v(xchannel.vref) v(xchannel.vrf) v(xchannel.vtri)
+save @n.xchannel.xfrontend.xcsa.xmb0.nsg13_hv_pmos[ids]
+save @n.xchannel.xfrontend.xbank.xmbf.nsg13_hv_pmos[ids]
+save @n.xchannel.xshaper.xmp0.nsg13_hv_pmos[ids]
+save @n.xchannel.xcomparator.xmb.nsg13_hv_pmos[ids]
+save @n.xchannel.xtrim.xmr.nsg13_hv_nmos[ids]
+tran 20n 300u 0 100n
+write startup_fast.raw
+
+* slow ramp; save lists do not outlive a reset
+alterparam ramp = 1m
+reset
+save v(vdd) v(in) v(xchannel.vref) v(xchannel.vrf) v(xchannel.vtri)
+save @n.xchannel.xfrontend.xcsa.xmb0.nsg13_hv_pmos[ids]
+save @n.xchannel.xfrontend.xbank.xmbf.nsg13_hv_pmos[ids]
+save @n.xchannel.xshaper.xmp0.nsg13_hv_pmos[ids]
+save @n.xchannel.xcomparator.xmb.nsg13_hv_pmos[ids]
+save @n.xchannel.xtrim.xmr.nsg13_hv_nmos[ids]
+tran 100n 1.3m 0 500n
+write startup_slow.raw
+.endc
+
+.end

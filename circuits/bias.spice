@@ -1,0 +1,207 @@
+* ============================================================================
+* bias.spice   self-biased references with start-up
+* ============================================================================
+
+.subckt bias VDD VSS IBCSA IBF IBSH IBCMP IBDAC VREF VRF VTRI
+
+* ----------------------------------------------------------------------------
+* Constant-gm core
+* ----------------------------------------------------------------------------
+
+* Long devices keep the current within 1.5 %/V of supply, which the VREF drop
+* inherits when the bypass opens part way up a slow ramp.
+XMP1   ngate pgate VDD VDD sg13_hv_pmos w=24u l=12u ng=2    $ 5 uA a branch
+XMP2   pgate pgate VDD VDD sg13_hv_pmos w=24u l=12u ng=2    $ as XMP1
+
+* K = 4 in moderate inversion, so I*R1 is close to PTAT
+XM1    ngate ngate VSS     VSS sg13_hv_nmos w=30u  l=6u ng=2 $ unit
+XM2    pgate ngate nsource VSS sg13_hv_nmos w=120u l=6u ng=8 $ four units
+XR1    nsource VSS VSS rppd w=1u l=60.2u                    $ 15.6 kOhm, 5 uA
+
+* cascode gate bias
+XMPN   ncasc pgate VDD VDD sg13_hv_pmos w=4.8u l=12u         $ 1 uA
+XMNB   ncasc ncasc VSS VSS sg13_hv_nmos w=1u   l=8u          $ 0.3 V over a cascode
+XMNP   pcasc ngate VSS VSS sg13_hv_nmos w=6u   l=6u          $ 1 uA
+XMPB   pcasc pcasc VDD VDD sg13_hv_pmos w=1u   l=8u          $ 0.45 V over a cascode
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+
+XMW    start VSS   VDD VDD sg13_hv_pmos w=0.5u l=100u       $ 0.5 uA pull-up
+XMD    start ngate VSS VSS sg13_hv_nmos w=2u   l=2u          $ beats XMW at 5 uA
+XMK1   pgate start VSS VSS sg13_hv_nmos w=1u   l=1u          $ kick
+
+* ----------------------------------------------------------------------------
+* Constant-gm outputs
+* ----------------------------------------------------------------------------
+
+* cascoded, so each pin holds its current from VDD - 1.2 V to VDD - 0.6 V
+XMO1   omid1 ngate VSS   VSS sg13_hv_nmos w=60u l=6u ng=4     $ 10 uA
+XMOC1  IBCSA ncasc omid1 VSS sg13_hv_nmos w=20u l=2u ng=4     $ cascode
+XMO2   omid2 ngate VSS   VSS sg13_hv_nmos w=60u l=6u ng=4     $ 10 uA
+XMOC2  IBSH  ncasc omid2 VSS sg13_hv_nmos w=20u l=2u ng=4     $ cascode
+XMO3   omid3 ngate VSS   VSS sg13_hv_nmos w=30u l=6u ng=2     $ 5 uA
+XMOC3  IBCMP ncasc omid3 VSS sg13_hv_nmos w=10u l=2u ng=2     $ cascode
+
+* ----------------------------------------------------------------------------
+* Temperature-flat current
+* ----------------------------------------------------------------------------
+
+* CTAT part, the gate-source voltage of XMA across XRC
+XMP3   ctat_bias pgate VDD VDD sg13_hv_pmos w=12u l=12u      $ 2.5 uA
+XMA    ctat_bias vgs_node VSS VSS sg13_hv_nmos w=10u l=2u    $ near weak inversion
+XMB    ctat_top ctat_bias vgs_node VSS sg13_hv_nmos w=4u l=2u $ follower
+XRC    vgs_node VSS VSS rppd w=1u l=780u                     $ 201 kOhm, 3.3 uA
+XMP4   pmid4 ctat_top VDD VDD sg13_hv_pmos w=8u l=4u         $ 3.3 uA
+XMPC4  ctat_top pcasc pmid4 VDD sg13_hv_pmos w=8u l=2u ng=2  $ cascode
+
+* sum of the CTAT copy and a PTAT share of the core
+XMP6   pmid6 ctat_top VDD VDD sg13_hv_pmos w=8u l=4u         $ as XMP4
+XMPC6  flat_n pcasc pmid6 VDD sg13_hv_pmos w=8u l=2u ng=2    $ cascode
+XMP7   pmid7 pgate VDD VDD sg13_hv_pmos w=7.94u l=12u        $ 1.7 uA, flat at tt
+XMPC7  flat_n pcasc pmid7 VDD sg13_hv_pmos w=8u l=2u ng=2    $ cascode
+
+* nMOS side of the flat current
+XMNF   fmid0 flat_n VSS   VSS sg13_hv_nmos w=20u l=4u ng=4   $ 5 uA
+XMNCF  flat_n ncasc fmid0 VSS sg13_hv_nmos w=10u l=2u ng=2   $ cascode
+XMOF   fmid1 flat_n VSS   VSS sg13_hv_nmos w=20u l=4u ng=4   $ 5 uA
+XMOCF  IBF   ncasc  fmid1 VSS sg13_hv_nmos w=10u l=2u ng=2   $ cascode
+
+* pMOS side of the flat current
+XMNFP  fmid2 flat_n VSS   VSS sg13_hv_nmos w=20u l=4u ng=4   $ 5 uA
+XMNCFP flat_p ncasc fmid2 VSS sg13_hv_nmos w=10u l=2u ng=2   $ cascode
+XMPF   pmidf flat_p VDD   VDD sg13_hv_pmos w=10u l=2u ng=2   $ 5 uA
+XMPCF  flat_p pcasc pmidf VDD sg13_hv_pmos w=8u l=2u ng=2    $ cascode
+
+* trim DAC reference, sourced
+XMOD   pmidd flat_p VDD   VDD sg13_hv_pmos w=2.34u l=2u     $ 1.2 uA
+XMOCD  IBDAC pcasc  pmidd VDD sg13_hv_pmos w=2u   l=2u      $ cascode
+
+* ----------------------------------------------------------------------------
+* VREF, a fixed drop below VDD with its filter
+* ----------------------------------------------------------------------------
+
+* The sink carries the 5 uA of the drop plus the 1.2 uA that the VRF replica
+* returns into vref_raw.
+XRD    VDD vref_raw VSS rppd w=1u l=1062u                    $ 274 kOhm, 1.4 V
+XMND   dmid flat_n VSS  VSS sg13_hv_nmos w=24.8u l=4u ng=4   $ 6.2 uA
+XMNCD  vref_raw ncasc dmid VSS sg13_hv_nmos w=12.4u l=2u ng=2 $ cascode
+
+* Pseudo-resistor of about 400 MOhm, 20 Hz with 20 pF. Its gate is biased by
+* a 10 nA replica. At zero bias the device spans several decades over the
+* corners and reaches tens of TOhm at tt, where the operating point of VREF
+* is then set by the simulator's leakage terms.
+XMNR   pseudo_gate flat_n VSS VSS sg13_hv_nmos w=0.5u l=100u $ 10 nA
+XMPR0  pseudo_gate pseudo_gate vref_raw vref_raw sg13_hv_pmos w=9u  l=1u ng=2 $ 90 x XMPR1
+XMPR1  VREF pseudo_gate vref_raw vref_raw sg13_hv_pmos w=1u l=10u
+
+* bypass, held on by the start-up timer
+XMBY   VREF bypass_n vref_raw vref_raw sg13_hv_pmos w=2u l=1u $ 0.2 us with 20 pF
+
+* 20 pF to VDD, so VREF keeps its drop through supply steps. The top plate
+* goes on VDD, because the kit's 55 mOhm plate resistor on a high-impedance
+* node stops the operating point from converging.
+XCF1   VDD VREF cap_cmim w=58u l=58u
+XCF2   VDD VREF cap_cmim w=58u l=58u
+XCF3   VDD VREF cap_cmim w=58u l=58u
+XCF4   VDD VREF cap_cmim w=58u l=58u
+
+* ----------------------------------------------------------------------------
+* VRF servo
+* ----------------------------------------------------------------------------
+
+* Ten replica units carry 0.2 uA and are servoed to the drop of 1 uA across
+* XRPP, so each unit is 50 x 100 kOhm. Their sources sit at vref_raw + 0.1 V
+* and their drains at vref_raw, as R_f sits between OUT and IN.
+XMI1   rf_target flat_p VDD VDD sg13_hv_pmos w=10u l=10u ng=5 $ 1 uA, five units
+XMI2   rf_source flat_p VDD VDD sg13_hv_pmos w=2u  l=10u     $ 0.2 uA, one unit
+XRPP   rf_target vref_raw VSS rppd w=1u l=388u               $ 100 kOhm
+XRF1   rf_source vref_raw VRF rf_unit
+XRF2   rf_source vref_raw VRF rf_unit
+XRF3   rf_source vref_raw VRF rf_unit
+XRF4   rf_source vref_raw VRF rf_unit
+XRF5   rf_source vref_raw VRF rf_unit
+XRF6   rf_source vref_raw VRF rf_unit
+XRF7   rf_source vref_raw VRF rf_unit
+XRF8   rf_source vref_raw VRF rf_unit
+XRF9   rf_source vref_raw VRF rf_unit
+XRF10  rf_source vref_raw VRF rf_unit
+
+* Two stages, so the first stage stays balanced whatever level VRF takes,
+* and the nMOS output lets VRF rest at VSS where the servo runs out of range.
+XMT1   rf_tail flat_p VDD VDD sg13_hv_pmos w=2u l=2u         $ 1 uA tail
+XMEA   rf_diode rf_source rf_tail rf_tail sg13_hv_pmos w=4u l=2u $ pair
+XMEB   rf_amp   rf_target rf_tail rf_tail sg13_hv_pmos w=4u l=2u $ pair
+XMEL1  rf_diode rf_diode VSS VSS sg13_hv_nmos w=2u l=4u      $ load
+XMEL2  rf_amp   rf_diode VSS VSS sg13_hv_nmos w=2u l=4u      $ load
+XMEC   VRF rf_amp VSS VSS sg13_hv_nmos w=4u l=4u             $ density of XMEL2
+XMEP   VRF flat_p VDD VDD sg13_hv_pmos w=2u l=2u             $ 1 uA load
+XCC    VRF rf_amp cap_cmim w=26u l=26u                       $ 1 pF Miller
+
+* ----------------------------------------------------------------------------
+* VTRI servo
+* ----------------------------------------------------------------------------
+
+* replica MS at 25 uA against 0.8 V from the flat current
+XMI3   pmid3 flat_p VDD VDD sg13_hv_pmos w=50u l=2u ng=10    $ 25 uA
+XMIC3  ms_drain pcasc pmid3 VDD sg13_hv_pmos w=40u l=2u ng=10 $ cascode
+XMSR   ms_drain VTRI VSS VSS sg13_hv_nmos w=6u l=20u          $ copy of MS
+XMI4   pmid5 flat_p VDD VDD sg13_hv_pmos w=4u l=2u           $ 2 uA
+XMIC4  drain_ref pcasc pmid5 VDD sg13_hv_pmos w=4u l=2u      $ cascode
+XR08   drain_ref VSS VSS rppd w=1u l=1547u                   $ 398 kOhm, 0.8 V
+
+* Symmetrical OTA with VTRI as its one high-impedance node. The replica gain
+* rises to about 5 at ss and -40 C, where MS is close to saturation, so the
+* output mirrors run at a quarter of the pair current to keep the margin.
+XMT2   tri_tail flat_p VDD VDD sg13_hv_pmos w=2u l=2u        $ 1 uA tail
+XMVU   tri_up   drain_ref tri_tail tri_tail sg13_hv_pmos w=8u l=2u $ pair
+XMVD   tri_down ms_drain  tri_tail tri_tail sg13_hv_pmos w=8u l=2u $ pair
+XMNU   tri_up   tri_up   VSS VSS sg13_hv_nmos w=8u l=4u ng=2 $ 4 x XMNU2
+XMNDN  tri_down tri_down VSS VSS sg13_hv_nmos w=8u l=4u ng=2 $ 4 x XMND3
+XMNU2  tri_mirror tri_up VSS VSS sg13_hv_nmos w=2u l=4u      $ 0.125 uA
+XMPO   tri_mirror tri_mirror VDD VDD sg13_hv_pmos w=2u l=2u  $ 1:1
+XMPO2  VTRI tri_mirror VDD VDD sg13_hv_pmos w=2u l=2u        $ 1:1
+XMND3  VTRI tri_down VSS VSS sg13_hv_nmos w=2u l=4u          $ 0.125 uA
+XCVT   VSS VTRI cap_cmim w=37u l=37u                         $ 2 pF, dominant pole
+
+* clamp, conducts above vref_raw + |Vth|, about VDD - 0.7 V
+XMCL   VSS vref_raw VTRI VTRI sg13_hv_pmos w=1u l=4u         $ sinks the OTA's 0.25 uA
+
+* ----------------------------------------------------------------------------
+* Bypass timer
+* ----------------------------------------------------------------------------
+
+* The timer is held reset until vref_raw passes about 1.1 V, that is until
+* VDD is near 2.5 V and the drop is final, and then runs for about 40 us.
+XMRP   ready_n flat_p VDD VDD sg13_hv_pmos w=2u l=10u        $ 0.2 uA
+XMRD   ready_n vref_raw VSS VSS sg13_hv_nmos w=1u l=40u       $ trips near 1.1 V
+XMTR   timer ready_n VSS VSS sg13_hv_nmos w=1u l=1u          $ reset
+XMTC   timer flat_p VDD VDD sg13_hv_pmos w=2u l=20u          $ 0.1 uA
+XCT    VSS timer cap_cmim w=45u l=45u                        $ 3 pF, 40 us
+XMG1P  timer_n timer VDD VDD sg13_hv_pmos w=1u l=1u          $ logic, full supply
+XMG1N  timer_n timer VSS VSS sg13_hv_nmos w=1u l=1u
+XMG2P  bypass_n timer_n VDD VDD sg13_hv_pmos w=1u l=1u
+XMG2N  bypass_n timer_n VSS VSS sg13_hv_nmos w=1u l=1u
+
+* ----------------------------------------------------------------------------
+* Wire loads, estimate
+* ----------------------------------------------------------------------------
+
+XCW1   IBCSA    VSS cparasitic c=20f
+XCW2   IBSH     VSS cparasitic c=20f
+XCW3   IBCMP    VSS cparasitic c=20f
+XCW4   IBF      VSS cparasitic c=20f
+XCW5   IBDAC    VSS cparasitic c=20f
+XCW6   VREF     VSS cparasitic c=30f
+XCW7   VRF      VSS cparasitic c=30f
+XCW8   VTRI     VSS cparasitic c=30f
+XCW9   pgate    VSS cparasitic c=10f
+XCW10  ngate    VSS cparasitic c=10f
+XCW11  flat_n   VSS cparasitic c=10f
+XCW12  flat_p   VSS cparasitic c=10f
+XCW13  vref_raw VSS cparasitic c=15f
+XCW14  rf_source VSS cparasitic c=10f
+XCW15  ms_drain VSS cparasitic c=10f
+
+.ends bias

@@ -1,0 +1,40 @@
+* ============================================================================
+* follower_bank.spice   output, sense and copy followers with triodes
+* ============================================================================
+
+.subckt follower_bank X FB OUT SENSE THR FBR IBF VTRI VDD VSS
+
+* follower load gate
+XMBF    IBF    IBF   VDD  VDD  sg13_hv_pmos  w=16u  l=8u  ng=2   $ 5 uA, two of the ten load fingers
+
+* sense follower and its copy
+XF1     X  FB   SENSE  IBF  VDD  follower
+XF1C    X  FBR  THR    IBF  VDD  follower
+
+* triode sense devices
+XMS     SENSE  VTRI  VSS  VSS  sg13_hv_nmos  w=6u   l=20u
+XMR     THR    VTRI  VSS  VSS  sg13_hv_nmos  w=6u   l=20u
+
+* output follower, ten units
+XF2_1   X  OUT  VSS    IBF  VDD  follower
+XF2_2   X  OUT  VSS    IBF  VDD  follower
+XF2_3   X  OUT  VSS    IBF  VDD  follower
+XF2_4   X  OUT  VSS    IBF  VDD  follower
+XF2_5   X  OUT  VSS    IBF  VDD  follower
+XF2_6   X  OUT  VSS    IBF  VDD  follower
+XF2_7   X  OUT  VSS    IBF  VDD  follower
+XF2_8   X  OUT  VSS    IBF  VDD  follower
+XF2_9   X  OUT  VSS    IBF  VDD  follower
+XF2_10  X  OUT  VSS    IBF  VDD  follower
+
+* wire loads, estimate
+* FB must stay under 100 fF besides C_f, because the current into it is
+* sensed as detector current.
+XCW1    X      VSS  cparasitic  c=30f
+XCW2    FB     VSS  cparasitic  c=15f
+XCW3    OUT    VSS  cparasitic  c=30f
+XCW4    SENSE  VSS  cparasitic  c=15f
+XCW5    THR    VSS  cparasitic  c=15f
+XCW6    FBR    VSS  cparasitic  c=15f
+
+.ends follower_bank

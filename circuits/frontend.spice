@@ -1,0 +1,9 @@
+* ============================================================================
+* frontend.spice   charge amplifier with sense and output followers
+* ============================================================================
+
+* The stability bench opens the loop at X between these two instances.
+.subckt frontend IN VREF OUT SENSE THR FBR IBCSA IBF VRF VTRI VDD VSS
+XCSA    IN VREF X FB OUT IBCSA VRF VDD VSS      csa
+XBANK   X FB OUT SENSE THR FBR IBF VTRI VDD VSS  follower_bank
+.ends frontend

@@ -1,0 +1,121 @@
+===================================
+roastrip channel design review
+===================================
+
+1. Findings
+===========
+
+The plan was reviewed before design work began, with concrete cases worked
+through at the worst corner, and changed where a case failed. A second set of
+cases was raised later against the same plan. Each finding is listed in the
+table below with its fix and the bench or run that covers it. Where a
+run exists only at the typical corner so far, the other corners are named as
+still to run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - The gain row spans exactly the cap_cmim corner ratio (0.9 to 1.1), so
+       with C_f drawn for 2.02 pF the slow_cold gain, after the R_f droop of a
+       100 ns pulse and the loop loss, lands at 0.446 to 0.449 mV/fC.
+     - high
+     - C_f is set from the gain bench at slow_cold and fast_hot on the
+       extracted front end, inside a window of about 5 fF near 2.00 pF, with
+       the loop loss held under 0.1%. A one-bit C_f trim is the fallback after
+       three recorded attempts.
+     - gain.sp prints the gain with the effective C_f, tau_f and the pulse
+       droop. Run at tt. Still to run: slow_cold and fast_hot on the extracted
+       front end, and the ff/wcs and ss/bcs crossings.
+   * - 2
+     - A trim DAC mirrored from the constant-gm current moves 0.6 to 1.6 times
+       over corners, so the codes cannot reach 0.5 uA at slow_cold for one
+       sample in eight, and the step alone leaves 0.09 uA at fast_hot.
+     - high
+     - The DAC, F1 and its copy run from the temperature-flat current. Step
+       0.12 uA, codes centred near 0.575 uA.
+     - trim.py prints the chosen code and flags a code at either rail. Still
+       to run: 30 samples at every corner.
+   * - 3
+     - A bias replica of F1 that drains into THR near 1.2 V, while F1 drains
+       into FB near 2 V, shifts the threshold by 0.24 to 0.48 uA through the
+       load's output resistance.
+     - high
+     - THR comes from a full copy of the F1 branch (load, follower gated by X,
+       MR), with the DAC draining its source node FBR.
+     - trim.py's untrimmed error at each corner. Still to run: SENSE less THR
+       with the DAC off over 3.0 to 3.6 V.
+   * - 4
+     - F1 biased from the constant-gm core carries up to 47 uA at fast_hot, so
+       the triode MS pulls SENSE up into FB and F1 leaves saturation.
+     - high
+     - F1 runs from the temperature-flat current, and VTRI comes from a servo
+       that holds a replica MS at 0.80 V, clamped at 3.3 V.
+     - rise.sp prints FB less SENSE. Run at tt. Still to run: fast_hot and the
+       ff, 85 C, 3.0 V crossing.
+   * - 5
+     - The noise budget did not close (1030 to 1070 e at 85 C) with a fold
+       without degeneration, a 2 kHz VREF filter and a stage-1 ratio of 5.
+     - high
+     - C_d/C_f and F2/F1 raised to 10, degenerated fold sinks, 500 uA tail,
+       VREF filtered near 20 Hz on at least 20 pF.
+     - enc.sp prints the ENC with each group's share, at 85 C. Run at tt.
+       Still to run: slow_cold and fast_hot.
+   * - 6
+     - FB's own capacitance besides C_f draws signal current through F1, so
+       the comparator fires at the DAC current over 1.15.
+     - medium
+     - FB's extra capacitance kept under 5% of C_f, and the DAC codes centred
+       on the remaining factor.
+     - rise.sp prints the ratio of F1's current change to the detector
+       current. Run at tt.
+   * - 7
+     - A 2 kHz VREF filter needs about 370 us to settle after a 1 us supply
+       ramp, and a start-up bench that watched only the reference currents
+       would pass while IN and EOUT still drift.
+     - medium
+     - The start-up circuit holds a bypass switch across the filter until the
+       core has settled. VREF, VRF and VTRI are among the settled nodes.
+     - startup.sp with 1 us and 1 ms ramps, settling VREF at the front end's
+       pin. Run at tt. Still to run: slow_cold and fast_hot.
+   * - 8
+     - Bisecting all eight codes takes about 58 transients a sample, 3.6 CPU
+       hours for 90 samples, which fills CI.
+     - medium
+     - Bisect at two codes, interpolate, bisect once more at the chosen code.
+     - trim.py prints the transients it ran. Still to run: one sample timed at
+       slow_cold.
+   * - 9
+     - At 3.6 V the comparator's output stage and the trim switches see the
+       full supply on their gate oxide, above the 3.3 V rating, and no row
+       measures it.
+     - low
+     - Analog devices stay at or below 3.3 V. The full-supply devices are the
+       kit's 3.3 V class at +9%, stated in the datasheet.
+     - channel.sp prints the largest gate-source voltage of each class. Run
+       at tt. Still to run: fast_hot.
+   * - 10
+     - The trim code is set once by pins, but a search that chooses a new code
+       at each corner's own temperature and supply reports only the
+       quantisation residue and never the drift after trim (a 2-sigma sample
+       moves by 0.03 to 0.04 uA from 27 C to -40 C).
+     - high
+     - Each sample's code is chosen at its own process corner, 27 C and
+       3.3 V, and held while the threshold is measured at the corner's own
+       temperature and supply.
+     - trim.py, in its search. Run at tt on one sample. Still to run: 30
+       samples at every corner.
+   * - 11
+     - The C_f current rings with the CSA loop, so after a 1.5 pC event it can
+       come back above a low threshold and fire TOUT a second time, while a
+       1 pC event alone passes.
+     - medium
+     - channel.sp adds a 1.5 pC event at the lowest code, and counts an error
+       unless TOUT gives exactly one pulse for every event above threshold.
+     - channel.sp. Run at tt. Still to run: slow_cold and fast_hot.

@@ -1,0 +1,288 @@
+# ============================================================================
+# trim.py   trim code search on the trigger threshold
+# ============================================================================
+
+# The code is chosen where the chip is trimmed (the sample's own process and
+# passives, 27 C, 3.3 V) and then held while the threshold is measured at the
+# corner's temperature and supply, so the error includes the drift after trim.
+
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from .session import Session, SimulationError
+
+TARGET_UA = 0.5
+RESOLUTION_UA = 0.01
+TRIM_TEMP = 27.0
+TRIM_VDD = 3.3
+PROBE_CODES = (1, 6)
+DEFAULT_CODE = 4
+CODES = range(8)
+SEARCH_UA = (0.0, 1.6)
+WIDEST_UA = 3.2
+NARROW_UA = 0.25
+
+# One transient carries every trial at a condition. A gate source opens a
+# 100 ns pulse every TRIAL_SPACING, and its height is a DC source that is set
+# while the transient is paused before the pulse and cleared after it. An
+# altered PWL loses its breakpoints, and an altered pin source stops the run,
+# so the trim pins follow a schedule written into the deck instead, one phase
+# of SLOTS_PER_PHASE slots a code. The first slot of a phase is left empty for
+# the code to settle. The spacing lets the R_f discharge of the last pulse
+# fade below 0.002 uA.
+PULSE_WIDTH = 100e-9
+PULSE_EDGE = 1e-9
+PIN_EDGE = 1e-9
+DECISION_TIME = 400e-9
+TRIAL_SPACING = 8e-6
+FIRST_SLOT = 5e-6
+SLOTS_PER_PHASE = 13
+PHASE_LENGTH = SLOTS_PER_PHASE * TRIAL_SPACING
+PHASES = 3
+RUN_LIMIT = 10e-3
+MAX_STEP = 500e-9
+PROBE_RESOLUTION_UA = 0.02
+
+CIRCUIT_FILES = ("benches/detector.spice", "circuits/follower_bank.spice", "circuits/frontend.spice", "circuits/shaper.spice", "circuits/channel.spice")
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+@dataclass
+class Result:
+    code: int
+    threshold_ua: float
+    probe_thresholds_ua: tuple
+    untrimmed_ua: float
+
+    @property
+    def error_ua(self):
+        return self.threshold_ua - TARGET_UA
+
+    @property
+    def untrimmed_error_ua(self):
+        return self.untrimmed_ua - TARGET_UA
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+def bisect(fires, low, high, resolution=RESOLUTION_UA, widest=WIDEST_UA):
+    """Threshold of a monotonic trigger, to within resolution.
+
+    fires(amplitude) tells whether a pulse of that amplitude trips the output.
+    A nonzero lower end is checked first, and the upper end is doubled up to widest.
+    """
+    if low > 0 and fires(low):
+        raise TrimError(f"the output fires at {low:g} uA, below the search range")
+    while not fires(high):
+        if high >= widest:
+            raise TrimError(f"the output never fires up to {high:g} uA")
+        low, high = high, min(2 * high, widest)
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        if fires(middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def line_through(codes, thresholds):
+    """Offset and slope of threshold against code, from two probe codes."""
+    (code_a, code_b), (threshold_a, threshold_b) = codes, thresholds
+    if code_a == code_b:
+        raise TrimError("the probe codes must differ")
+    slope = (threshold_b - threshold_a) / (code_b - code_a)
+    if slope <= 0:
+        raise TrimError(f"the threshold does not rise with the code ({threshold_a:.3f} uA at {code_a}, {threshold_b:.3f} uA at {code_b})")
+    return threshold_a - slope * code_a, slope
+
+
+def choose_code(codes, thresholds, target=TARGET_UA):
+    """The code whose interpolated threshold lies nearest the target."""
+    offset, slope = line_through(codes, thresholds)
+    ideal = (target - offset) / slope
+    return min(CODES, key=lambda code: (abs(code - ideal), code))
+
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+def pin_source(bit):
+    """A trim pin driver that steps through the codes of PHASES phases, set by .param code0 .. code2."""
+    points = []
+    for phase in range(PHASES):
+        level = f"{{vdd*(floor(code{phase}/{1 << bit})-2*floor(code{phase}/{2 << bit}))}}"
+        start = phase * PHASE_LENGTH
+        points += [f"{start + PIN_EDGE * bool(phase):.9g} {level}", f"{start + PHASE_LENGTH:.9g} {level}"]
+    return f"Vtrim{bit}    drive{bit} 0      PWL(" + " ".join(points) + ")"
+
+
+def deck_text(header, netlist, root):
+    includes = [header, netlist, *(Path(root, name) for name in CIRCUIT_FILES)]
+    edge, flat = f"{PULSE_EDGE:.9g}", f"{PULSE_WIDTH - PULSE_EDGE:.9g}"
+    lines = ["* trim search"] + [f'.include "{path}"' for path in includes] + [
+        ".param " + " ".join(f"code{phase}={DEFAULT_CODE}" for phase in range(PHASES)),
+        "Vdd       vdd    0      {vdd}",
+        "Xdetector in     detector",
+        "Xchannel  in eout tout trim0 trim1 trim2 vdd 0 channel",
+        "Ceout     eout   0      5p",
+        "Ctout     tout   0      0.5p",
+        *(pin_source(bit) for bit in range(3)),
+        "Rtrim0    drive0 trim0  1k",
+        "Rtrim1    drive1 trim1  1k",
+        "Rtrim2    drive2 trim2  1k",
+        "* pulses enter at the sensor node of the fixture, behind its 20 Ohm",
+        f"Vgate     gate   0      PULSE(0 1 {FIRST_SLOT:.9g} {edge} {edge} {flat} {TRIAL_SPACING:.9g})",
+        "Vheight   height 0      dc 0",
+        "Bpulse    xdetector.d 0 I=v(gate)*v(height)",
+        ".save v(tout)",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+class Bench:
+    """A channel in one ngspice session, fired by 100 ns pulses in one transient a condition."""
+
+    def __init__(self, session):
+        self.session = session
+        self.runs = 0
+        self.codes = ()
+
+    def start(self, temperature, supply, codes):
+        """A new transient, with its own operating point, that steps through codes."""
+        if not 0 < len(codes) <= PHASES:
+            raise TrimError(f"a run takes 1 to {PHASES} codes, not {len(codes)}")
+        self.supply, self.codes = supply, tuple(codes)
+        padded = self.codes + self.codes[-1:] * (PHASES - len(self.codes))
+        for phase, code in enumerate(padded):
+            self.session.command(f"alterparam code{phase}={code}")
+        self.session.command(f"alterparam vdd={supply:g}")
+        self.session.command("reset")
+        # reset takes the deck's own temperature back, so set it after
+        self.session.command(f"option temp={temperature:g}")
+        self.session.command("alter vheight dc=0")
+        self.started = False
+        self.phase = 0
+        self.slot = 0
+
+    def advance(self):
+        """Move to the next phase of the schedule."""
+        if self.phase + 1 >= len(self.codes):
+            raise TrimError("the schedule has no phase left")
+        self.phase += 1
+        self.slot = max(self.slot, self.phase * SLOTS_PER_PHASE + 1)
+
+    def _enter(self, code):
+        if code not in self.codes[self.phase:]:
+            raise TrimError(f"code {code} is not ahead in this run's schedule {self.codes}")
+        while self.phase < self.codes.index(code, self.phase):
+            self.advance()
+
+    def _run_until(self, moment):
+        self.session.command("delete all")
+        self.session.command(f"stop when time > {moment:.9g}")
+        self.session.command("resume" if self.started else f"tran 1n {RUN_LIMIT:g} 0 {MAX_STEP:g}")
+        self.started = True
+        time = self.session.vector("time")
+        if time[-1] < moment:
+            raise SimulationError(f"the transient ended at {time[-1]:g} s, before {moment:g} s")
+        return time, self.session.vector("v(tout)")
+
+    def fires(self, amplitude_ua):
+        if self.slot >= (self.phase + 1) * SLOTS_PER_PHASE:
+            raise TrimError(f"the search at code {self.codes[self.phase]} needs more than {SLOTS_PER_PHASE - 1} trials")
+        onset = FIRST_SLOT + self.slot * TRIAL_SPACING
+        self.session.command(f"alter vheight dc={amplitude_ua * 1e-6:.9g}")
+        time, tout = self._run_until(onset + DECISION_TIME)
+        self.session.command("alter vheight dc=0")
+        self.runs += 1
+        self.slot += 1
+        return fired(time, tout, self.supply, onset)
+
+    def threshold(self, code, low=SEARCH_UA[0], high=SEARCH_UA[1], resolution=RESOLUTION_UA):
+        self._enter(code)
+        return bisect(self.fires, low, high, resolution)
+
+
+def fired(time, tout, supply, onset):
+    """Whether TOUT crossed half the supply after onset; a TOUT high just before it is an error."""
+    window = [(moment, value) for moment, value in zip(time, tout) if moment >= onset - 1e-6]
+    before = [value for moment, value in window if moment < onset]
+    if not before:
+        raise TrimError("the run holds no point before the pulse")
+    if max(before) > 0.5 * supply:
+        raise TrimError(f"TOUT is high before the pulse ({max(before):.2f} V)")
+    return max(value for moment, value in window if moment >= onset) > 0.5 * supply
+
+
+def search(bench, corner_temperature, corner_supply):
+    """Choose the code at the trim conditions, then measure it at the corner's own."""
+    bench.start(TRIM_TEMP, TRIM_VDD, (CODES[0],) + PROBE_CODES)
+    if bench.fires(0.0):
+        raise TrimError("TOUT fires with no signal at the lowest code")
+    probes = tuple(bench.threshold(code, resolution=PROBE_RESOLUTION_UA) for code in PROBE_CODES)
+    offset, slope = line_through(PROBE_CODES, probes)
+    code = choose_code(PROBE_CODES, probes)
+
+    # a narrow bracket first, then the whole range in a phase of its own
+    bench.start(corner_temperature, corner_supply, (code, code))
+    guess = offset + slope * code
+    try:
+        threshold = bench.threshold(code, max(0.0, guess - NARROW_UA), guess + NARROW_UA)
+    except TrimError:
+        bench.advance()
+        threshold = bench.threshold(code)
+    untrimmed = threshold + slope * (DEFAULT_CODE - code)
+    return Result(code, threshold, probes, untrimmed)
+
+
+# ----------------------------------------------------------------------------
+# Command bench
+# ----------------------------------------------------------------------------
+
+def environment_value(name):
+    value = os.environ.get(name)
+    if value in (None, ""):
+        raise TrimError(f"{name} is not set; trim runs as a signoff command bench")
+    return value
+
+
+def main():
+    try:
+        header = environment_value("SIGNOFF_HEADER")
+        netlist = environment_value("SIGNOFF_NETLIST")
+        folder = Path(environment_value("SIGNOFF_DIR"))
+        temperature = float(environment_value("SIGNOFF_TEMP"))
+        supply = float(environment_value("SIGNOFF_VDD"))
+        deck = folder / "trim.sp"
+        deck.write_text(deck_text(header, netlist, Path.cwd()))
+        session = Session(folder / "ngspice.log")
+        session.command(f"source {deck}")
+        bench = Bench(session)
+        result = search(bench, temperature, supply)
+    except (TrimError, SimulationError, OSError, ValueError) as problem:
+        print(f"trim: {problem}", file=sys.stderr)
+        return 1
+    print(f"error_ua = {result.error_ua:.4f}")
+    print(f"untrimmed_error_ua = {result.untrimmed_error_ua:.4f}")
+    print(f"threshold_ua = {result.threshold_ua:.4f}")
+    print(f"trim_code = {result.code}")
+    print(f"code_at_rail = {int(result.code in (CODES[0], CODES[-1]))}")
+    for code, value in zip(PROBE_CODES, result.probe_thresholds_ua):
+        print(f"probe_code{code}_ua = {value:.4f}")
+    print(f"transients = {bench.runs}")
+    return 0 if all(map(math.isfinite, (result.error_ua, result.untrimmed_error_ua))) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,167 @@
+# ============================================================================
+# test_trim.py   trim search procedure
+# ============================================================================
+
+import pytest
+
+from roastrip import trim
+from roastrip.session import Session, SimulationError
+
+
+def threshold_at(value):
+    calls = []
+
+    def fires(amplitude):
+        calls.append(amplitude)
+        return amplitude >= value
+
+    return fires, calls
+
+
+# bisection
+
+def test_bisect_finds_known_threshold():
+    fires, calls = threshold_at(0.537)
+    found = trim.bisect(fires, 0.0, 1.6)
+    assert abs(found - 0.537) <= trim.RESOLUTION_UA / 2 + 1e-12
+    assert len(calls) <= 10
+
+
+def test_bisect_is_not_fooled_by_a_factor_of_two():
+    fires, _ = threshold_at(0.25)
+    assert abs(trim.bisect(fires, 0.0, 1.6) - 0.25) < 0.01
+    fires, _ = threshold_at(1.0)
+    assert abs(trim.bisect(fires, 0.0, 1.6) - 1.0) < 0.01
+
+
+def test_bisect_widens_the_bracket():
+    fires, _ = threshold_at(2.4)
+    assert abs(trim.bisect(fires, 0.0, 1.6) - 2.4) < 0.01
+
+
+def test_bisect_fails_when_nothing_fires():
+    fires, _ = threshold_at(10.0)
+    with pytest.raises(trim.TrimError, match="never fires"):
+        trim.bisect(fires, 0.0, 1.6)
+
+
+def test_bisect_fails_when_the_lower_end_fires():
+    fires, _ = threshold_at(0.1)
+    with pytest.raises(trim.TrimError, match="below the search range"):
+        trim.bisect(fires, 0.3, 0.8)
+
+
+# code choice
+
+def test_choose_code_on_a_known_line():
+    # threshold = 0.2 + 0.1 code, so 0.5 uA is code 3
+    assert trim.choose_code((1, 6), (0.3, 0.8)) == 3
+
+
+def test_choose_code_with_probes_in_either_order():
+    assert trim.choose_code((6, 1), (0.8, 0.3)) == 3
+
+
+def test_choose_code_follows_a_doubled_step():
+    # threshold = 0.1 + 0.2 code, so 0.5 uA is code 2
+    assert trim.choose_code((1, 6), (0.3, 1.3)) == 2
+
+
+def test_choose_code_clamps_to_the_rails():
+    assert trim.choose_code((1, 6), (0.9, 1.4)) == 0
+    assert trim.choose_code((1, 6), (0.01, 0.06)) == 7
+
+
+def test_choose_code_refuses_a_falling_dac():
+    with pytest.raises(trim.TrimError, match="does not rise"):
+        trim.choose_code((1, 6), (0.8, 0.3))
+
+
+# trigger detection
+
+def test_fired_sees_a_crossing_after_onset():
+    time = [0, 10e-9, 30e-9, 60e-9, 100e-9]
+    assert trim.fired(time, [0, 0, 0.2, 3.0, 3.1], 3.3, 20e-9)
+    assert not trim.fired(time, [0, 0, 0.2, 1.5, 1.6], 3.3, 20e-9)
+
+
+def test_fired_ignores_an_earlier_trial():
+    time = [0, 1e-6, 1.2e-6, 5e-6, 8.5e-6, 9e-6, 9.2e-6]
+    assert not trim.fired(time, [0, 3.3, 0, 0, 0, 0, 1.0], 3.3, 9e-6)
+
+
+def test_fired_refuses_an_output_high_before_the_pulse():
+    time = [0, 10e-9, 30e-9]
+    with pytest.raises(trim.TrimError, match="before the pulse"):
+        trim.fired(time, [3.3, 3.3, 3.3], 3.3, 20e-9)
+
+
+# search on a model of the channel
+
+class LinearChannel:
+    """Threshold = offset + step * code, shifted by drift away from the trim conditions."""
+
+    def __init__(self, offset, step, drift=0.0):
+        self.offset, self.step, self.drift = offset, step, drift
+        self.code, self.runs, self.started = trim.DEFAULT_CODE, 0, []
+
+    def start(self, temperature, supply, codes):
+        self.temperature, self.supply, self.codes = temperature, supply, codes
+        self.code = codes[0]
+        self.started.append((temperature, supply, codes))
+
+    def advance(self):
+        pass
+
+    def fires(self, amplitude):
+        self.runs += 1
+        shift = 0.0 if (self.temperature, self.supply) == (trim.TRIM_TEMP, trim.TRIM_VDD) else self.drift
+        return amplitude >= self.offset + self.step * self.code + shift
+
+    def threshold(self, code, low=trim.SEARCH_UA[0], high=trim.SEARCH_UA[1], resolution=trim.RESOLUTION_UA):
+        self.code = code
+        return trim.bisect(self.fires, low, high, resolution)
+
+
+def test_search_holds_the_code_and_reports_drift():
+    channel = LinearChannel(offset=0.18, step=0.12, drift=0.05)
+    result = trim.search(channel, -40.0, 3.0)
+    assert result.code == 3
+    assert channel.started == [(27.0, 3.3, (0, 1, 6)), (-40.0, 3.0, (3, 3))]
+    assert abs(result.error_ua - (0.18 + 0.36 + 0.05 - 0.5)) < 0.01
+    assert abs(result.untrimmed_error_ua - (0.18 + 0.48 + 0.05 - 0.5)) < 0.02
+
+
+def test_search_falls_back_to_the_whole_range_after_a_large_drift():
+    channel = LinearChannel(offset=0.18, step=0.12, drift=-0.4)
+    result = trim.search(channel, 85.0, 3.6)
+    assert abs(result.error_ua - (0.18 + 0.36 - 0.4 - 0.5)) < 0.01
+
+
+def test_search_at_the_trim_conditions_has_no_drift():
+    channel = LinearChannel(offset=0.18, step=0.12, drift=0.05)
+    result = trim.search(channel, trim.TRIM_TEMP, trim.TRIM_VDD)
+    assert abs(result.error_ua - 0.04) < 0.01
+
+
+# command bench inputs
+
+def test_main_fails_without_its_environment(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert trim.main() == 1
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+def test_session_fails_on_a_missing_deck(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    session = Session(tmp_path / "ngspice.log")
+    with pytest.raises(SimulationError):
+        session.command(f"source {tmp_path / 'missing.sp'}")
+
+
+def test_pin_sources_step_through_three_codes():
+    lines = [trim.pin_source(bit) for bit in range(3)]
+    assert all(line.count("floor(code2/") == 4 for line in lines)
+    assert f"{trim.PHASE_LENGTH + trim.PIN_EDGE:.9g}" in lines[0]
+    assert "{vdd*(floor(code1/2)-2*floor(code1/4))}" in lines[1]
