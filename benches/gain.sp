@@ -24,7 +24,7 @@ tran 1n 8u 0 5n
 * step and decay
 meas tran base     find v(xchannel.out) at=0.95u
 meas tran top      max  v(xchannel.out) from=1u to=3u
-meas tran top_time when v(xchannel.out)=top from=1u to=3u
+meas tran top_time max_at v(xchannel.out) from=1u to=3u
 meas tran late     find v(xchannel.out) at=7u
 let step = top - base
 let gain_mv_per_fc = 1000 * step / 200

@@ -8,8 +8,10 @@
 * Reference
 * ----------------------------------------------------------------------------
 
-* ten units of w=1u l=20u from the 1.2 uA of IREF
-XMR    IREF IREF VSS VSS sg13_hv_nmos w=10u l=20u ng=10      $ 0.12 uA a unit
+* fifteen units of w=1u l=20u from the 1.2 uA of IREF
+* The trigger fires near 1.22 times the DAC current with 100 ns pulses, so
+* a unit of 0.08 uA gives a 0.1 uA threshold step centred on 0.5 uA.
+XMR    IREF IREF VSS VSS sg13_hv_nmos w=15u l=20u ng=15      $ 0.08 uA a unit
 
 * ----------------------------------------------------------------------------
 * Current sinks
@@ -18,10 +20,10 @@ XMR    IREF IREF VSS VSS sg13_hv_nmos w=10u l=20u ng=10      $ 0.12 uA a unit
 * Each bit runs all the time and is steered either to IOUT or to VDD. A
 * switch in the source would let the source node float up when off and
 * pull about 100 fC out of IOUT at the next code change.
-XMOF   offset IREF VSS VSS sg13_hv_nmos w=1.24u l=20u       $ 0.155 uA
-XMB0   bit0   IREF VSS VSS sg13_hv_nmos w=1u    l=20u       $ 0.12 uA
-XMB1   bit1   IREF VSS VSS sg13_hv_nmos w=2u    l=20u ng=2  $ 0.24 uA
-XMB2   bit2   IREF VSS VSS sg13_hv_nmos w=4u    l=20u ng=4  $ 0.48 uA
+XMOF   offset IREF VSS VSS sg13_hv_nmos w=2u    l=20u ng=2  $ 0.16 uA
+XMB0   bit0   IREF VSS VSS sg13_hv_nmos w=1u    l=20u       $ 0.08 uA
+XMB1   bit1   IREF VSS VSS sg13_hv_nmos w=2u    l=20u ng=2  $ 0.16 uA
+XMB2   bit2   IREF VSS VSS sg13_hv_nmos w=4u    l=20u ng=4  $ 0.32 uA
 
 * steering switches, small to keep IOUT near 15 fF
 XMSOF  IOUT VDD    offset VSS sg13_hv_nmos w=1u l=0.6u       $ always on

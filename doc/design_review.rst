@@ -7,10 +7,11 @@ roastrip channel design review
 
 The plan was reviewed before design work began, with concrete cases worked
 through at the worst corner, and changed where a case failed. A second set of
-cases was raised later against the same plan. Each finding is listed in the
-table below with its fix and the bench or run that covers it. Where a
-run exists only at the typical corner so far, the other corners are named as
-still to run.
+cases (10 and 11) was raised later against the same plan. Each finding is
+listed in the table below with its fix and the bench or run that covers it.
+The runs named are single benches on the schematic, each at one corner.
+Case 12 is a change made during the first cut that still needs its own
+review.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +32,10 @@ still to run.
        the loop loss held under 0.1%. A one-bit C_f trim is the fallback after
        three recorded attempts.
      - gain.sp prints the gain with the effective C_f, tau_f and the pulse
-       droop. Run at tt. Still to run: slow_cold and fast_hot on the extracted
-       front end, and the ff/wcs and ss/bcs crossings.
+       droop. On the schematic it gives 0.487 mV/fC at tt, 0.537 at fast_hot
+       and 0.447 at slow_cold, so the case holds and the row is pending.
+       Still to run: the extracted front end and the ff/wcs and ss/bcs
+       crossings.
    * - 2
      - A trim DAC mirrored from the constant-gm current moves 0.6 to 1.6 times
        over corners, so the codes cannot reach 0.5 uA at slow_cold for one
@@ -40,8 +43,10 @@ still to run.
      - high
      - The DAC, F1 and its copy run from the temperature-flat current. Step
        0.12 uA, codes centred near 0.575 uA.
-     - trim.py prints the chosen code and flags a code at either rail. Still
-       to run: 30 samples at every corner.
+     - trim.py prints the chosen code and flags a code at either rail. The
+       trigger was found to fire near 1.22 times the DAC current, so the
+       codes were re-centred (0.08 uA a unit). 30 samples at fast_hot still
+       reach code 0, and three miss the row.
    * - 3
      - A bias replica of F1 that drains into THR near 1.2 V, while F1 drains
        into FB near 2 V, shifts the threshold by 0.24 to 0.48 uA through the
@@ -49,24 +54,28 @@ still to run.
      - high
      - THR comes from a full copy of the F1 branch (load, follower gated by X,
        MR), with the DAC draining its source node FBR.
-     - trim.py's untrimmed error at each corner. Still to run: SENSE less THR
-       with the DAC off over 3.0 to 3.6 V.
+     - trim.py's untrimmed error at each corner (0.01 to 0.31 uA at
+       fast_hot). Still to run: SENSE less THR with the DAC off over 3.0 to
+       3.6 V.
    * - 4
      - F1 biased from the constant-gm core carries up to 47 uA at fast_hot, so
        the triode MS pulls SENSE up into FB and F1 leaves saturation.
      - high
      - F1 runs from the temperature-flat current, and VTRI comes from a servo
        that holds a replica MS at 0.80 V, clamped at 3.3 V.
-     - rise.sp prints FB less SENSE. Run at tt. Still to run: fast_hot and the
-       ff, 85 C, 3.0 V crossing.
+     - rise.sp prints FB less SENSE (1.20 V at tt). At slow_cold the case
+       came back in another form: MS sits near saturation at 0.80 V, and
+       after 1.5 pC SENSE drifts up into FB (tail.sp, channel.sp). Still to
+       run: the ff, 85 C, 3.0 V crossing.
    * - 5
      - The noise budget did not close (1030 to 1070 e at 85 C) with a fold
        without degeneration, a 2 kHz VREF filter and a stage-1 ratio of 5.
      - high
      - C_d/C_f and F2/F1 raised to 10, degenerated fold sinks, 500 uA tail,
        VREF filtered near 20 Hz on at least 20 pF.
-     - enc.sp prints the ENC with each group's share, at 85 C. Run at tt.
-       Still to run: slow_cold and fast_hot.
+     - enc.sp prints the ENC with each group's share, at 85 C: 1094 e at
+       tt, 1134 e at slow_cold, 1054 e at fast_hot. The shaper's later stages
+       (583 e at tt) were missing from the budget, so the row is pending.
    * - 6
      - FB's own capacitance besides C_f draws signal current through F1, so
        the comparator fires at the DAC current over 1.15.
@@ -74,7 +83,7 @@ still to run.
      - FB's extra capacitance kept under 5% of C_f, and the DAC codes centred
        on the remaining factor.
      - rise.sp prints the ratio of F1's current change to the detector
-       current. Run at tt.
+       current: 1.04 at tt.
    * - 7
      - A 2 kHz VREF filter needs about 370 us to settle after a 1 us supply
        ramp, and a start-up bench that watched only the reference currents
@@ -83,14 +92,17 @@ still to run.
      - The start-up circuit holds a bypass switch across the filter until the
        core has settled. VREF, VRF and VTRI are among the settled nodes.
      - startup.sp with 1 us and 1 ms ramps, settling VREF at the front end's
-       pin. Run at tt. Still to run: slow_cold and fast_hot.
+       pin: 183 us at tt, 160 us at slow_cold, 165 us at fast_hot, with VRF
+       last, so the row is pending.
    * - 8
      - Bisecting all eight codes takes about 58 transients a sample, 3.6 CPU
        hours for 90 samples, which fills CI.
      - medium
      - Bisect at two codes, interpolate, bisect once more at the chosen code.
-     - trim.py prints the transients it ran. Still to run: one sample timed at
-       slow_cold.
+     - trim.py prints the transients it ran (25 a sample). Every trial at
+       one temperature and supply shares one transient, which takes a sample
+       to about 70 s of CPU at tt. Still to run: one sample timed at
+       slow_cold, where 11 of 30 samples stopped with a time step too small.
    * - 9
      - At 3.6 V the comparator's output stage and the trim switches see the
        full supply on their gate oxide, above the 3.3 V rating, and no row
@@ -98,8 +110,9 @@ still to run.
      - low
      - Analog devices stay at or below 3.3 V. The full-supply devices are the
        kit's 3.3 V class at +9%, stated in the datasheet.
-     - channel.sp prints the largest gate-source voltage of each class. Run
-       at tt. Still to run: fast_hot.
+     - channel.sp prints the largest gate-source voltage of each class. At
+       fast_hot the logic class reaches 3.60 V as intended, and so does the
+       bias generator's start-up pull-up, an analog device, which is open.
    * - 10
      - The trim code is set once by pins, but a search that chooses a new code
        at each corner's own temperature and supply reports only the
@@ -109,8 +122,8 @@ still to run.
      - Each sample's code is chosen at its own process corner, 27 C and
        3.3 V, and held while the threshold is measured at the corner's own
        temperature and supply.
-     - trim.py, in its search. Run at tt on one sample. Still to run: 30
-       samples at every corner.
+     - trim.py, in its search. At fast_hot the held code leaves errors
+       down to -0.165 uA, so the case holds. The row is pending.
    * - 11
      - The C_f current rings with the CSA loop, so after a 1.5 pC event it can
        come back above a low threshold and fire TOUT a second time, while a
@@ -118,4 +131,15 @@ still to run.
      - medium
      - channel.sp adds a 1.5 pC event at the lowest code, and counts an error
        unless TOUT gives exactly one pulse for every event above threshold.
-     - channel.sp. Run at tt. Still to run: slow_cold and fast_hot.
+     - channel.sp gives one pulse for the 1.5 pC event at code 0 at tt,
+       slow_cold and fast_hot.
+   * - 12
+     - The shaper was built with two amplifiers and a passive last pole
+       instead of three amplifiers, because a third amplifier driving EOUT
+       put its noise on the output unfiltered. EOUT now has a 22.5 kOhm
+       source impedance, and its last pole depends on the load.
+     - medium
+     - None yet. The change needs the same review as the plan, with the
+       load of the later peak-and-hold.
+     - inl.sp and tail.sp run on the new structure (0.040% and 0.007% at
+       tt). Listed in signoff/pending as shaper-review.

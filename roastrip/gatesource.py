@@ -12,7 +12,8 @@ import numpy
 from . import rawfile
 
 # Devices that see the full supply by design (the kit's 3.3 V class at +9%)
-LOGIC_PATTERNS = (r"\.xcomparator\.xmi[12][np]\.", r"\.xbias\.xmi[12][np]\.", r"\.xbias\.xmtr\.", r"\.xtrim\.xms", r"\.xtrim\.xmrs\.")
+LOGIC_PATTERNS = (r"\.xcomparator\.xmi[12][np]\.", r"\.xbias\.xmg[12][np]\.", r"\.xbias\.xmtr\.",
+                  r"\.xtrim\.xm(s|d|i)")
 
 _DEVICE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
 

@@ -44,6 +44,11 @@ PHASE_LENGTH = SLOTS_PER_PHASE * TRIAL_SPACING
 PHASES = 3
 RUN_LIMIT = 10e-3
 MAX_STEP = 500e-9
+
+# The pseudo-transient operating point of the sign-off configuration fails on
+# some mismatch samples. It is tried once more with a finer step, which takes
+# about twice as long.
+FINE_OPERATING_POINT = "optran 0 0 0 20n 200u 0"
 PROBE_RESOLUTION_UA = 0.02
 
 CIRCUIT_FILES = ("benches/detector.spice", "circuits/follower_bank.spice", "circuits/frontend.spice", "circuits/shaper.spice", "circuits/channel.spice")
@@ -162,14 +167,17 @@ class Bench:
         """A new transient, with its own operating point, that steps through codes."""
         if not 0 < len(codes) <= PHASES:
             raise TrimError(f"a run takes 1 to {PHASES} codes, not {len(codes)}")
-        self.supply, self.codes = supply, tuple(codes)
+        self.temperature, self.supply, self.codes = temperature, supply, tuple(codes)
+        self._prepare()
+
+    def _prepare(self):
         padded = self.codes + self.codes[-1:] * (PHASES - len(self.codes))
         for phase, code in enumerate(padded):
             self.session.command(f"alterparam code{phase}={code}")
-        self.session.command(f"alterparam vdd={supply:g}")
+        self.session.command(f"alterparam vdd={self.supply:g}")
         self.session.command("reset")
         # reset takes the deck's own temperature back, so set it after
-        self.session.command(f"option temp={temperature:g}")
+        self.session.command(f"option temp={self.temperature:g}")
         self.session.command("alter vheight dc=0")
         self.started = False
         self.phase = 0
@@ -191,7 +199,16 @@ class Bench:
     def _run_until(self, moment):
         self.session.command("delete all")
         self.session.command(f"stop when time > {moment:.9g}")
-        self.session.command("resume" if self.started else f"tran 1n {RUN_LIMIT:g} 0 {MAX_STEP:g}")
+        if self.started:
+            self.session.command("resume")
+        else:
+            try:
+                self.session.command(f"tran 1n {RUN_LIMIT:g} 0 {MAX_STEP:g}")
+            except SimulationError:
+                self.session.command(FINE_OPERATING_POINT)
+                self._prepare()
+                self.session.command(f"stop when time > {moment:.9g}")
+                self.session.command(f"tran 1n {RUN_LIMIT:g} 0 {MAX_STEP:g}")
         self.started = True
         time = self.session.vector("time")
         if time[-1] < moment:

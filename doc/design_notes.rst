@@ -1,0 +1,139 @@
+=============================
+roastrip channel design notes
+=============================
+
+1. Failures met and their fixes
+===============================
+
+Each note below is a failure met while the first cut of the channel was built,
+with its cause and its fix. Figures name the bench and corner that showed
+them. All runs are on the schematic.
+
+1.1 Charge amplifier and followers
+----------------------------------
+
+- The fold nodes sat at 0.62 V, which left X little room at the low end. The
+  nMOS cascode gate diode was too strong, so it was widened to 3/4 um, which
+  drops the fold nodes to 0.51 V.
+- The pMOS cascode XM10 lost saturation at fast_hot (-0.05 V). VCP was too
+  low, so its diode was resized to share the margin between the mirror and
+  the cascode.
+- The fold sinks ran 3% low because the contact heads of their short rppd
+  degeneration add more, in proportion, than in the 1/32 replica. The sink
+  resistor was shortened to 9.2 um against 76.8 um in the replica.
+- The 10 uA bias diodes are mirrored 50 times into the tail, and their noise
+  reached IN through the tail and fold nodes (about 290 e). Each bias gate is
+  now filtered by a long triode device into a MOS capacitor, which brings it
+  to about 110 e. The filters settle in about 9 us at power-up.
+- F1's current change was 1.04 to 1.05 times the detector current, because a
+  short load lost current as FB rose. An 80/8 um load brings it to 1.02 in
+  the front-end block bench at tt.
+
+1.2 Shaper
+----------
+
+- The structure of three amplifiers with A3 driving EOUT gave about 1540 e at
+  85 C for the shaper alone, because EOUT carries only 0.107 uV an electron
+  and the last amplifier's noise and kT/C of small capacitors land on it
+  unfiltered. The last pole is now passive (22.5 kOhm into 15 pF and the
+  EOUT load), and A2 carries the whole gain of 2.92. This changes the plan's
+  block contents and is listed for review in the design review record.
+- A divider reference for A2 added about 340 e through its noise gain of
+  four. A2 takes VREF, and a resistor from VDD into its summing node sets the
+  baseline instead.
+- A2 could not source the rising edge at 1.5 pC, which needs about 90 uA
+  above its idle current. A 50 uA pull-up on its output keeps the sink side
+  in class A.
+- One compensation zero could not serve both amplifiers. A2 crossed near
+  280 MHz with 14 degrees. Rz is now 3.7 kOhm with 3.2 pF, the output device
+  is wider, and 7.7 pF on A2's summing node halves its loop gain at high
+  frequency.
+
+1.3 References, comparator and trim DAC
+---------------------------------------
+
+- The VREF pseudo-resistor at zero bias measured 43 TOhm, so the operating
+  point of VREF was set by simulator leakage and did not converge. Its gate
+  follows a 10 nA replica, which holds it at 330 to 470 MOhm over corners.
+- The kit's 55 mOhm plate resistor of cap_cmim on a high-impedance node drove
+  the operating point to NaN. Every cap_cmim top plate in the bias generator
+  is on VDD or VSS.
+- A cascoded constant-gm core failed to converge at some corners. A simple
+  core of long devices with cascoded outputs replaced it.
+- On a 1 ms supply ramp VREF froze 43 mV low when the bypass opened, because
+  the first core moved 5%/V with the supply. The bypass timer is now held in
+  reset until the raw reference passes about 1.1 V.
+- The VTRI servo oscillated at slow_cold, where the replica MS is near
+  saturation and its gain rises. Its output mirrors run at a quarter of the
+  pair current with 2 pF as the dominant pole.
+- A one-stage VRF error amplifier had an offset that moved with VRF, giving
+  3% error on R_f. A two-stage amplifier fixed it.
+- With the DAC switches in the sink sources, a 7 to 0 code change pulled
+  98 fC out of FBR. The bit currents are now steered to VDD (5 fC).
+- Strong positive feedback in the comparator's loads gave a 25 ns delay. A
+  ratio of 0.36, a wide short pair and a first inverter that trips near 1 V
+  give 14.8 ns at 100 mV overdrive (comparator block bench, tt).
+
+1.4 Whole channel
+-----------------
+
+- The operating point of the whole channel did not converge, while the
+  blocks alone did. Newton steps swing the VRF servo, which turns R_f off and
+  leaves the CSA without its DC path. Every analysis now starts from the end
+  of a 200 us pseudo-transient (ngspice's optran), set once in the sign-off
+  configuration.
+- With a supply ramp in that pseudo-transient, ngspice holds every DC current
+  source at zero for the operating point and the whole run, so the channel
+  benches first ran without detector leakage. The ramp is off.
+- The trim search spent 85% of its time on operating points, one for each of
+  27 transients, about 7 CPU minutes a sample. All trials at one temperature
+  and supply now share one transient, paused after each pulse. A PWL altered
+  during a pause loses its breakpoints, so a pulse could be stepped over, and
+  an altered pin source stops the run. The pulses therefore come from a fixed
+  gate source whose height is a DC level set between trials, and the trim
+  pins follow a schedule written into the deck. A sample now takes about
+  70 s.
+- The trigger fires near 1.22 times the DAC current with 100 ns pulses, not
+  at the DAC current over 1.15 as planned, because SENSE settles with a time
+  constant of several tens of ns and the comparator needs overdrive to fire
+  within the pulse. With the planned codes the untrimmed error at tt was
+  +0.23 to +0.34 uA and samples reached code 0. The DAC unit is now 0.08 uA
+  and its offset 0.16 uA, which gives a threshold step near 0.1 uA centred
+  on 0.5 uA.
+- The pseudo-transient operating point failed on 2 of 30 mismatch samples at
+  tt with a time step too small, while nodes sat beyond the rails. The trim
+  search retries such a sample with a 20 ns step, which converged on the
+  sample that was tried.
+- rise.sp first read F1's current in MS, whose drain was still moving at the
+  end of the pulse, and gave a ratio of 0.89. F1's own drain current gives
+  1.04 (rise.sp, tt).
+
+2. Open findings
+================
+
+These were met in the first cut and are not mended yet. Each is listed in
+signoff/pending where it touches a row.
+
+- ENC is 1094 e at tt and 85 C (enc.sp), against 1000 e. The shaper's later
+  stages give 583 e and stage 1 gives 493 e, against the plan's 100 e and
+  365 e.
+- Start-up takes 183 us after a 1 us ramp at tt (startup.sp). VRF is the
+  slowest reference, then IBF and the comparator's current.
+- MS runs close to saturation at 0.80 V with 25 uA (VDS,sat near 0.91 V at
+  tt). At slow_cold after 1.5 pC, SENSE drifts from 0.82 V up to FB within
+  8 us, F1 leaves saturation, C_f stops closing the loop and OUT falls below
+  its baseline. tail.sp at slow_cold reads -38% and channel.sp counts one
+  error there.
+- The gain at slow_cold is 0.447 mV/fC (gain.sp), below 0.45, as design
+  review finding 1 predicted.
+- At fast_hot, the code chosen at 27 C and 3.3 V leaves errors down to
+  -0.165 uA (trim, 30 samples), and some samples still choose code 0. The
+  drift after trim and the dependence of the trigger on the SENSE time
+  constant are still to be mended.
+- At slow_cold, 11 of 30 trim samples stopped with a time step too small at
+  IN during the search (trim, before the DAC was re-centred).
+- OUT couples into VRF through the gate capacitance of the ten R_pz units and
+  R_f. VRF moves by 13% of the OUT step at tt and by 0.26 V at slow_cold.
+- The start-up pull-up XMW in the bias generator has its gate on VSS, so it
+  sees 3.6 V gate-source at fast_hot, above the 3.3 V rating of an analog
+  device (channel.sp, fast_hot).
