@@ -99,7 +99,7 @@ review.
        hours for 90 samples, which fills CI.
      - medium
      - Bisect at two codes, interpolate, bisect once more at the chosen code.
-     - trim.py prints the transients it ran (25 a sample). Every trial at
+     - trim.py prints the trials it ran (25 a sample). Every trial at
        one temperature and supply shares one transient, which takes a sample
        to about 70 s of CPU at tt. Still to run: one sample timed at
        slow_cold, where 11 of 30 samples stopped with a time step too small.

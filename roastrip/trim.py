@@ -24,6 +24,7 @@ CODES = range(8)
 SEARCH_UA = (0.0, 1.6)
 WIDEST_UA = 3.2
 NARROW_UA = 0.25
+PROBE_RESOLUTION_UA = 0.02
 
 # One transient carries every trial at a condition. A gate source opens a
 # 100 ns pulse every TRIAL_SPACING, and its height is a DC source that is set
@@ -49,7 +50,6 @@ MAX_STEP = 500e-9
 # some mismatch samples. It is tried once more with a finer step, which takes
 # about twice as long.
 FINE_OPERATING_POINT = "optran 0 0 0 20n 200u 0"
-PROBE_RESOLUTION_UA = 0.02
 
 CIRCUIT_FILES = ("benches/detector.spice", "circuits/follower_bank.spice", "circuits/frontend.spice", "circuits/shaper.spice", "circuits/channel.spice")
 
@@ -160,7 +160,7 @@ class Bench:
 
     def __init__(self, session):
         self.session = session
-        self.runs = 0
+        self.trials = 0
         self.codes = ()
 
     def start(self, temperature, supply, codes):
@@ -222,7 +222,7 @@ class Bench:
         self.session.command(f"alter vheight dc={amplitude_ua * 1e-6:.9g}")
         time, tout = self._run_until(onset + DECISION_TIME)
         self.session.command("alter vheight dc=0")
-        self.runs += 1
+        self.trials += 1
         self.slot += 1
         return fired(time, tout, self.supply, onset)
 
@@ -297,7 +297,7 @@ def main():
     print(f"code_at_rail = {int(result.code in (CODES[0], CODES[-1]))}")
     for code, value in zip(PROBE_CODES, result.probe_thresholds_ua):
         print(f"probe_code{code}_ua = {value:.4f}")
-    print(f"transients = {bench.runs}")
+    print(f"trials = {bench.trials}")
     return 0 if all(map(math.isfinite, (result.error_ua, result.untrimmed_error_ua))) else 1
 
 

@@ -103,7 +103,7 @@ class LinearChannel:
 
     def __init__(self, offset, step, drift=0.0):
         self.offset, self.step, self.drift = offset, step, drift
-        self.code, self.runs, self.started = trim.DEFAULT_CODE, 0, []
+        self.code, self.trials, self.started = trim.DEFAULT_CODE, 0, []
 
     def start(self, temperature, supply, codes):
         self.temperature, self.supply, self.codes = temperature, supply, codes
@@ -114,7 +114,7 @@ class LinearChannel:
         pass
 
     def fires(self, amplitude):
-        self.runs += 1
+        self.trials += 1
         shift = 0.0 if (self.temperature, self.supply) == (trim.TRIM_TEMP, trim.TRIM_VDD) else self.drift
         return amplitude >= self.offset + self.step * self.code + shift
 
