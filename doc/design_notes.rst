@@ -122,7 +122,7 @@ signoff/pending where it touches a row.
 - MS runs close to saturation at 0.80 V with 25 uA (VDS,sat near 0.91 V at
   tt). At slow_cold after 1.5 pC, SENSE drifts from 0.82 V up to FB within
   8 us, F1 leaves saturation, C_f stops closing the loop and OUT falls below
-  its baseline. tail.sp at slow_cold reads -38% and channel.sp counts one
+  its baseline. tail.sp at slow_cold reads -39.5% and channel.sp counts one
   error there.
 - The gain at slow_cold is 0.447 mV/fC (gain.sp), below 0.45, as design
   review finding 1 predicted.
@@ -130,8 +130,9 @@ signoff/pending where it touches a row.
   -0.165 uA (trim, 30 samples), and some samples still choose code 0. The
   drift after trim and the dependence of the trigger on the SENSE time
   constant are still to be mended.
-- At slow_cold, 11 of 30 trim samples stopped with a time step too small at
-  IN during the search (trim, before the DAC was re-centred).
+- At slow_cold, 13 of 30 trim samples give no value (8 stop with a time step
+  too small at IN, 5 never fire up to 3.2 uA), and 11 of the other 17 miss
+  the row by up to 2.66 uA. The SENSE drift above is the likely cause.
 - OUT couples into VRF through the gate capacitance of the ten R_pz units and
   R_f. VRF moves by 13% of the OUT step at tt and by 0.26 V at slow_cold.
 - The start-up pull-up XMW in the bias generator has its gate on VSS, so it

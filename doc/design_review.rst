@@ -101,8 +101,9 @@ review.
      - Bisect at two codes, interpolate, bisect once more at the chosen code.
      - trim.py prints the trials it ran (25 a sample). Every trial at
        one temperature and supply shares one transient, which takes a sample
-       to about 70 s of CPU at tt. Still to run: one sample timed at
-       slow_cold, where 11 of 30 samples stopped with a time step too small.
+       to about 70 s of CPU at tt. The whole sign-off run took 20 minutes
+       on 8 cores. Still to run: one sample timed at slow_cold, where 13 of
+       30 samples give no value.
    * - 9
      - At 3.6 V the comparator's output stage and the trim switches see the
        full supply on their gate oxide, above the 3.3 V rating, and no row
