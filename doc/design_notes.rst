@@ -22,24 +22,26 @@ them. All runs are on the schematic.
   degeneration add more, in proportion, than in the 1/32 replica. The sink
   resistor was shortened to 9.2 um against 76.8 um in the replica.
 - The 10 uA bias diodes are mirrored 50 times into the tail, and their noise
-  reached IN through the tail and fold nodes (about 290 e). Each bias gate is
-  now filtered by a long triode device into a MOS capacitor, which brings it
-  to about 110 e. The filters settle in about 9 us at power-up.
+  reached IN through the tail and fold nodes (about 290 e in a .noise
+  estimate of the front end alone at tt and 85 C, run outside the project's
+  benches). Each bias gate is now filtered by a long triode device into a MOS
+  capacitor, which brings it to about 110 e in the same estimate. The filters settle in about 9 us at power-up.
 - F1's current change was 1.04 to 1.05 times the detector current, because a
-  short load lost current as FB rose. An 80/8 um load brings it to 1.02 in
-  the front-end block bench at tt.
+  short load lost current as FB rose (front-end block bench, tt). An 80/8 um
+  load brings it to 1.02 in the same bench.
 
 1.2 Shaper
 ----------
 
 - The structure of three amplifiers with A3 driving EOUT gave about 1540 e at
-  85 C for the shaper alone, because EOUT carries only 0.107 uV an electron
+  85 C for the shaper alone in a behavioural model of that structure (not a
+  bench of the project), because EOUT carries only 0.107 uV an electron
   and the last amplifier's noise and kT/C of small capacitors land on it
   unfiltered. The last pole is now passive (22.5 kOhm into 15 pF and the
   EOUT load), and A2 carries the whole gain of 2.92. This changes the plan's
   block contents and is listed for review in the design review record.
 - A divider reference for A2 added about 340 e through its noise gain of
-  four. A2 takes VREF, and a resistor from VDD into its summing node sets the
+  four (shaper block bench noise estimate at tt and 85 C). A2 takes VREF, and a resistor from VDD into its summing node sets the
   baseline instead.
 - A2 could not source the rising edge at 1.5 pC, which needs about 90 uA
   above its idle current. A 50 uA pull-up on its output keeps the sink side

@@ -77,7 +77,7 @@ def main():
         scale = float((folder / "enc_scale.txt").read_text().split()[0])
         if not scale > 0:
             raise NoiseTableError(f"the EOUT peak per electron is {scale:g} V")
-        shares = grouped(device_noise({name: value for name, value in totals.items()}))
+        shares = grouped(device_noise(totals))
     except (OSError, ValueError, IndexError) as problem:
         print(f"enc: {problem}", file=sys.stderr)
         return 1

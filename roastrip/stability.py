@@ -4,7 +4,6 @@
 
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
