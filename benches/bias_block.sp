@@ -16,7 +16,7 @@ bias_block: references, output compliance and start-up of the bias generator
 
 Vdd     vdd  0 pwl(0 0 {tramp} {vdd})
 Vbias   vdd  vddb 0
-Xbias   vddb 0 ibcsa ibf ibsh ibcmp ibdac vref vrf vtri bias
+Xbias   vddb 0 ibcsa ibf ibsh ibbl ibcmp ibdac vref vrf vtri bias
 
 * ----------------------------------------------------------------------------
 * Loads standing in for the channel
@@ -29,6 +29,8 @@ Vf      vdd  pf 0
 XLF     ibf ibf pf pf sg13_hv_pmos w=4u l=2u
 Vsh     vdd  psh 0
 XLSH    ibsh ibsh psh psh sg13_hv_pmos w=8u l=2u
+Vbl     vdd  pbl 0
+XLBL    ibbl ibbl pbl pbl sg13_hv_pmos w=4u l=2u
 
 * comparator idling low, and the DAC at code 000 into FBR at 2.0 V
 Vcmp    icmp ibcmp 0
@@ -72,13 +74,15 @@ Vlo1    vdd lo1 1.2
 Vlo2    vdd lo2 1.2
 Vlo3    vdd lo3 1.2
 Vlo4    vdd lo4 1.2
-Xlow    vdd 0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 bias
+Vlo9    vdd lo9 1.2
+Xlow    vdd 0 lo1 lo2 lo3 lo9 lo4 lo5 lo6 lo7 lo8 bias
 Vlo5    lo5 0 0.8
 Vhi1    vdd hi1 0.6
 Vhi2    vdd hi2 0.6
 Vhi3    vdd hi3 0.6
 Vhi4    vdd hi4 0.6
-Xhigh   vdd 0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 bias
+Vhi9    vdd hi9 0.6
+Xhigh   vdd 0 hi1 hi2 hi3 hi9 hi4 hi5 hi6 hi7 hi8 bias
 Vhi5    hi5 0 0.8
 
 .control

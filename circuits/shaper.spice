@@ -2,7 +2,7 @@
 * shaper.spice   CR-RC2 shaper with pole-zero cancellation
 * ============================================================================
 
-.subckt shaper OUT EOUT VREF VRF IBSH VDD VSS
+.subckt shaper OUT EOUT VREF VRF IBSH IBBL VDD VSS
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -12,6 +12,7 @@
 XMP0  IBSH IBSH VDD  VDD  sg13_hv_pmos w=10u l=1u ng=2    $ 10 uA, 5 um fingers as in the amplifiers
 XMP1  NB   IBSH VDD  VDD  sg13_hv_pmos w=10u l=1u ng=2    $ 10 uA into the sink diode
 XMP2  V2   IBSH VDD  VDD  sg13_hv_pmos w=50u l=1u ng=10   $ 50 uA, see stage 2
+XMPB  IBBL IBBL VDD  VDD  sg13_hv_pmos w=10u l=1u ng=2    $ 5 uA, temperature-flat, for the baseline
 
 * amplifier bias sinks
 XMN0  NB   NB   VSS  VSS  sg13_hv_nmos w=10u l=4u ng=5    $ 2 uA a finger
