@@ -33,6 +33,14 @@ save all @i.xdetector.isignal[current]
 tran 2n 47u 0 10n
 write channel.raw
 listing expand > listing.txt
+
+* VRF at the full-scale event
+meas tran vrf_base find v(xchannel.vrf) at=0.95u
+meas tran vrf_high max  v(xchannel.vrf) from=1u to=10u
+meas tran vrf_low  min  v(xchannel.vrf) from=1u to=10u
+let vrf_rise_mv = 1000 * (vrf_high - vrf_base)
+let vrf_fall_mv = 1000 * (vrf_base - vrf_low)
+print vrf_rise_mv vrf_fall_mv
 .endc
 
 .end

@@ -2,7 +2,7 @@
 * bias.spice   self-biased references with start-up
 * ============================================================================
 
-.subckt bias VDD VSS IBCSA IBF IBSH IBBL IBCMP IBDAC VREF VRF VTRI
+.subckt bias VDD VSS IBCSA IBF IBSH IBBL IBCMP IBDAC VREF VRF VTRI START_N
 
 * ----------------------------------------------------------------------------
 * Constant-gm core
@@ -28,7 +28,9 @@ XMPB   pcasc pcasc VDD VDD sg13_hv_pmos w=1u   l=8u          $ 0.45 V over a cas
 * Start-up
 * ----------------------------------------------------------------------------
 
-XMW    start VSS   VDD VDD sg13_hv_pmos w=0.5u l=100u       $ 0.5 uA pull-up
+* The diode keeps the gate-source voltage of XMW under 3.3 V at 3.6 V.
+XMWD   wsource wsource VDD VDD sg13_hv_pmos w=0.5u l=10u    $ drop near 0.8 V
+XMW    start VSS wsource wsource sg13_hv_pmos w=0.5u l=100u $ 0.5 uA pull-up
 XMD    start ngate VSS VSS sg13_hv_nmos w=2u   l=2u          $ beats XMW at 5 uA
 XMK1   pgate start VSS VSS sg13_hv_nmos w=1u   l=1u          $ kick
 
@@ -84,22 +86,27 @@ XMOCD  IBDAC pcasc  pmidd VDD sg13_hv_pmos w=2u   l=2u      $ cascode
 * VREF, a fixed drop below VDD with its filter
 * ----------------------------------------------------------------------------
 
-* The sink carries the 5 uA of the drop plus the 1.2 uA that the VRF replica
+* The sink carries the 10 uA of the drop plus the 1.2 uA that the VRF replica
 * returns into vref_raw.
-XRD    VDD vref_raw VSS rppd w=1u l=1062u                    $ 274 kOhm, 1.4 V
-XMND   dmid flat_n VSS  VSS sg13_hv_nmos w=24.8u l=4u ng=4   $ 6.2 uA
-XMNCD  vref_raw ncasc dmid VSS sg13_hv_nmos w=12.4u l=2u ng=2 $ cascode
+XRD    VDD vref_raw VSS rppd w=1u l=531u                     $ 137 kOhm, 1.4 V
+XMND   dmid flat_n VSS  VSS sg13_hv_nmos w=44.8u l=4u ng=8   $ 11.2 uA
+XMNCD  vref_raw ncasc dmid VSS sg13_hv_nmos w=22.4u l=2u ng=4 $ cascode
 
-* Pseudo-resistor of about 400 MOhm, 20 Hz with 20 pF. Its gate is biased by
+* The replica units' gate charge would move vref_raw, and with it
+* rf_target, when VRF moves. The capacitor holds vref_raw still.
+XCRAW  VDD vref_raw cap_cmim w=58u l=58u                     $ 5 pF
+XCRAW2 VDD vref_raw cap_cmim w=58u l=58u                     $ 5 pF
+
+* Pseudo-resistor of about 1.6 GOhm, 5 Hz with 20 pF. Its gate is biased by
 * a 10 nA replica. At zero bias the device spans several decades over the
 * corners and reaches tens of TOhm at tt, where the operating point of VREF
 * is then set by the simulator's leakage terms.
 XMNR   pseudo_gate flat_n VSS VSS sg13_hv_nmos w=0.5u l=100u $ 10 nA
 XMPR0  pseudo_gate pseudo_gate vref_raw vref_raw sg13_hv_pmos w=9u  l=1u ng=2 $ 90 x XMPR1
-XMPR1  VREF pseudo_gate vref_raw vref_raw sg13_hv_pmos w=1u l=10u
+XMPR1  VREF pseudo_gate vref_raw vref_raw sg13_hv_pmos w=1u l=40u $ about 1.6 GOhm, 5 Hz
 
 * bypass, held on by the start-up timer
-XMBY   VREF bypass_n vref_raw vref_raw sg13_hv_pmos w=2u l=1u $ 0.2 us with 20 pF
+XMBY   VREF START_N vref_raw vref_raw sg13_hv_pmos w=2u l=1u $ 0.2 us with 20 pF
 
 * 20 pF to VDD, so VREF keeps its drop through supply steps. The top plate
 * goes on VDD, because the kit's 55 mOhm plate resistor on a high-impedance
@@ -130,16 +137,22 @@ XRF8   rf_source vref_raw VRF rf_unit
 XRF9   rf_source vref_raw VRF rf_unit
 XRF10  rf_source vref_raw VRF rf_unit
 
-* Two stages, so the first stage stays balanced whatever level VRF takes,
-* and the nMOS output lets VRF rest at VSS where the servo runs out of range.
-XMT1   rf_tail flat_p VDD VDD sg13_hv_pmos w=2u l=2u         $ 1 uA tail
-XMEA   rf_diode rf_source rf_tail rf_tail sg13_hv_pmos w=4u l=2u $ pair
-XMEB   rf_amp   rf_target rf_tail rf_tail sg13_hv_pmos w=4u l=2u $ pair
-XMEL1  rf_diode rf_diode VSS VSS sg13_hv_nmos w=2u l=4u      $ load
-XMEL2  rf_amp   rf_diode VSS VSS sg13_hv_nmos w=2u l=4u      $ load
-XMEC   VRF rf_amp VSS VSS sg13_hv_nmos w=4u l=4u             $ density of XMEL2
-XMEP   VRF flat_p VDD VDD sg13_hv_pmos w=2u l=2u             $ 1 uA load
-XCC    VRF rf_amp cap_cmim w=26u l=26u                       $ 1 pF Miller
+* One stage into 20 pF, so VRF is the dominant pole. The replica moves
+* rf_source by only a few percent of VRF at DC, so the pair runs at 20 uA
+* to settle within a few us. The gate charge that an OUT step pushes through
+* the eleven units lands on the capacitor. The series resistor keeps the
+* pseudo-transient operating point converging, which stops at its first
+* steps with the capacitor straight on VRF.
+XMT1   rf_tail  flat_p    VDD     VDD     sg13_hv_pmos w=40u l=2u ng=8  $ 20 uA tail
+XMEA   rf_diode rf_target rf_tail rf_tail sg13_hv_pmos w=40u l=2u ng=8  $ pair, weak inversion
+XMEB   VRF      rf_source rf_tail rf_tail sg13_hv_pmos w=40u l=2u ng=8  $ pair
+XMEL1  rf_diode rf_diode  VSS     VSS     sg13_hv_nmos w=16u l=4u ng=4  $ mirror
+XMEL2  VRF      rf_diode  VSS     VSS     sg13_hv_nmos w=16u l=4u ng=4  $ mirror
+XRVR   VRF      vrf_cap   VSS     rppd w=1u l=7.5u                      $ 2 kOhm, isolates the capacitor
+XCVR1  VSS      vrf_cap   cap_cmim w=57.7u l=57.7u                      $ 5 pF a unit, top plate on VSS
+XCVR2  VSS      vrf_cap   cap_cmim w=57.7u l=57.7u
+XCVR3  VSS      vrf_cap   cap_cmim w=57.7u l=57.7u
+XCVR4  VSS      vrf_cap   cap_cmim w=57.7u l=57.7u
 
 * ----------------------------------------------------------------------------
 * VTRI servo
@@ -161,10 +174,10 @@ XMVU   tri_up   drain_ref tri_tail tri_tail sg13_hv_pmos w=8u l=2u $ pair
 XMVD   tri_down ms_drain  tri_tail tri_tail sg13_hv_pmos w=8u l=2u $ pair
 XMNU   tri_up   tri_up   VSS VSS sg13_hv_nmos w=8u l=4u ng=2 $ 4 x XMNU2
 XMNDN  tri_down tri_down VSS VSS sg13_hv_nmos w=8u l=4u ng=2 $ 4 x XMND3
-XMNU2  tri_mirror tri_up VSS VSS sg13_hv_nmos w=2u l=4u      $ 0.125 uA
-XMPO   tri_mirror tri_mirror VDD VDD sg13_hv_pmos w=2u l=2u  $ 1:1
-XMPO2  VTRI tri_mirror VDD VDD sg13_hv_pmos w=2u l=2u        $ 1:1
-XMND3  VTRI tri_down VSS VSS sg13_hv_nmos w=2u l=4u          $ 0.125 uA
+XMNU2  tri_mirror tri_up VSS VSS sg13_hv_nmos w=8u l=4u ng=2 $ 0.5 uA
+XMPO   tri_mirror tri_mirror VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ 1:1
+XMPO2  VTRI tri_mirror VDD VDD sg13_hv_pmos w=8u l=2u ng=2  $ 1:1
+XMND3  VTRI tri_down VSS VSS sg13_hv_nmos w=8u l=4u ng=2    $ 0.5 uA
 XCVT   VSS VTRI cap_cmim w=37u l=37u                         $ 2 pF, dominant pole
 
 * clamp, conducts above vref_raw + |Vth|, about VDD - 0.7 V
@@ -183,8 +196,8 @@ XMTC   timer flat_p VDD VDD sg13_hv_pmos w=2u l=20u          $ 0.1 uA
 XCT    VSS timer cap_cmim w=45u l=45u                        $ 3 pF, 40 us
 XMG1P  timer_n timer VDD VDD sg13_hv_pmos w=1u l=1u          $ logic, full supply
 XMG1N  timer_n timer VSS VSS sg13_hv_nmos w=1u l=1u
-XMG2P  bypass_n timer_n VDD VDD sg13_hv_pmos w=1u l=1u
-XMG2N  bypass_n timer_n VSS VSS sg13_hv_nmos w=1u l=1u
+XMG2P  START_N timer_n VDD VDD sg13_hv_pmos w=1u l=1u
+XMG2N  START_N timer_n VSS VSS sg13_hv_nmos w=1u l=1u
 
 * ----------------------------------------------------------------------------
 * Wire loads, estimate
@@ -206,5 +219,6 @@ XCW12  flat_p   VSS cparasitic c=10f
 XCW13  vref_raw VSS cparasitic c=15f
 XCW14  rf_source VSS cparasitic c=10f
 XCW15  ms_drain VSS cparasitic c=10f
+XCW17  START_N  VSS cparasitic c=10f
 
 .ends bias

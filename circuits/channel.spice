@@ -5,10 +5,10 @@
 .subckt channel IN EOUT TOUT TRIM0 TRIM1 TRIM2 VDD VSS
 
 * references
-Xbias       VDD VSS IBCSA IBF IBSH IBBL IBCMP IBDAC VREF VRF VTRI bias
+Xbias       VDD VSS IBCSA IBF IBSH IBBL IBCMP IBDAC VREF VRF VTRI START_N bias
 
 * charge amplifier, followers and sense triodes
-Xfrontend   IN VREF OUT SENSE THR FBR IBCSA IBF VRF VTRI VDD VSS frontend
+Xfrontend   IN VREF OUT SENSE THR FBR IBCSA IBF VRF VTRI START_N VDD VSS frontend
 
 * energy path
 Xshaper     OUT EOUT VREF VRF IBSH IBBL VDD VSS shaper
@@ -31,5 +31,6 @@ XCW9  OUT   VSS cparasitic c=40f
 XCW10 SENSE VSS cparasitic c=15f
 XCW11 THR   VSS cparasitic c=15f
 XCW12 FBR   VSS cparasitic c=10f
+XCW14 START_N VSS cparasitic c=30f
 
 .ends channel

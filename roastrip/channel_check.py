@@ -26,6 +26,8 @@ PEAK_WINDOW_US = (0.7, 1.3)
 RETURN_AFTER_US = 15
 RETURN_LIMIT_PCT = 1.0
 BASELINE_US = 0.5
+EOUT_MV_PER_FC = 0.667
+EOUT_BAND_PCT = 20
 
 
 class ChannelCheckError(ValueError):
@@ -120,7 +122,7 @@ def check(plot):
 
 
 def judge_shape(plot, event, name, figures):
-    """EOUT peak time and return to baseline of one large event; the number of faults."""
+    """EOUT peak time, amplitude and return to baseline of one large event; the number of faults."""
     time, eout = plot["time"], plot[EOUT]
     before = (time >= event.onset - BASELINE_US * 1e-6) & (time <= event.onset)
     if not before.any():
@@ -140,8 +142,11 @@ def judge_shape(plot, event, name, figures):
     figures[f"{name}_peak_us"] = peak_us
     figures[f"{name}_residual_pct"] = residual_pct
     figures[f"{name}_gain_mv_per_fc"] = 1000 * out_step / (event.charge * 1e15)
+    energy_gain = 1000 * amplitude / (event.charge * 1e15)
+    figures[f"{name}_eout_mv_per_fc"] = energy_gain
     low, high = PEAK_WINDOW_US
-    return int(not low <= peak_us <= high) + int(abs(residual_pct) > RETURN_LIMIT_PCT)
+    wrong_gain = abs(energy_gain / EOUT_MV_PER_FC - 1) > EOUT_BAND_PCT / 100
+    return int(not low <= peak_us <= high) + int(abs(residual_pct) > RETURN_LIMIT_PCT) + int(wrong_gain)
 
 
 def main():

@@ -23,15 +23,21 @@ class Site:
     path: str
 
 
-# Each loop is opened at the output pin of its amplifier, which every path of
-# that loop passes through.
+# Each loop is opened at a pin that every path of that loop passes through:
+# the output of each amplifier, and the input of each servo that reads its
+# replica. The servos live in the bias cell of the sign-off netlist.
+NETLIST = "netlist"
 SITES = (
     Site("csa", "circuits/frontend.spice", "frontend", "XCSA", 2, "xchannel.xfrontend"),
     Site("a1", "circuits/shaper.spice", "shaper", "XA1", 2, "xchannel.xshaper"),
     Site("a2", "circuits/shaper.spice", "shaper", "XA2", 2, "xchannel.xshaper"),
+    Site("vrf", NETLIST, "bias", "XMEB", 1, "xchannel.xbias"),
+    Site("vtri", NETLIST, "bias", "XMVD", 1, "xchannel.xbias"),
 )
+SHAPER_SITES = ("a1", "a2")
+SERVO_SITES = ("vrf", "vtri")
 PLAIN_FILES = ("benches/detector.spice", "benches/loads.spice", "circuits/follower_bank.spice", "circuits/channel.spice")
-SWEEP = "dec 40 1k 1g"
+SWEEP = "dec 40 10 1g"
 
 
 class StabilityError(ValueError):
@@ -97,6 +103,10 @@ def phase_margin(frequency, loop):
     index = below[0]
     phase = numpy.unwrap(numpy.angle(loop))
     phase -= 2 * math.pi * round(phase[0] / (2 * math.pi))
+    turned = numpy.flatnonzero(numpy.abs(phase[:index]) >= math.pi)
+    if turned.size:
+        at = turned[0]
+        raise StabilityError(f"the phase passes 180 degrees at {frequency[at]:.3g} Hz, where |T| is {magnitude[at]:.3g}, before the crossover")
     share = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
     crossing = math.exp(math.log(frequency[index - 1]) + share * (math.log(frequency[index]) - math.log(frequency[index - 1])))
     angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
@@ -107,22 +117,23 @@ def phase_margin(frequency, loop):
 # Bench
 # ----------------------------------------------------------------------------
 
-def probed_files(root, folder):
+def probed_files(root, folder, netlist):
     """Copies of the probed circuit files in folder, and the probe nets of each site."""
+    sources = {NETLIST: Path(netlist)}
     texts, nets = {}, {}
     for site in SITES:
-        text = texts.get(site.file) or Path(root, site.file).read_text()
+        text = texts.get(site.file) or sources.get(site.file, Path(root, site.file)).read_text()
         texts[site.file], nets[site.name] = insert_probe(text, site.subckt, site.instance, site.position, site.name)
     paths = {}
     for name, text in texts.items():
-        paths[name] = Path(folder, Path(name).name)
+        paths[name] = Path(folder, "probed_netlist.spice" if name == NETLIST else Path(name).name)
         paths[name].write_text(text)
     return paths, nets
 
 
-def deck_text(header, netlist, root, probed):
+def deck_text(header, root, probed):
     plain = [Path(root, name) for name in PLAIN_FILES]
-    order = [header, netlist, plain[0], plain[1], plain[2], probed["circuits/frontend.spice"], probed["circuits/shaper.spice"], plain[3]]
+    order = [header, probed[NETLIST], plain[0], plain[1], plain[2], probed["circuits/frontend.spice"], probed["circuits/shaper.spice"], plain[3]]
     lines = ["* loop gains"] + [f'.include "{path}"' for path in order] + [
         "Vdd       vdd 0   {vdd}",
         "Xdetector in      detector",
@@ -157,20 +168,29 @@ def main():
         print(f"stability: {missing.args[0]} is not set; this runs as a signoff command bench", file=sys.stderr)
         return 1
     try:
-        probed, nets = probed_files(Path.cwd(), folder)
+        probed, nets = probed_files(Path.cwd(), folder, netlist)
         deck = folder / "stability.sp"
-        deck.write_text(deck_text(header, netlist, Path.cwd(), probed))
+        deck.write_text(deck_text(header, Path.cwd(), probed))
         session = Session(folder / "ngspice.log")
         session.command(f"source {deck}")
         session.command("op")
-        results = {site.name: measure(session, site, nets[site.name]) for site in SITES}
+        results = {}
+        for site in SITES:
+            try:
+                results[site.name] = measure(session, site, nets[site.name])
+            except StabilityError as problem:
+                print(f"stability: {site.name}: {problem}; no margin is given for this loop", file=sys.stderr)
     except (StabilityError, SimulationError, OSError) as problem:
         print(f"stability: {problem}", file=sys.stderr)
         return 1
     for name, (margin, crossing) in results.items():
         print(f"{name}_pm_deg = {margin:.2f}")
         print(f"{name}_crossover_mhz = {crossing * 1e-6:.4g}")
-    print(f"shaper_pm_deg = {min(results[name][0] for name in ('a1', 'a2')):.2f}")
+
+    # a group's worst margin only where every loop of it was measured
+    for group, names in (("shaper", SHAPER_SITES), ("servo", SERVO_SITES)):
+        if all(name in results for name in names):
+            print(f"{group}_pm_deg = {min(results[name][0] for name in names):.2f}")
     return 0
 
 

@@ -27,14 +27,14 @@ def shaped(time, onset, amplitude, peak=1.0e-6, residual=0.0):
     return body + tail
 
 
-def channel_run(events, tout_edges, code_changes=((0.0, 4),), peak=1.0e-6, residual=0.0, end=END):
+def channel_run(events, tout_edges, code_changes=((0.0, 4),), peak=1.0e-6, residual=0.0, end=END, energy_scale=1.0):
     time = numpy.arange(0, end, STEP)
     current = numpy.zeros_like(time)
     eout = numpy.full_like(time, 0.8)
     out = numpy.full_like(time, 2.0)
     for onset, charge in events:
         current += pulse_current(time, onset, charge)
-        eout += shaped(time, onset, charge / 1.5e-12, peak, residual)
+        eout += shaped(time, onset, energy_scale * charge / 1.5e-12, peak, residual)
         out += 0.5e12 * charge * numpy.exp(-numpy.clip(time - onset - 100e-9, 0, None) / 10e-6) * (time > onset + 100e-9)
     tout = numpy.zeros_like(time)
     for start, stop in tout_edges:
@@ -93,6 +93,20 @@ def test_late_peaks_are_errors_on_both_large_events():
 
 def test_early_peaks_are_errors_too():
     assert channel_check.check(channel_run(GOOD_EVENTS, GOOD_TOUT, GOOD_CODES, peak=0.5e-6))["errors"] == 2
+
+
+def test_a_wrong_energy_gain_is_an_error_on_both_large_events():
+    figures = channel_check.check(channel_run(GOOD_EVENTS, GOOD_TOUT, GOOD_CODES))
+    assert figures["event1_eout_mv_per_fc"] == pytest.approx(0.667, rel=0.01)
+    for scale in (0.5, 1.3):
+        figures = channel_check.check(channel_run(GOOD_EVENTS, GOOD_TOUT, GOOD_CODES, energy_scale=scale))
+        assert figures["event3_eout_mv_per_fc"] == pytest.approx(0.667 * scale, rel=0.01)
+        assert figures["errors"] == 2
+
+
+def test_an_energy_gain_inside_the_band_passes():
+    for scale in (0.85, 1.15):
+        assert channel_check.check(channel_run(GOOD_EVENTS, GOOD_TOUT, GOOD_CODES, energy_scale=scale))["errors"] == 0
 
 
 def test_a_slow_return_is_an_error():

@@ -98,3 +98,11 @@ Rload fb 0 1meg
     expected, _ = stability.phase_margin(numpy.logspace(3, 9, 241), two_poles(numpy.logspace(3, 9, 241), 1000, 10e3, 10e6))
     assert margin == pytest.approx(expected, abs=1.0)
     assert crossing == pytest.approx(7.86e6, rel=0.03)
+
+
+def test_a_phase_that_turns_past_180_degrees_before_the_crossover_is_refused():
+    frequency = numpy.logspace(3, 9, 400)
+    s = 2j * math.pi * frequency
+    loop = 1e4 / ((1 + s / (2 * math.pi * 1e4)) * (1 + s / (2 * math.pi * 1e5)) * (1 + s / (2 * math.pi * 1e6)))
+    with pytest.raises(stability.StabilityError, match="passes 180"):
+        stability.phase_margin(frequency, loop)
