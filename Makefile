@@ -2,20 +2,26 @@
 # Makefile   roastrip channel: main run, sign-off and tests
 # ============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RUN     := build/signoff/roastrip.sim.channel/spec/channel/tt
+PYTHON    ?= python3
+SIGNOFF   ?= signoff
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUN       := build/signoff/roastrip.sim.channel/spec/channel/tt
+CROSSINGS := ss_hot,ff_hot_low,ff_wcs,ss_bcs
+PACKAGES  := numpy pytest matplotlib
 
-.PHONY: all channel plot check signoff test clean
+.PHONY: all tools channel plot check signoff test crossings clean
 
 all: channel plot
+
+# Python packages that the scripts import
+tools:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check $(PACKAGES)
 
 # whole channel at the typical corner
 channel:
 	$(SIGNOFF) sim signoff/roastrip.toml channel --corner tt
 
-plot:
+plot: tools
 	$(PYTHON) -m roastrip.plot $(RUN)/channel.raw build/channel_tt.png
 
 # sign-off on every configuration, then the project's own tests
@@ -26,8 +32,13 @@ signoff:
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-test:
+test: tools
 	$(PYTHON) -m pytest -q tests
+
+# shortest bench of each block at the crossings, failures too
+crossings:
+	-$(SIGNOFF) sim signoff/crossings.toml gain rise tail startup --corner $(CROSSINGS) --out build/crossings
+	$(PYTHON) -m roastrip.crossings build/crossings/spec doc/crossings.rst "make crossings"
 
 clean:
 	rm -rf build

@@ -140,15 +140,16 @@ XRF10  rf_source vref_raw VRF rf_unit
 * One stage into 20 pF, so VRF is the dominant pole. The replica moves
 * rf_source by only a few percent of VRF at DC, so the pair runs at 20 uA
 * to settle within a few us. The gate charge that an OUT step pushes through
-* the eleven units lands on the capacitor. The series resistor keeps the
-* pseudo-transient operating point converging, which stops at its first
-* steps with the capacitor straight on VRF.
+* the eleven units lands on the capacitor. The capacitor hangs behind 2 kOhm,
+* because the pseudo-transient operating point stops with a time step too
+* small at slow_cold and fast_hot with the capacitor straight on VRF.
 XMT1   rf_tail  flat_p    VDD     VDD     sg13_hv_pmos w=40u l=2u ng=8  $ 20 uA tail
 XMEA   rf_diode rf_target rf_tail rf_tail sg13_hv_pmos w=40u l=2u ng=8  $ pair, weak inversion
-XMEB   VRF      rf_source rf_tail rf_tail sg13_hv_pmos w=40u l=2u ng=8  $ pair
+XMEB   rf_out   rf_source rf_tail rf_tail sg13_hv_pmos w=40u l=2u ng=8  $ pair
 XMEL1  rf_diode rf_diode  VSS     VSS     sg13_hv_nmos w=16u l=4u ng=4  $ mirror
-XMEL2  VRF      rf_diode  VSS     VSS     sg13_hv_nmos w=16u l=4u ng=4  $ mirror
-XRVR   VRF      vrf_cap   VSS     rppd w=1u l=7.5u                      $ 2 kOhm, isolates the capacitor
+XMEL2  rf_out   rf_diode  VSS     VSS     sg13_hv_nmos w=16u l=4u ng=4  $ mirror
+XRVO   rf_out   VRF       VSS     rppd w=1u l=0.5u                      $ output lead, where the stability bench opens the loop
+XRVR   VRF      vrf_cap   VSS     rppd w=1u l=7.5u                      $ 2 kOhm
 XCVR1  VSS      vrf_cap   cap_cmim w=57.7u l=57.7u                      $ 5 pF a unit, top plate on VSS
 XCVR2  VSS      vrf_cap   cap_cmim w=57.7u l=57.7u
 XCVR3  VSS      vrf_cap   cap_cmim w=57.7u l=57.7u

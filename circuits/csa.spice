@@ -16,7 +16,7 @@ XMB2  VCN_DIODE  VBP        VDD        VDD        sg13_hv_pmos  w=6u     l=1u   
 * sink gate
 * The replica resistor is long by the contact heads of the short sink
 * resistors, which would otherwise leave the sinks low.
-XMB4  VBN_DIODE  VBN_DIODE  REPLICA    VSS        sg13_hv_nmos  w=6.25u  l=1u             $ 1/33 of XM3
+XMB4  VBN_DIODE  VBN_DIODE  REPLICA    VSS        sg13_hv_nmos  w=6.06u  l=1u             $ 1/33 of XM3
 XRB4  REPLICA    VSS        VSS                   rppd          w=1u     l=120u           $ 33 x XR3 plus heads
 
 * nMOS cascode gate
@@ -25,7 +25,7 @@ XRB5  CASCODE    VSS        VSS                   rppd          w=1u     l=120u 
 
 * pMOS cascode gate
 XMB3  VCP        VCP        VDD        VDD        sg13_hv_pmos  w=3u     l=4u             $ weak diode, VCP near VDD - 1.65 V
-XMB6  VCP        VBN_DIODE  LOAD       VSS        sg13_hv_nmos  w=6.25u  l=1u             $ 10 uA, as XMB4
+XMB6  VCP        VBN_DIODE  LOAD       VSS        sg13_hv_nmos  w=6.06u  l=1u             $ 10 uA, as XMB4
 XRB6  LOAD       VSS        VSS                   rppd          w=1u     l=120u           $ as XRB4
 
 * gate filters
@@ -63,9 +63,9 @@ XM2   FOLD2      VREF       TAIL       TAIL       sg13_hv_pmos  w=2400u  l=0.5u 
 * ----------------------------------------------------------------------------
 
 * degenerated sinks
-XM3   FOLD1      VBN        SINK1      VSS        sg13_hv_nmos  w=206.25u l=1u    ng=33   $ 330 uA, pair plus 55 uA of branch
+XM3   FOLD1      VBN        SINK1      VSS        sg13_hv_nmos  w=200u   l=1u     ng=32   $ 330 uA, pair plus 55 uA of branch
 XR3   SINK1      VSS        VSS                   rppd          w=4u     l=13.73u         $ 0.3 V drop, sink noise near 4kT/R
-XM4   FOLD2      VBN        SINK2      VSS        sg13_hv_nmos  w=206.25u l=1u    ng=33   $ as XM3
+XM4   FOLD2      VBN        SINK2      VSS        sg13_hv_nmos  w=200u   l=1u     ng=32   $ as XM3
 XR4   SINK2      VSS        VSS                   rppd          w=4u     l=13.73u         $ as XR3
 
 * nMOS cascodes

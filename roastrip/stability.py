@@ -24,14 +24,14 @@ class Site:
 
 
 # Each loop is opened at a pin that every path of that loop passes through:
-# the output of each amplifier, and the input of each servo that reads its
-# replica. The servos live in the bias cell of the sign-off netlist.
+# the output of each amplifier and of the VRF servo, and the input of the
+# VTRI servo. The servos live in the bias cell of the sign-off netlist.
 NETLIST = "netlist"
 SITES = (
     Site("csa", "circuits/frontend.spice", "frontend", "XCSA", 2, "xchannel.xfrontend"),
     Site("a1", "circuits/shaper.spice", "shaper", "XA1", 2, "xchannel.xshaper"),
     Site("a2", "circuits/shaper.spice", "shaper", "XA2", 2, "xchannel.xshaper"),
-    Site("vrf", NETLIST, "bias", "XMEB", 1, "xchannel.xbias"),
+    Site("vrf", NETLIST, "bias", "XRVO", 0, "xchannel.xbias"),
     Site("vtri", NETLIST, "bias", "XMVD", 1, "xchannel.xbias"),
 )
 SHAPER_SITES = ("a1", "a2")
