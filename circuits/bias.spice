@@ -2,7 +2,7 @@
 * bias.spice   self-biased references with start-up
 * ============================================================================
 
-.subckt bias VDD VSS IBCSA IBF IBSH IBBL IBCMP IBDAC VREF VRF VTRI START_N
+.subckt bias VDD VSS IBCSA IBF IBSH IBBL IBCMP IBDAC VREF VREFS VRF VTRI START_N
 
 * ----------------------------------------------------------------------------
 * Constant-gm core
@@ -102,7 +102,7 @@ XCRAW2 VDD vref_raw cap_cmim w=58u l=58u                     $ 5 pF
 * corners and reaches tens of TOhm at tt, where the operating point of VREF
 * is then set by the simulator's leakage terms.
 XMNR   pseudo_gate flat_n VSS VSS sg13_hv_nmos w=0.5u l=100u $ 10 nA
-XMPR0  pseudo_gate pseudo_gate vref_raw vref_raw sg13_hv_pmos w=9u  l=1u ng=2 $ 90 x XMPR1
+XMPR0  pseudo_gate pseudo_gate vref_raw vref_raw sg13_hv_pmos w=9u  l=1u ng=2 $ 360 x XMPR1
 XMPR1  VREF pseudo_gate vref_raw vref_raw sg13_hv_pmos w=1u l=40u $ about 1.6 GOhm, 5 Hz
 
 * bypass, held on by the start-up timer
@@ -115,6 +115,17 @@ XCF1   VDD VREF cap_cmim w=58u l=58u
 XCF2   VDD VREF cap_cmim w=58u l=58u
 XCF3   VDD VREF cap_cmim w=58u l=58u
 XCF4   VDD VREF cap_cmim w=58u l=58u
+
+* shaper's own copy
+* The shaper's amplifiers kick their VREF input through the gate capacitance
+* of their pairs, by about 0.6 mV at 1.5 pC. On the CSA's VREF that kick
+* moves IN and adds 4% to the charge gain, so the shaper gets a copy.
+XMPR2  VREFS pseudo_gate vref_raw vref_raw sg13_hv_pmos w=1u l=40u $ as XMPR1
+XMBY2  VREFS START_N vref_raw vref_raw sg13_hv_pmos w=2u l=1u $ as XMBY
+XCS1   VDD VREFS cap_cmim w=58u l=58u
+XCS2   VDD VREFS cap_cmim w=58u l=58u
+XCS3   VDD VREFS cap_cmim w=58u l=58u
+XCS4   VDD VREFS cap_cmim w=58u l=58u
 
 * ----------------------------------------------------------------------------
 * VRF servo
@@ -211,6 +222,7 @@ XCW4   IBF      VSS cparasitic c=20f
 XCW16  IBBL     VSS cparasitic c=20f
 XCW5   IBDAC    VSS cparasitic c=20f
 XCW6   VREF     VSS cparasitic c=30f
+XCW18  VREFS    VSS cparasitic c=30f
 XCW7   VRF      VSS cparasitic c=30f
 XCW8   VTRI     VSS cparasitic c=30f
 XCW9   pgate    VSS cparasitic c=10f
