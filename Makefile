@@ -4,10 +4,11 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN     := build/signoff/roastrip.sim.channel/spec/channel/tt
 
-.PHONY: all channel plot check signoff test clean
+.PHONY: all channel plot layout layout-png check signoff test clean
 
 all: channel plot
 
@@ -18,10 +19,17 @@ channel:
 plot:
 	$(PYTHON) -m roastrip.plot $(RUN)/channel.raw build/channel_tt.png
 
+# drawn front end, csa and follower_bank
+layout:
+	$(KLAYOUT_PYTHON) layout/frontend.py build/layout
+
+layout-png:
+	$(KLAYOUT_PYTHON) layout/frontend.py build/layout --png layout
+
 # sign-off on every configuration, then the project's own tests
 check: signoff test
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

@@ -27,14 +27,4 @@ XF2_8   X  OUT  VSS    IBF  VDD  follower
 XF2_9   X  OUT  VSS    IBF  VDD  follower
 XF2_10  X  OUT  VSS    IBF  VDD  follower
 
-* wire loads, estimate
-* FB must stay under 100 fF besides C_f, because the current into it is
-* sensed as detector current.
-XCW1    X      VSS  cparasitic  c=30f
-XCW2    FB     VSS  cparasitic  c=15f
-XCW3    OUT    VSS  cparasitic  c=30f
-XCW4    SENSE  VSS  cparasitic  c=15f
-XCW5    THR    VSS  cparasitic  c=15f
-XCW6    FBR    VSS  cparasitic  c=15f
-
 .ends follower_bank
