@@ -37,11 +37,11 @@ SIZES = {
         "XMF3":  ("nmos",    0.5,    100,    1,  1),
         "XMC3":  ("nmos",    33,     33,     1,  1),
         "XMT":   ("pmos",    300,    1,      50, 2),
-        "XM1":   ("pmos",    2400,   0.5,    120, 12),
-        "XM2":   ("pmos",    2400,   0.5,    120, 12),
-        "XM3":   ("nmos",    200,    1,      32, 4),
+        "XM1":   ("pmos",    2400,   0.5,    120, 30),
+        "XM2":   ("pmos",    2400,   0.5,    120, 30),
+        "XM3":   ("nmos",    200,    1,      32, 8),
         "XR3":   ("rppd",    4,      9.2,    1,  1),
-        "XM4":   ("nmos",    200,    1,      32, 4),
+        "XM4":   ("nmos",    200,    1,      32, 8),
         "XR4":   ("rppd",    4,      9.2,    1,  1),
         "XM5":   ("nmos",    40,     0.6,    4,  2),
         "XM6":   ("nmos",    40,     0.6,    4,  2),
@@ -250,6 +250,12 @@ class Row:
         return end, right
 
 
+def centroid(units):
+    """ABBA order for units of device A and as many of device B."""
+    assert units % 2 == 0, units
+    return ("ABBA" * units)[:2 * units]
+
+
 def frange(start, stop, step):
     value = start
     while value <= stop + 1e-9:
@@ -377,7 +383,7 @@ def draw_csa():
     # fold sinks, common centroid
     row = Row(drawing, sizes)
     row.dummy("XM3", "VSS", 2)
-    for device in "ABBAABBA":
+    for device in centroid(sizes["XM3"][4]):
         row.mos("XM3", "FOLD1", "VBN", "SINK1") if device == "A" else row.mos("XM4", "FOLD2", "VBN", "SINK2")
     row.dummy("XM3", "VSS", 2)
     rows.append(row)
@@ -391,10 +397,13 @@ def draw_csa():
     rows.append(row)
 
     # input pair, two rows of interleaved units
-    for pattern in ("ABBAABBAABBA", "BAABBAABBAAB"):
+    rows_of_pair = 3
+    pattern = centroid(sizes["XM1"][4] // rows_of_pair)
+    for index in range(rows_of_pair):
+        order = pattern.translate(str.maketrans("AB", "BA")) if index % 2 else pattern
         row = Row(drawing, sizes, well="TAIL")
         row.dummy("XM1", "TAIL", 2)
-        for device in pattern:
+        for device in order:
             row.mos("XM1", "FOLD1", "IN", "TAIL", "TAIL") if device == "A" else row.mos("XM2", "FOLD2", "VREF", "TAIL", "TAIL")
         row.dummy("XM1", "TAIL", 2)
         rows.append(row)
@@ -417,7 +426,7 @@ def draw_csa():
         row.mos("XM7", "LOAD1", "MIRROR", "VDD", "VDD") if device == "A" else row.mos("XM8", "LOAD2", "MIRROR", "VDD", "VDD")
     row.dummy("XM7", "VDD", 1)
     row.dummy("XM9", "VDD", 2)
-    for device in "ABBAABBA":
+    for device in centroid(sizes["XM9"][4]):
         row.mos("XM9", "X", "VCP", "LOAD1", "VDD") if device == "A" else row.mos("XM10", "MIRROR", "VCP", "LOAD2", "VDD")
     row.dummy("XM9", "VDD", 2)
     rows.append(row)
