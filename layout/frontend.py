@@ -55,8 +55,8 @@ SIZES = {
     },
     "follower_bank": {
         "XMBF":  ("pmos",    16,     8,      2,  1),
-        "XMS":   ("nmos",    6,      20,     1,  2),
-        "XMR":   ("nmos",    6,      20,     1,  2),
+        "XMS":   ("nmos",    6,      20,     1,  1),
+        "XMR":   ("nmos",    6,      20,     1,  1),
         "FM1":   ("pmos",    80,     0.5,    8,  1),
         "FM2":   ("pmos",    80,     8,      10, 2),
     },
@@ -151,9 +151,9 @@ class Row:
 
     def mos(self, device, drain, gate, source, body=None):
         kind, width, length, fingers, units = self.sizes[device]
-        assert fingers % units == 0 or fingers == 1, device
+        assert fingers % units == 0, device
         assert (body or self.well or "VSS") == (self.well or "VSS"), device
-        self.items.append((kind, width / units, length, max(1, fingers // units), drain, gate, source))
+        self.items.append((kind, width / units, length, fingers // units, drain, gate, source))
 
     def dummy(self, device, net, fingers=1):
         kind, width, length, total, units = self.sizes[device]
@@ -252,7 +252,7 @@ class Row:
 
 def centroid(units):
     """ABBA order for units of device A and as many of device B."""
-    assert units % 2 == 0, units
+    assert units % 2 == 0 or units == 1, units
     return ("ABBA" * units)[:2 * units]
 
 
@@ -391,7 +391,7 @@ def draw_csa():
     # nMOS cascodes
     row = Row(drawing, sizes)
     row.dummy("XM5", "VSS", 1)
-    for device in "ABBA":
+    for device in centroid(sizes["XM5"][4]):
         row.mos("XM5", "X", "VCN", "FOLD1") if device == "A" else row.mos("XM6", "MIRROR", "VCN", "FOLD2")
     row.dummy("XM5", "VSS", 1)
     rows.append(row)
@@ -422,7 +422,7 @@ def draw_csa():
     # cascoded mirror load, common centroid
     row = Row(drawing, sizes, well="VDD")
     row.dummy("XM7", "VDD", 1)
-    for device in "ABBA":
+    for device in centroid(sizes["XM7"][4]):
         row.mos("XM7", "LOAD1", "MIRROR", "VDD", "VDD") if device == "A" else row.mos("XM8", "LOAD2", "MIRROR", "VDD", "VDD")
     row.dummy("XM7", "VDD", 1)
     row.dummy("XM9", "VDD", 2)
@@ -472,10 +472,10 @@ def draw_follower_bank():
     sizes = SIZES["follower_bank"]
     rows = []
 
-    # sense triodes, interleaved
+    # sense triodes side by side
     row = Row(drawing, sizes)
     row.dummy("XMS", "VSS")
-    for device in "ABBA":
+    for device in centroid(sizes["XMS"][4]):
         row.mos("XMS", "SENSE", "VTRI", "VSS") if device == "A" else row.mos("XMR", "THR", "VTRI", "VSS")
     row.dummy("XMS", "VSS")
     rows.append(row)
@@ -496,7 +496,7 @@ def draw_follower_bank():
     # loads: F1 against its copy, then the ten F2 loads and the bias diode
     row = Row(drawing, sizes, well="VDD")
     row.dummy("FM2", "VDD", 1)
-    for device in "ABBA":
+    for device in centroid(sizes["FM2"][4]):
         row.mos("FM2", "FB", "IBF", "VDD", "VDD") if device == "A" else row.mos("FM2", "FBR", "IBF", "VDD", "VDD")
     row.dummy("FM2", "VDD", 1)
     row.mos("XMBF", "IBF", "IBF", "VDD", "VDD")
