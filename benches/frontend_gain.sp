@@ -18,8 +18,10 @@ XFE       IN VREF OUT SENSE THR FBR IBCSA IBF VRF VTRI VDD 0 frontend
 * Neighbours
 * ----------------------------------------------------------------------------
 
-* shaper input: C_d and R_pz into the virtual ground of A1 at VREF
-Evirtual VIRTUAL 0 VREF 0 1
+* shaper input: C_d and R_pz into the virtual ground of A1, held at the
+* nominal VREF by a source, because an ideal buffer of VREF stalls the
+* pseudo-transient of the operating point
+Vvirtual VIRTUAL 0 {vdd-1.4}
 XCD      OUT VIRTUAL cap_cmim w=115.4u l=115.4u
 XPZ1     OUT VIRTUAL VRF rf_unit
 XPZ2     OUT VIRTUAL VRF rf_unit
@@ -37,12 +39,22 @@ Idac     FBR   0 0.5u
 XCSEN    SENSE 0 cparasitic c=50f
 XCTHR    THR   0 cparasitic c=50f
 
-* Bias outputs of the other blocks are held near the diode voltages of their
-* receivers, so that their cascodes stay in saturation.
-Vibsh    IBSH  0 {vdd-0.9}
-Vibbl    IBBL  0 {vdd-0.9}
-Vibcmp   IBCMP 0 {vdd-0.9}
-Vibdac   IBDAC 0 0.8
+* the other blocks' bias diodes, as in their own netlists
+XMSH     IBSH  IBSH  VDD VDD sg13_hv_pmos w=10u l=1u ng=2
+XMBL     IBBL  IBBL  VDD VDD sg13_hv_pmos w=10u l=1u ng=2
+XMCMP    IBCMP IBCMP VDD VDD sg13_hv_pmos w=5u  l=2u
+XMDAC    IBDAC IBDAC 0   0   sg13_hv_nmos w=15u l=20u ng=15
+
+* wires between the blocks, as in channel.spice
+XCW1     VREF  0 cparasitic c=60f
+XCW2     VRF   0 cparasitic c=60f
+XCW3     VTRI  0 cparasitic c=30f
+XCW4     IBCSA 0 cparasitic c=20f
+XCW5     IBF   0 cparasitic c=20f
+XCW9     OUT   0 cparasitic c=40f
+XCW10    SENSE 0 cparasitic c=15f
+XCW11    THR   0 cparasitic c=15f
+XCW12    FBR   0 cparasitic c=10f
 
 .control
 set num_threads=1
