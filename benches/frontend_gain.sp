@@ -18,10 +18,8 @@ XFE       IN VREF OUT SENSE THR FBR IBCSA IBF VRF VTRI VDD 0 frontend
 * Neighbours
 * ----------------------------------------------------------------------------
 
-* shaper input: C_d and R_pz into the virtual ground of A1, held at the
-* nominal VREF by a source, because an ideal buffer of VREF stalls the
-* pseudo-transient of the operating point
-Vvirtual VIRTUAL 0 {vdd-1.4}
+* shaper input: C_d and R_pz into the virtual ground of A1 at VREF
+Evirtual VIRTUAL 0 VREF 0 1
 XCD      OUT VIRTUAL cap_cmim w=115.4u l=115.4u
 XPZ1     OUT VIRTUAL VRF rf_unit
 XPZ2     OUT VIRTUAL VRF rf_unit
