@@ -57,8 +57,10 @@ SIZES = {
         "XMBF":  ("pmos",    16,     8,      2,  1),
         "XMS":   ("nmos",    6,      20,     1,  1),
         "XMR":   ("nmos",    6,      20,     1,  1),
-        "FM1":   ("pmos",    80,     0.5,    8,  1),
-        "FM2":   ("pmos",    80,     8,      10, 2),
+    },
+    "follower": {
+        "XM1":   ("pmos",    80,     0.5,    8,  1),
+        "XM2":   ("pmos",    80,     8,      10, 2),
     },
 }
 
@@ -277,7 +279,6 @@ class Trunks:
             cursor -= TRUNK_SPACE + width / 2
             self.places[net] = cursor
             cursor -= width / 2
-        self.left = cursor - 1.0
         self.spans = {}
 
     @staticmethod
@@ -396,7 +397,7 @@ def draw_csa():
     row.dummy("XM5", "VSS", 1)
     rows.append(row)
 
-    # input pair, two rows of interleaved units
+    # input pair, interleaved over three rows, every other row swapped
     rows_of_pair = 3
     pattern = centroid(sizes["XM1"][4] // rows_of_pair)
     for index in range(rows_of_pair):
@@ -469,7 +470,7 @@ BANK_PORTS = ["X", "FB", "OUT", "SENSE", "THR", "FBR", "IBF", "VTRI", "VDD", "VS
 
 def draw_follower_bank():
     drawing = Drawing("follower_bank")
-    sizes = SIZES["follower_bank"]
+    sizes = SIZES["follower_bank"] | {f"follower.{name}": size for name, size in SIZES["follower"].items()}
     rows = []
 
     # sense triodes side by side
@@ -482,32 +483,32 @@ def draw_follower_bank():
 
     # follower devices, one well each for F1, its copy and F2
     row = Row(drawing, sizes, well="FB")
-    row.mos("FM1", "SENSE", "X", "FB", "FB")
+    row.mos("follower.XM1", "SENSE", "X", "FB", "FB")
     rows.append(row)
     row = Row(drawing, sizes, well="FBR")
-    row.mos("FM1", "THR", "X", "FBR", "FBR")
+    row.mos("follower.XM1", "THR", "X", "FBR", "FBR")
     rows.append(row)
-    for group in ((1, 2, 3, 4, 5), (6, 7, 8, 9, 10)):
+    for _ in range(2):
         row = Row(drawing, sizes, well="OUT")
-        for _ in group:
-            row.mos("FM1", "VSS", "X", "OUT", "OUT")
+        for _ in range(5):
+            row.mos("follower.XM1", "VSS", "X", "OUT", "OUT")
         rows.append(row)
 
     # loads: F1 against its copy, then the ten F2 loads and the bias diode
+    load = "follower.XM2"
     row = Row(drawing, sizes, well="VDD")
-    row.dummy("FM2", "VDD", 1)
-    for device in centroid(sizes["FM2"][4]):
-        row.mos("FM2", "FB", "IBF", "VDD", "VDD") if device == "A" else row.mos("FM2", "FBR", "IBF", "VDD", "VDD")
-    row.dummy("FM2", "VDD", 1)
+    row.dummy(load, "VDD", 1)
+    for device in centroid(sizes[load][4]):
+        row.mos(load, "FB", "IBF", "VDD", "VDD") if device == "A" else row.mos(load, "FBR", "IBF", "VDD", "VDD")
+    row.dummy(load, "VDD", 1)
     row.mos("XMBF", "IBF", "IBF", "VDD", "VDD")
     rows.append(row)
-    for group in ((1, 2), (3, 4), (5, 6), (7, 8), (9, 10)):
+    for _ in range(5):
         row = Row(drawing, sizes, well="VDD")
-        row.dummy("FM2", "VDD", 1)
-        for _ in group:
-            row.mos("FM2", "OUT", "IBF", "VDD", "VDD")
-            row.mos("FM2", "OUT", "IBF", "VDD", "VDD")
-        row.dummy("FM2", "VDD", 1)
+        row.dummy(load, "VDD", 1)
+        for _ in range(2 * sizes[load][4]):
+            row.mos(load, "OUT", "IBF", "VDD", "VDD")
+        row.dummy(load, "VDD", 1)
         rows.append(row)
 
     nets = ["VSS", "VDD", "X", "FB", "OUT", "SENSE", "THR", "FBR", "IBF", "VTRI"]
