@@ -147,9 +147,10 @@ class Row:
     drains, sources and resistor tops, below for gates and resistor bottoms,
     and a tap strip along either side."""
 
-    def __init__(self, drawing, sizes, well=None):
+    def __init__(self, drawing, sizes, well=None, upper=()):
         self.drawing, self.sizes, self.well = drawing, sizes, well
         self.items = []
+        self.upper = list(upper)
 
     def mos(self, device, drain, gate, source, body=None):
         kind, width, length, fingers, units = self.sizes[device]
@@ -169,7 +170,7 @@ class Row:
         """Draws the row with its lower tap at y. Returns the top of the upper
         tap and the right end of the row."""
         drawing = self.drawing
-        upper, lower = [], []
+        upper, lower = list(self.upper), []
         for kind, _, _, _, drain, gate, source in self.items:
             ups, downs = ([drain], [source]) if kind == "rppd" else ([source, drain], [gate])
             upper += [net for net in ups if net not in upper]
@@ -495,8 +496,10 @@ def draw_follower_bank():
         rows.append(row)
 
     # loads: F1 against its copy, then the ten F2 loads and the bias diode
+    # The VDD line runs between the FB and FBR lines to keep their coupling
+    # off FB.
     load = "follower.XM2"
-    row = Row(drawing, sizes, well="VDD")
+    row = Row(drawing, sizes, well="VDD", upper=["FB", "VDD", "FBR"])
     row.dummy(load, "VDD", 1)
     for device in centroid(sizes[load][4]):
         row.mos(load, "FB", "IBF", "VDD", "VDD") if device == "A" else row.mos(load, "FBR", "IBF", "VDD", "VDD")
