@@ -11,8 +11,8 @@ roastrip front end charge gain on the project's bias
 
 Vdd       VDD 0 {vdd}
 Xdetector IN    detector charge1=200f onset1=1u
-Xbias     VDD 0 IBCSA IBF IBSH IBBL IBCMP IBDAC VREF VRF VTRI bias
-XFE       IN VREF OUT SENSE THR FBR IBCSA IBF VRF VTRI VDD 0 frontend
+Xbias     VDD 0 IBCSA IBF IBSH IBBL IBCMP IBDAC VREF VRF VTRI START_N bias
+XFE       IN VREF OUT SENSE THR FBR IBCSA IBF VRF VTRI START_N VDD 0 frontend
 
 * ----------------------------------------------------------------------------
 * Neighbours
@@ -53,6 +53,7 @@ XCW9     OUT   0 cparasitic c=40f
 XCW10    SENSE 0 cparasitic c=15f
 XCW11    THR   0 cparasitic c=15f
 XCW12    FBR   0 cparasitic c=10f
+XCW14    START_N 0 cparasitic c=30f
 
 .control
 set num_threads=1

@@ -17,32 +17,38 @@ import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev PCells
 # Device sizes, as in circuits/ (w and l in um)
 # ----------------------------------------------------------------------------
 
+# C_f is square, and its side is the one number to retune.
+CF_SIDE = 36.19
+
 # name          kind     w        l       ng  units
 SIZES = {
     "csa": {
         "XMB0":  ("pmos",    6,      1,      1,  1),
         "XMB1":  ("pmos",    6,      1,      1,  1),
         "XMB2":  ("pmos",    6,      1,      1,  1),
-        "XMB4":  ("nmos",    6.25,   1,      1,  1),
-        "XRB4":  ("rppd",    1,      76.8,   1,  1),
+        "XMB4":  ("nmos",    6.06,   1,      1,  1),
+        "XRB4":  ("rppd",    1,      120,    1,  1),
         "XMB5":  ("nmos",    3,      4,      1,  1),
-        "XRB5":  ("rppd",    1,      76.8,   1,  1),
+        "XRB5":  ("rppd",    1,      120,    1,  1),
         "XMB3":  ("pmos",    3,      4,      1,  1),
-        "XMB6":  ("nmos",    6.25,   1,      1,  1),
-        "XRB6":  ("rppd",    1,      76.8,   1,  1),
+        "XMB6":  ("nmos",    6.06,   1,      1,  1),
+        "XRB6":  ("rppd",    1,      120,    1,  1),
         "XMF1":  ("pmos",    0.5,    25,     1,  1),
         "XMC1":  ("pmos",    200,    10,     10, 1),
         "XMF2":  ("nmos",    0.5,    100,    1,  1),
         "XMC2":  ("nmos",    33,     33,     1,  1),
         "XMF3":  ("nmos",    0.5,    100,    1,  1),
         "XMC3":  ("nmos",    33,     33,     1,  1),
-        "XMT":   ("pmos",    300,    1,      50, 2),
+        "XSB1":  ("pmos",    2,      0.5,    1,  1),
+        "XSB2":  ("pmos",    2,      0.5,    1,  1),
+        "XSB3":  ("pmos",    2,      0.5,    1,  1),
+        "XMT":   ("pmos",    330,    1,      55, 5),
         "XM1":   ("pmos",    2400,   0.5,    120, 30),
         "XM2":   ("pmos",    2400,   0.5,    120, 30),
         "XM3":   ("nmos",    200,    1,      32, 8),
-        "XR3":   ("rppd",    4,      9.2,    1,  1),
+        "XR3":   ("rppd",    4,      13.73,  1,  1),
         "XM4":   ("nmos",    200,    1,      32, 8),
-        "XR4":   ("rppd",    4,      9.2,    1,  1),
+        "XR4":   ("rppd",    4,      13.73,  1,  1),
         "XM5":   ("nmos",    40,     0.6,    4,  2),
         "XM6":   ("nmos",    40,     0.6,    4,  2),
         "XM7":   ("pmos",    44,     2,      4,  2),
@@ -50,8 +56,10 @@ SIZES = {
         "XM9":   ("pmos",    80,     0.5,    8,  4),
         "XM10":  ("pmos",    80,     0.5,    8,  4),
         "XCC":   ("cmim",    72,     72,     1,  1),
-        "XCF":   ("cmim",    36.46,  36.46,  1,  1),
+        "XCF":   ("cmim",    CF_SIDE, CF_SIDE, 1,  1),
         "XRF":   ("pmos",    0.5,    100,    1,  1),
+        "XSU":   ("pmos",    0.5,    2,      1,  1),
+        "XSH":   ("pmos",    0.5,    10,     1,  1),
     },
     "follower_bank": {
         "XMBF":  ("pmos",    16,     8,      2,  1),
@@ -81,6 +89,7 @@ LABEL = 25
 
 GAP = 0.8               # active to active inside a row
 ROW_GAP = 4.0           # tap to tap, with NBL.c in mind (3.2 um of unlike nBuLay)
+SHORTEST_ROW = 2.4      # room for the tap contacts of a one-device row
 LEVEL = 0.9             # pitch of the horizontal Metal2 lines
 WIRE = 0.4              # Metal2 line width
 TRUNK = 0.6             # Metal3 trunk width
@@ -210,7 +219,7 @@ class Row:
             top = max(top, active.top)
             span = (span[0] if span else active.left, active.right)
             cursor = active.right + GAP
-        right = cursor - GAP
+        right = max(cursor - GAP, x + SHORTEST_ROW)
 
         # Metal1 down or up to the lines, one via each
         levels = {("lower", net): base - 1.2 - index * LEVEL for index, net in enumerate(lower)}
@@ -352,7 +361,7 @@ def capacitor(drawing, trunks, device, top_net, bottom_net, x, y, sizes, drop):
 # csa
 # ----------------------------------------------------------------------------
 
-CSA_PORTS = ["IN", "VREF", "X", "FB", "OUT", "IBCSA", "VRF", "VDD", "VSS"]
+CSA_PORTS = ["IN", "VREF", "X", "FB", "OUT", "IBCSA", "VRF", "START_N", "VDD", "VSS"]
 
 
 def draw_csa():
@@ -414,11 +423,12 @@ def draw_csa():
     row = Row(drawing, sizes, well="VDD")
     row.mos("XMB0", "IBCSA", "IBCSA", "VDD", "VDD")
     row.mos("XMB1", "VBN_DIODE", "VBP", "VDD", "VDD")
-    row.mos("XMT", "TAIL", "VBP", "VDD", "VDD")
-    row.mos("XMT", "TAIL", "VBP", "VDD", "VDD")
+    for _ in range(sizes["XMT"][4]):
+        row.mos("XMT", "TAIL", "VBP", "VDD", "VDD")
     row.mos("XMB2", "VCN_DIODE", "VBP", "VDD", "VDD")
     row.mos("XMB3", "VCP", "VCP", "VDD", "VDD")
     row.mos("XMF1", "VBP", "VSS", "IBCSA", "VDD")
+    row.mos("XSB1", "VBP", "START_N", "IBCSA", "VDD")
     rows.append(row)
 
     # cascoded mirror load, common centroid
@@ -438,12 +448,19 @@ def draw_csa():
     row.mos("XMC1", "VDD", "VBP", "VDD", "VDD")
     rows.append(row)
 
-    # feedback resistor, its well on OUT
+    # feedback resistor and its start-up shunt, wells on OUT
     row = Row(drawing, sizes, well="OUT")
     row.mos("XRF", "IN", "VRF", "OUT", "OUT")
+    row.mos("XSH", "IN", "START_N", "OUT", "OUT")
     rows.append(row)
 
-    nets = ["VSS", "VDD", "IN", "VREF", "X", "OUT", "IBCSA", "VRF", "TAIL", "FOLD1", "FOLD2", "SINK1",
+    # start-up switches with wells on their sources
+    for device, drain, source in (("XSB2", "VBN", "VBN_DIODE"), ("XSB3", "VCN", "VCN_DIODE"), ("XSU", "IN", "VREF")):
+        row = Row(drawing, sizes, well=source)
+        row.mos(device, drain, "START_N", source, source)
+        rows.append(row)
+
+    nets = ["VSS", "VDD", "IN", "VREF", "X", "OUT", "IBCSA", "VRF", "START_N", "TAIL", "FOLD1", "FOLD2", "SINK1",
             "SINK2", "MIRROR", "LOAD1", "LOAD2", "VBN", "VCN", "VBP", "VCP", "VBN_DIODE", "VCN_DIODE",
             "REPLICA", "CASCODE", "LOAD"]
     trunks = Trunks(drawing, nets, -1.0)
