@@ -2,14 +2,15 @@
 # Makefile   roastrip channel: main run, sign-off and tests
 # ============================================================================
 
-PYTHON    ?= python3
-SIGNOFF   ?= signoff
-CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RUN       := build/signoff/roastrip.sim.channel/spec/channel/tt
-CROSSINGS := ss_hot,ff_hot_low,ff_wcs,ss_bcs
-PACKAGES  := numpy pytest matplotlib
+PYTHON         ?= python3
+SIGNOFF        ?= signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUN            := build/signoff/roastrip.sim.channel/spec/channel/tt
+CROSSINGS      := ss_hot,ff_hot_low,ff_wcs,ss_bcs
+PACKAGES       := numpy pytest matplotlib
 
-.PHONY: all tools channel plot check signoff test crossings clean
+.PHONY: all tools channel plot layout layout-png check signoff test crossings clean
 
 all: channel plot
 
@@ -18,16 +19,23 @@ tools:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check $(PACKAGES)
 
 # whole channel at the typical corner
-channel:
+channel: layout
 	$(SIGNOFF) sim signoff/roastrip.toml channel --corner tt
 
 plot: tools
 	$(PYTHON) -m roastrip.plot $(RUN)/channel.raw build/channel_tt.png
 
+# drawn front end, csa and follower_bank
+layout:
+	$(KLAYOUT_PYTHON) layout/frontend.py build/layout
+
+layout-png:
+	$(KLAYOUT_PYTHON) layout/frontend.py build/layout --png layout
+
 # sign-off on every configuration, then the project's own tests
 check: signoff test
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
