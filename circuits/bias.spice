@@ -145,17 +145,17 @@ XCC    VRF rf_amp cap_cmim w=26u l=26u                       $ 1 pF Miller
 * VTRI servo
 * ----------------------------------------------------------------------------
 
-* replica MS at 25 uA against 0.8 V from the flat current
-XMI3   pmid3 flat_p VDD VDD sg13_hv_pmos w=50u l=2u ng=10    $ 25 uA
-XMIC3  ms_drain pcasc pmid3 VDD sg13_hv_pmos w=40u l=2u ng=10 $ cascode
-XMSR   ms_drain VTRI VSS VSS sg13_hv_nmos w=6u l=20u          $ copy of MS
+* replica MS, half width at half current, against 0.35 V from the flat current
+XMI3   pmid3 flat_p VDD VDD sg13_hv_pmos w=25u l=2u ng=5     $ 12.5 uA
+XMIC3  ms_drain pcasc pmid3 VDD sg13_hv_pmos w=20u l=2u ng=5 $ cascode
+XMSR   ms_drain VTRI VSS VSS sg13_hv_nmos w=3u l=15u          $ half of MS
 XMI4   pmid5 flat_p VDD VDD sg13_hv_pmos w=4u l=2u           $ 2 uA
 XMIC4  drain_ref pcasc pmid5 VDD sg13_hv_pmos w=4u l=2u      $ cascode
-XR08   drain_ref VSS VSS rppd w=1u l=1547u                   $ 398 kOhm, 0.8 V
+XR08   drain_ref VSS VSS rppd w=1u l=673u                    $ 175 kOhm, 0.35 V
 
-* Symmetrical OTA with VTRI as its one high-impedance node. The replica gain
-* rises to about 5 at ss and -40 C, where MS is close to saturation, so the
-* output mirrors run at a quarter of the pair current to keep the margin.
+* Symmetrical OTA with VTRI as its one high-impedance node. The replica stays
+* deep in triode, where its gain from VTRI to ms_drain is below 1, and the
+* output mirrors at a quarter of the pair current keep the crossover low.
 XMT2   tri_tail flat_p VDD VDD sg13_hv_pmos w=2u l=2u        $ 1 uA tail
 XMVU   tri_up   drain_ref tri_tail tri_tail sg13_hv_pmos w=8u l=2u $ pair
 XMVD   tri_down ms_drain  tri_tail tri_tail sg13_hv_pmos w=8u l=2u $ pair

@@ -15,9 +15,10 @@ XMT    tail IB VDD VDD sg13_hv_pmos w=24u l=2u ng=4          $ 24 uA tail
 * Input stage
 * ----------------------------------------------------------------------------
 
-* pair
-XM1    side1 INP tail tail sg13_hv_pmos w=64u l=1u ng=8      $ near weak inversion
-XM2    side2 INM tail tail sg13_hv_pmos w=64u l=1u ng=8      $ as XM1
+* The pair wells are on VDD. SENSE and THR rest near 0.35 V, and without the
+* body effect the tail would sit too close to the load diodes.
+XM1    side1 INP tail VDD sg13_hv_pmos w=64u l=1u ng=8      $ near weak inversion
+XM2    side2 INM tail VDD sg13_hv_pmos w=64u l=1u ng=8      $ as XM1
 
 * The cross-coupled pair at about a third of the diode width raises the gain
 * without hysteresis. The nMOS loads set most of the offset, so their area is

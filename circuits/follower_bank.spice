@@ -12,8 +12,8 @@ XF1     X  FB   SENSE  IBF  VDD  follower
 XF1C    X  FBR  THR    IBF  VDD  follower
 
 * triode sense devices
-XMS     SENSE  VTRI  VSS  VSS  sg13_hv_nmos  w=6u   l=20u
-XMR     THR    VTRI  VSS  VSS  sg13_hv_nmos  w=6u   l=20u
+XMS     SENSE  VTRI  VSS  VSS  sg13_hv_nmos  w=6u   l=15u   $ 14 kOhm, VDS under half of VDS,sat
+XMR     THR    VTRI  VSS  VSS  sg13_hv_nmos  w=6u   l=15u   $ matched to XMS
 
 * output follower, ten units
 XF2_1   X  OUT  VSS    IBF  VDD  follower
