@@ -18,17 +18,17 @@ Xcmp    inp inm out ib vdd 0 comparator
 Cload   out 0 0.5p
 
 * ----------------------------------------------------------------------------
-* Inputs through the triode impedance of MR and MS
+* Inputs through the triode impedance of MR and MS, 14 kOhm
 * ----------------------------------------------------------------------------
 
-* SENSE idles 20 mV above THR, as it does at the middle DAC code. It then
+* SENSE idles 7 mV above THR, as it does at the middle DAC code. It then
 * crosses by 100 mV and by 3 mV, and ramps by 0.5 mV/us through THR and back.
-Vthr    thr   0 0.8
-Rinp    thr   inp 40k
-Vsense  sense 0 pwl(0 0.82 2u 0.82 2.001u 0.7 3u 0.7 3.001u 0.82
-+                   4u 0.82 4.001u 0.797 5u 0.797 5.001u 0.82
-+                   6u 0.82 6.001u 0.805 26u 0.795 46u 0.805)
-Rinm    sense inm 40k
+Vthr    thr   0 0.33
+Rinp    thr   inp 14k
+Vsense  sense 0 pwl(0 0.337 2u 0.337 2.001u 0.23 3u 0.23 3.001u 0.337
++                   4u 0.337 4.001u 0.327 5u 0.327 5.001u 0.337
++                   6u 0.337 6.001u 0.335 26u 0.325 46u 0.335)
+Rinm    sense inm 14k
 
 .control
 set num_threads=1

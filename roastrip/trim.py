@@ -64,6 +64,7 @@ class Result:
     threshold_ua: float
     probe_thresholds_ua: tuple
     untrimmed_ua: float
+    reference_ua: float = math.nan
 
     @property
     def error_ua(self):
@@ -72,6 +73,10 @@ class Result:
     @property
     def untrimmed_error_ua(self):
         return self.untrimmed_ua - TARGET_UA
+
+    @property
+    def drift_ua(self):
+        return self.threshold_ua - self.reference_ua
 
 
 # ----------------------------------------------------------------------------
@@ -263,6 +268,21 @@ def search(bench, corner_temperature, corner_supply):
     return Result(code, threshold, probes, untrimmed)
 
 
+def measure_reference(bench, result, corner_temperature, corner_supply):
+    """Threshold of the held code at the trim conditions, so that the drift is measured, not interpolated."""
+    if (corner_temperature, corner_supply) == (TRIM_TEMP, TRIM_VDD):
+        result.reference_ua = result.threshold_ua
+        return result
+    bench.start(TRIM_TEMP, TRIM_VDD, (result.code, result.code))
+    guess = result.threshold_ua
+    try:
+        result.reference_ua = bench.threshold(result.code, max(0.0, guess - NARROW_UA), guess + NARROW_UA)
+    except TrimError:
+        bench.advance()
+        result.reference_ua = bench.threshold(result.code)
+    return result
+
+
 # ----------------------------------------------------------------------------
 # Command bench
 # ----------------------------------------------------------------------------
@@ -286,19 +306,24 @@ def main():
         session = Session(folder / "ngspice.log")
         session.command(f"source {deck}")
         bench = Bench(session)
-        result = search(bench, temperature, supply)
+        result = measure_reference(bench, search(bench, temperature, supply), temperature, supply)
     except (TrimError, SimulationError, OSError, ValueError) as problem:
         print(f"trim: {problem}", file=sys.stderr)
         return 1
     print(f"error_ua = {result.error_ua:.4f}")
     print(f"untrimmed_error_ua = {result.untrimmed_error_ua:.4f}")
     print(f"threshold_ua = {result.threshold_ua:.4f}")
+    print(f"drift_ua = {result.drift_ua:.4f}")
     print(f"trim_code = {result.code}")
     print(f"code_at_rail = {int(result.code in (CODES[0], CODES[-1]))}")
     for code, value in zip(PROBE_CODES, result.probe_thresholds_ua):
         print(f"probe_code{code}_ua = {value:.4f}")
     print(f"trials = {bench.trials}")
-    return 0 if all(map(math.isfinite, (result.error_ua, result.untrimmed_error_ua))) else 1
+    figures = (result.error_ua, result.untrimmed_error_ua, result.drift_ua)
+    if not all(map(math.isfinite, figures)):
+        print("trim: a figure of this sample is not a number", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

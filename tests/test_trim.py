@@ -144,6 +144,32 @@ def test_search_at_the_trim_conditions_has_no_drift():
     assert abs(result.error_ua - 0.04) < 0.01
 
 
+def test_reference_gives_the_drift_of_the_held_code():
+    channel = LinearChannel(offset=0.18, step=0.12, drift=0.05)
+    result = trim.measure_reference(channel, trim.search(channel, -40.0, 3.0), -40.0, 3.0)
+    assert channel.started[-1] == (27.0, 3.3, (3, 3))
+    assert abs(result.reference_ua - 0.54) < 0.01
+    assert abs(result.drift_ua - 0.05) < 0.01
+
+
+def test_reference_keeps_the_sign_of_a_falling_drift():
+    channel = LinearChannel(offset=0.18, step=0.12, drift=-0.03)
+    result = trim.measure_reference(channel, trim.search(channel, 85.0, 3.6), 85.0, 3.6)
+    assert abs(result.drift_ua + 0.03) < 0.01
+
+
+def test_reference_at_the_trim_conditions_needs_no_run():
+    channel = LinearChannel(offset=0.18, step=0.12, drift=0.05)
+    result = trim.measure_reference(channel, trim.search(channel, 27.0, 3.3), 27.0, 3.3)
+    assert len(channel.started) == 2
+    assert result.drift_ua == 0.0
+
+
+def test_drift_without_a_reference_is_not_a_number():
+    result = trim.Result(3, 0.5, (0.3, 0.8), 0.56)
+    assert result.drift_ua != result.drift_ua
+
+
 # command bench inputs
 
 def test_main_fails_without_its_environment(monkeypatch, capsys):
@@ -151,6 +177,16 @@ def test_main_fails_without_its_environment(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert trim.main() == 1
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+def test_main_fails_on_a_garbled_temperature(monkeypatch, tmp_path, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / "unused.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "cold")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert trim.main() == 1
+    assert "trim:" in capsys.readouterr().err
 
 
 def test_session_fails_on_a_missing_deck(tmp_path, monkeypatch):
