@@ -8,7 +8,7 @@ frontend_block: front end on the detector with ideal neighbours
 .include ../circuits/frontend.spice
 
 .param qin=200f tpulse=100n tedge=1n
-.param vrf=0.41 vtri=1.88 servo=1000
+.param vrf=0.41 vtri=2.11 servo=1000
 
 * ----------------------------------------------------------------------------
 * Front end
@@ -60,11 +60,11 @@ XRFREP    RFSOURCE RFDRAIN RFGATE rf_unit
 Irf       RFDRAIN  0 10n
 Brf       RFGATE   0 V=min(max(0.41 + {servo}*(V(RFDRAIN) - V(RFSET)), 0), 1.5)
 
-* MS replica at 0.80 V with 25 uA
-Vtriset   TRISET   0 0.8
+* MS replica at 0.35 V with 25 uA
+Vtriset   TRISET   0 0.35
 Itri      0 TRIDRAIN 25u
-XMTRI     TRIDRAIN TRIGATE 0 0 sg13_hv_nmos w=6u l=20u
-Btri      TRIGATE  0 V=min(max(1.88 + {servo}*(V(TRIDRAIN) - V(TRISET)), 0), 3.3)
+XMTRI     TRIDRAIN TRIGATE 0 0 sg13_hv_nmos w=6u l=15u
+Btri      TRIGATE  0 V=min(max(2.11 + {servo}*(V(TRIDRAIN) - V(TRISET)), 0), 3.3)
 
 * ----------------------------------------------------------------------------
 * Loop copy, broken at X

@@ -16,9 +16,9 @@ XMT    tail  IB VDD VDD sg13_hv_pmos w=8u  l=2u ng=2         $ 8 uA core tail
 * Preamp
 * ----------------------------------------------------------------------------
 
-* Each millivolt at the inputs is only 0.07 uA of threshold at the 14 kOhm of
-* MS, so a resistive stage with a gain near 10 sets the offset and lets the
-* core fire within the pulse at a fraction of a millivolt.
+* A millivolt at the inputs is only 0.06 uA of threshold at SENSE, so a
+* resistive stage with a gain of 7.5 comes first. It sets the offset and cuts
+* the overdrive that the core needs to fire within a 100 ns pulse.
 * The pair wells are on VDD. SENSE and THR rest near 0.35 V, and without the
 * body effect the tail would sit too close to the load resistors.
 XP1    pre1 INP ptail VDD sg13_hv_pmos w=96u l=1u ng=12      $ weak inversion, 96 um2 for offset
