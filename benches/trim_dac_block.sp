@@ -85,7 +85,7 @@ let dac_ua[4] = c4_a*1e6
 let dac_ua[5] = c5_a*1e6
 let dac_ua[6] = c6_a*1e6
 let dac_ua[7] = c7_a*1e6
-let target_ua = (1.5 + code)*1.2/15
+let target_ua = (3.5 + code)*1.2/20
 let steps_ua  = dac_ua[1,7] - dac_ua[0,6]
 
 let dac0_ua = dac_ua[0]

@@ -8,12 +8,12 @@
 * Reference
 * ----------------------------------------------------------------------------
 
-* fifteen units of w=1u l=20u from the 1.2 uA of IREF
-* The trigger fires at about 0.13 uA plus 1.11 times the DAC current with
-* 100 ns pulses (trim, tt). The offset of 1.5 units keeps the lowest code
-* clear of firing at idle for a static offset of about -0.13 uA, and puts
-* 0.5 uA between codes 2 and 3 with a step of 0.09 uA.
-XMR    IREF IREF VSS VSS sg13_hv_nmos w=15u l=20u ng=15      $ 0.08 uA a unit
+* twenty units of w=1u l=20u from the 1.2 uA of IREF
+* The trigger fires at about 0.04 uA plus 1.11 times the DAC current with
+* 100 ns pulses at tt, and about 0.1 uA higher at ss and ff (trim, 27 C).
+* The offset of 3.5 units keeps the lowest code clear of firing at idle for a
+* comparator offset near 3 mV, and the step is 0.067 uA.
+XMR    IREF IREF VSS VSS sg13_hv_nmos w=20u l=20u ng=20      $ 0.06 uA a unit
 
 * ----------------------------------------------------------------------------
 * Current sinks
@@ -22,10 +22,10 @@ XMR    IREF IREF VSS VSS sg13_hv_nmos w=15u l=20u ng=15      $ 0.08 uA a unit
 * Each bit runs all the time and is steered either to IOUT or to VDD. A
 * switch in the source would let the source node float up when off and
 * pull about 100 fC out of IOUT at the next code change.
-XMOF   offset IREF VSS VSS sg13_hv_nmos w=1.5u  l=20u       $ 0.12 uA
-XMB0   bit0   IREF VSS VSS sg13_hv_nmos w=1u    l=20u       $ 0.08 uA
-XMB1   bit1   IREF VSS VSS sg13_hv_nmos w=2u    l=20u ng=2  $ 0.16 uA
-XMB2   bit2   IREF VSS VSS sg13_hv_nmos w=4u    l=20u ng=4  $ 0.32 uA
+XMOF   offset IREF VSS VSS sg13_hv_nmos w=3.5u  l=20u       $ 0.21 uA
+XMB0   bit0   IREF VSS VSS sg13_hv_nmos w=1u    l=20u       $ 0.06 uA
+XMB1   bit1   IREF VSS VSS sg13_hv_nmos w=2u    l=20u ng=2  $ 0.12 uA
+XMB2   bit2   IREF VSS VSS sg13_hv_nmos w=4u    l=20u ng=4  $ 0.24 uA
 
 * steering switches, small to keep IOUT near 15 fF
 XMSOF  IOUT VDD    offset VSS sg13_hv_nmos w=1u l=0.6u       $ always on
