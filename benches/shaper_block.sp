@@ -24,8 +24,11 @@ Ibbl  ibbl 0 5u
 * ----------------------------------------------------------------------------
 
 * Its decay is exactly R_f C_f, and OUT idles 0.1 V above VREF on the leakage.
+* The nodeset keeps the operating-point run on the working state, which it
+* lost with the larger input pair of A1.
 Xdet  in   detector charge1={charge}
 Ecsa  out  0 vref in 1e5
+.nodeset v(in)={vref} v(out)={vref+0.1}
 XCF   in   out cap_cmim w=36.46u l=36.46u
 XRF   out  in  vrf rf_unit
 

@@ -11,13 +11,21 @@
 * IBSH diode and copies
 XMP0  IBSH IBSH VDD  VDD  sg13_hv_pmos w=10u l=1u ng=2    $ 10 uA, 5 um fingers as in the amplifiers
 XMP1  NB   IBSH VDD  VDD  sg13_hv_pmos w=10u l=1u ng=2    $ 10 uA into the sink diode
-XMP2  V2   IBSH VDD  VDD  sg13_hv_pmos w=50u l=1u ng=10   $ 50 uA, see stage 2
-XMPB  IBBL IBBL VDD  VDD  sg13_hv_pmos w=10u l=1u ng=2    $ 5 uA, temperature-flat, for the baseline
 
 * amplifier bias sinks
 XMN0  NB   NB   VSS  VSS  sg13_hv_nmos w=10u l=4u ng=5    $ 2 uA a finger
-XMN1  IB1  NB   VSS  VSS  sg13_hv_nmos w=12u l=4u ng=6    $ 12 uA from A1
-XMN2  IB2  NB   VSS  VSS  sg13_hv_nmos w=12u l=4u ng=6    $ 12 uA from A2
+XMN1  IB1  NB   VSS  VSS  sg13_hv_nmos w=6u  l=4u ng=3    $ 6 uA from A1
+XMN2  IB2  NB   VSS  VSS  sg13_hv_nmos w=6u  l=4u ng=3    $ 6 uA from A2
+
+* baseline reference
+* The IBBL pin sits XRBC below the diode and serves as the cascode gate.
+* The mirror gate is filtered, because the reference noise would otherwise
+* reach SUM2 multiplied by the mirror ratio.
+XRPB  VDD  SPB  VSS  rppd w=1u l=466u                     $ 120 kOhm, 0.6 V at 5 uA
+XMPB  GBL  GBL  SPB  VDD  sg13_hv_pmos w=6u  l=2u         $ 5 uA, temperature-flat
+XRBC  GBL  IBBL VSS  rppd w=1u l=56.5u                    $ 14.6 kOhm, shares the headroom of XMBL and XMBC
+XMFB  GBL  VSS  GBLF GBL  sg13_hv_pmos w=0.5u l=25u       $ about 2 MOhm, well on GBL
+XMCB  VDD  GBLF VDD  VDD  sg13_hv_pmos w=250u l=10u ng=25 $ about 10 pF, 20 us, settles within the start-up
 
 * ----------------------------------------------------------------------------
 * Stage 1, CR with pole-zero cancellation
@@ -49,25 +57,23 @@ XRPZ10 OUT SUM1 VRF rf_unit
 
 * A1 with R_1 and C_1
 XA1   VREF SUM1 V1 IB1 VDD VSS opamp
-XR1   SUM1 V1   VSS rppd w=1u l=155.4u                   $ 40 kOhm, sets the noise of stage 1
-XC1   SUM1 V1   cap_cmim w=91.23u l=91.23u               $ 12.5 pF, 0.5 us with R1
+XR1   SUM1 V1   VSS rppd w=1u l=194.3u                   $ 50 kOhm, sets the noise of stage 1
+XC1   SUM1 V1   cap_cmim w=81.6u l=81.6u                 $ 10 pF, 0.5 us with R1, V1 swings 1.3 V at 1.5 pC
 
 * ----------------------------------------------------------------------------
 * Stage 2, inverting integrator with gain
 * ----------------------------------------------------------------------------
 
-* XRL draws a fixed share of VDD - VREF through XR2F, which drops the
-* baseline 1.1 V below VREF. A divider reference would put its own noise
-* through a gain of four.
-XA2   VREF SUM2 V2 IB2 VDD VSS opamp
-XR2   V1   SUM2 VSS rppd w=1u l=77.55u                   $ 20 kOhm, noise against the A2 current
-XR2F  SUM2 V2   VSS rppd w=1u l=226.96u                  $ 58.4 kOhm, gain 2.92 for 1.0 V at 1.5 pC
-XC2   SUM2 V2   cap_cmim w=71.63u l=71.63u               $ 7.7 pF, 0.45 us
-XRL   VDD  SUM2 VSS rppd w=1u l=288.8u                   $ 74.3 kOhm, baseline near 0.8 V
-XCS   SUM2 VSS  cap_cmim w=71.6u l=71.6u                 $ halves the loop gain of A2 above 1 MHz
+XA2   VREF SUM2 V2 IB2 VDD VSS opamp_ab
+XR2   V1   SUM2 VSS rppd w=1u l=30.86u                   $ 8 kOhm, kT/C of stage 2
+XR2F  SUM2 V2   VSS rppd w=1u l=72.45u                   $ 18.7 kOhm, gain 2.34 for 1.0 V at 1.5 pC
+XC2   SUM2 V2   cap_cmim w=126.7u l=126.7u               $ 24.1 pF, 0.45 us
+XCS   VSS  SUM2 cap_cmim w=126.7u l=126.7u               $ halves the loop gain of A2 above 1 MHz
 
-* At 1.5 pC the output of A2 needs about 90 uA more than it idles at, so
-* XMP2 adds 50 uA of pull-up and keeps its sink side in class A.
+* baseline current, 4 x IBBL into SUM2, holds V2 about 0.36 V below VREF
+XRBL  VDD  SBL  VSS  rppd w=1u l=116.5u                   $ 30 kOhm, 0.6 V, sets the current noise
+XMBL  NBL  GBLF SBL  VDD  sg13_hv_pmos w=24u l=2u ng=4    $ 4 x XMPB
+XMBC  SUM2 IBBL NBL  NBL  sg13_hv_pmos w=20u l=1u ng=4    $ cascode, 0.4 V across it at idle
 
 * ----------------------------------------------------------------------------
 * Stage 3, passive output pole
@@ -75,8 +81,11 @@ XCS   SUM2 VSS  cap_cmim w=71.6u l=71.6u                 $ halves the loop gain 
 
 * The last pole is passive so that no amplifier noise reaches EOUT unfiltered.
 * Its time constant counts the 5 pF load on EOUT.
-XRO   V2   EOUT VSS rppd w=1u l=87.3u                    $ 22.5 kOhm
-XCO   EOUT VSS  cap_cmim w=99.95u l=99.95u               $ 15 pF, 0.45 us with the load
+XRO   V2   EOUT VSS rppd w=1u l=21.52u                   $ 5.6 kOhm
+XCO1  VSS  EOUT cap_cmim w=111.8u l=111.8u               $ 4 x 18.75 pF, 0.45 us with the load
+XCO2  VSS  EOUT cap_cmim w=111.8u l=111.8u
+XCO3  VSS  EOUT cap_cmim w=111.8u l=111.8u
+XCO4  VSS  EOUT cap_cmim w=111.8u l=111.8u
 
 * ----------------------------------------------------------------------------
 * Wire loads, estimate
@@ -84,11 +93,13 @@ XCO   EOUT VSS  cap_cmim w=99.95u l=99.95u               $ 15 pF, 0.45 us with t
 
 XCW1  SUM1 VSS cparasitic c=40f
 XCW2  V1   VSS cparasitic c=20f
-XCW3  SUM2 VSS cparasitic c=15f
-XCW4  V2   VSS cparasitic c=20f
-XCW5  EOUT VSS cparasitic c=20f
+XCW3  SUM2 VSS cparasitic c=20f
+XCW4  V2   VSS cparasitic c=30f
+XCW5  EOUT VSS cparasitic c=30f
 XCW6  NB   VSS cparasitic c=10f
 XCW7  IB1  VSS cparasitic c=10f
 XCW8  IB2  VSS cparasitic c=10f
+XCW9  GBLF VSS cparasitic c=10f
+XCW10 NBL  VSS cparasitic c=10f
 
 .ends shaper
