@@ -69,6 +69,7 @@ foreach q 10f 50f 100f 200f 400f 700f 1000f 1500f
   meas tran idd avg i(vdd) from=0.2u to=0.9u > /dev/null
   meas tran v1min min v(xsh.v1) from=1u to=6u > /dev/null
   meas tran v2max max v(xsh.v2) from=1u to=6u > /dev/null
+  meas tran ipeak min i(vdd) from=1u to=6u > /dev/null
   let height = top - base
   set height = "$&height"
   set base = "$&base"
@@ -77,6 +78,7 @@ foreach q 10f 50f 100f 200f 400f 700f 1000f 1500f
   set idd = "$&idd"
   set v1min = "$&v1min"
   set v2max = "$&v2max"
+  set ipeak = "$&ipeak"
   setplot const
   let peaks[index] = $height
   if index = 3
@@ -90,6 +92,7 @@ foreach q 10f 50f 100f 200f 400f 700f 1000f 1500f
     let residual_pct = 100*($tail - $base)/$height
     let a1_low_v = $v1min
     let a2_high_v = $v2max
+    let a2_source_ua = 1e6*($idd - $ipeak)
   end
   let index = index + 1
 end
@@ -109,6 +112,29 @@ let inl_pct = 100*vecmax(abs(peaks - slope*charges - offset))/peaks[7]
 
 print eout_baseline_v gain_mv_per_fc peaking_us eout_fs_v residual_pct inl_pct
 print supply_ua a1_low_v a2_high_v
+
+* Above its idle current the shaper draws from VDD only what the pull-up of A2
+* sources into the output network.
+print a2_source_ua
+
+* ----------------------------------------------------------------------------
+* EOUT load
+* ----------------------------------------------------------------------------
+
+* 1.5 pC peak with 10 pF in place of 5 pF, per pF of load added
+alterparam charge = 1500f
+reset
+alter cload 10p
+tran 5n 6u
+meas tran base10 find v(eout) at=0.95u > /dev/null
+meas tran top10 max v(eout) from=1u to=6u > /dev/null
+let height10 = top10 - base10
+set height10 = "$&height10"
+setplot const
+let eout_peak_5pf_v = eout_fs_v
+let eout_peak_10pf_v = $height10
+let eout_load_pct_per_pf = 100*(eout_peak_5pf_v - eout_peak_10pf_v)/eout_peak_5pf_v/5
+print eout_peak_5pf_v eout_peak_10pf_v eout_load_pct_per_pf
 
 * ----------------------------------------------------------------------------
 * Noise of the shaper alone, estimate

@@ -7,7 +7,7 @@
 * bias mirror
 XMB  IB   IB   VDD  VDD  sg13_hv_pmos w=5u   l=1u   ng=1   $ 6 uA diode, 5 um fingers
 XM5  TAIL IBF  VDD  VDD  sg13_hv_pmos w=120u l=1u   ng=24  $ 24 x IB, 72 uA a side for the thermal noise
-XM7  O    IB   VDD  VDD  sg13_hv_pmos w=40u  l=1u   ng=8   $ 8 x IB, lifts D2 so that XM4 stays saturated; unfiltered so that V1 is held from the start
+XM7  O    IB   VDD  VDD  sg13_hv_pmos w=30u  l=1u   ng=6   $ 6 x IB, lifts D2 so that XM4 stays saturated; unfiltered so that V1 is held from the start
 
 * bias filter
 * Tail noise moves the tail node, and the gate capacitance of XM2 carries it

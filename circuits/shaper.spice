@@ -10,12 +10,12 @@
 
 * IBSH diode and copies
 XMP0  IBSH IBSH VDD  VDD  sg13_hv_pmos w=10u l=1u ng=2    $ 10 uA, 5 um fingers as in the amplifiers
-XMP1  NB   IBSH VDD  VDD  sg13_hv_pmos w=10u l=1u ng=2    $ 10 uA into the sink diode
+XMP1  NB   IBSH VDD  VDD  sg13_hv_pmos w=5u  l=1u ng=1    $ 5 uA into the sink diode
 
 * amplifier bias sinks
-XMN0  NB   NB   VSS  VSS  sg13_hv_nmos w=10u l=4u ng=5    $ 2 uA a finger
-XMN1  IB1  NB   VSS  VSS  sg13_hv_nmos w=6u  l=4u ng=3    $ 6 uA from A1
-XMN2  IB2  NB   VSS  VSS  sg13_hv_nmos w=6u  l=4u ng=3    $ 6 uA from A2
+XMN0  NB   NB   VSS  VSS  sg13_hv_nmos w=10u l=4u ng=5    $ 1 uA a finger
+XMN1  IB1  NB   VSS  VSS  sg13_hv_nmos w=12u l=4u ng=6    $ 6 uA from A1
+XMN2  IB2  NB   VSS  VSS  sg13_hv_nmos w=12u l=4u ng=6    $ 6 uA from A2
 
 * baseline reference
 * The IBBL pin sits XRBC below the diode and serves as the cascode gate.
