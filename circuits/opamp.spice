@@ -13,15 +13,15 @@ XM7  O    IB   VDD  VDD  sg13_hv_pmos w=30u  l=1u   ng=6   $ 6 x IB, lifts D2 so
 * Tail noise moves the tail node, and the gate capacitance of XM2 carries it
 * onto VREF, which the CSA amplifies. The tail gate is therefore filtered.
 XMF  IB   VSS  IBF  IB   sg13_hv_pmos w=0.5u l=25u          $ about 2 MOhm
-XMCF VDD  IBF  VDD  VDD  sg13_hv_pmos w=125u l=10u ng=10 $ about 5 pF, 10 us; a cap_cmim here lost the operating point
+XMCF VDD  IBF  VDD  VDD  sg13_hv_pmos w=250u l=10u ng=25 $ about 10 pF, 20 us; a cap_cmim here lost the operating point
 
 * input pair
 XM1  D1   INM  TAIL TAIL sg13_hv_pmos w=320u l=1u   ng=32  $ 320 um2 for 1/f, small gate load on VREF
 XM2  D2   INP  TAIL TAIL sg13_hv_pmos w=320u l=1u   ng=32
 
 * mirror load
-XM3  D1   D1   VSS  VSS  sg13_hv_nmos w=50u  l=5u   ng=5   $ 0.4 V overdrive, large area for 1/f
-XM4  D2   D1   VSS  VSS  sg13_hv_nmos w=50u  l=5u   ng=5
+XM3  D1   D1   VSS  VSS  sg13_hv_nmos w=100u l=10u  ng=10  $ 0.4 V overdrive, large area for 1/f
+XM4  D2   D1   VSS  VSS  sg13_hv_nmos w=100u l=10u  ng=10
 
 * output stage
 XM6  O    D2   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4   $ VGS above the mirror overdrive, sinks about 200 uA at 1.5 pC

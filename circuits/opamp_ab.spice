@@ -15,7 +15,7 @@ XMIN  VBN  IBF  VDD  VDD  sg13_hv_pmos w=5u   l=3u   ng=1   $ 2 uA into the nMOS
 
 * bias filter, keeps tail noise off VREF through the gate of XM2
 XMF   IB   VSS  IBF  IB   sg13_hv_pmos w=0.5u l=25u          $ about 2 MOhm
-XMCF  VDD  IBF  VDD  VDD  sg13_hv_pmos w=125u l=10u ng=10  $ about 5 pF, 10 us
+XMCF  VDD  IBF  VDD  VDD  sg13_hv_pmos w=250u l=10u ng=25  $ about 10 pF, 20 us
 
 * nMOS stack, sets the gate of MNO at idle
 XMBR  VBN  VBN  NREP VSS  sg13_hv_nmos w=5u   l=1u   ng=1   $ replica of MFN at 2 uA
@@ -32,8 +32,8 @@ XMIP  VBP  NREP VSS  VSS  sg13_hv_nmos w=2u   l=1u   ng=1   $ 2 uA out of the pM
 
 XM1   D1   INM  TAIL TAIL sg13_hv_pmos w=320u l=1u   ng=32  $ 320 um2 for 1/f, small gate load on VREF
 XM2   GN   INP  TAIL TAIL sg13_hv_pmos w=320u l=1u   ng=32
-XM3   D1   D1   VSS  VSS  sg13_hv_nmos w=50u  l=5u   ng=5   $ 0.3 V overdrive, large area for 1/f
-XM4   GN   D1   VSS  VSS  sg13_hv_nmos w=50u  l=5u   ng=5
+XM3   D1   D1   VSS  VSS  sg13_hv_nmos w=100u l=10u  ng=10  $ 0.3 V overdrive, large area for 1/f
+XM4   GN   D1   VSS  VSS  sg13_hv_nmos w=108.4u l=10u ng=10  $ 52/48 of XM3, returns the floating current
 
 * ----------------------------------------------------------------------------
 * Class-AB output
@@ -44,9 +44,9 @@ XM4   GN   D1   VSS  VSS  sg13_hv_nmos w=50u  l=5u   ng=5
 * either device can carry several times that.
 XMFP  GN   VBP  GP   GP   sg13_hv_pmos w=10u  l=1u   ng=2   $ floating, pMOS side
 XMFN  GP   VBN  GN   VSS  sg13_hv_nmos w=5u   l=1u   ng=1   $ floating, nMOS side
-* XMIB and XMIA both follow IB, so the noise of the bias line cancels at GN.
-* A filter on either gate alone lets it through.
-XMIB  GN   NREP VSS  VSS  sg13_hv_nmos w=4u   l=1u   ng=1   $ 4 uA, returns the floating current
+* XM4 is 52/48 of XM3 and sinks the 4 uA of XMIA from GN. Both follow the
+* tail, so the noise of the bias line cancels at GN, and no small sink adds
+* its own.
 XMPO  O    GP   VDD  VDD  sg13_hv_pmos w=240u l=0.5u ng=24  $ sources the rising edge, about 350 uA at 1.5 pC
 XMNO  O    GN   VSS  VSS  sg13_hv_nmos w=96u  l=1u   ng=8   $ sinks the falling edge and the R_2F current
 

@@ -25,7 +25,7 @@ XRPB  VDD  SPB  VSS  rppd w=1u l=466u                     $ 120 kOhm, 0.6 V at 5
 XMPB  GBL  GBL  SPB  VDD  sg13_hv_pmos w=6u  l=2u         $ 5 uA, temperature-flat
 XRBC  GBL  IBBL VSS  rppd w=1u l=56.5u                    $ 14.6 kOhm, shares the headroom of XMBL and XMBC
 XMFB  GBL  VSS  GBLF GBL  sg13_hv_pmos w=0.5u l=25u       $ about 2 MOhm, well on GBL
-XMCB  VDD  GBLF VDD  VDD  sg13_hv_pmos w=250u l=10u ng=25 $ about 10 pF, 20 us, settles within the start-up
+XCB   VDD  GBLF cap_cmim w=81.6u l=81.6u               $ 10 pF, 20 us, settles within the start-up
 
 * ----------------------------------------------------------------------------
 * Stage 1, CR with pole-zero cancellation
