@@ -24,8 +24,11 @@ Ibbl  ibbl 0 5u
 * ----------------------------------------------------------------------------
 
 * Its decay is exactly R_f C_f, and OUT idles 0.1 V above VREF on the leakage.
+* The nodeset keeps the operating-point run on the working state, which it
+* lost with the larger input pair of A1.
 Xdet  in   detector charge1={charge}
 Ecsa  out  0 vref in 1e5
+.nodeset v(in)={vref} v(out)={vref+0.1}
 XCF   in   out cap_cmim w=36.46u l=36.46u
 XRF   out  in  vrf rf_unit
 
@@ -66,6 +69,7 @@ foreach q 10f 50f 100f 200f 400f 700f 1000f 1500f
   meas tran idd avg i(vdd) from=0.2u to=0.9u > /dev/null
   meas tran v1min min v(xsh.v1) from=1u to=6u > /dev/null
   meas tran v2max max v(xsh.v2) from=1u to=6u > /dev/null
+  meas tran ipeak min i(vdd) from=1u to=6u > /dev/null
   let height = top - base
   set height = "$&height"
   set base = "$&base"
@@ -74,6 +78,7 @@ foreach q 10f 50f 100f 200f 400f 700f 1000f 1500f
   set idd = "$&idd"
   set v1min = "$&v1min"
   set v2max = "$&v2max"
+  set ipeak = "$&ipeak"
   setplot const
   let peaks[index] = $height
   if index = 3
@@ -87,6 +92,7 @@ foreach q 10f 50f 100f 200f 400f 700f 1000f 1500f
     let residual_pct = 100*($tail - $base)/$height
     let a1_low_v = $v1min
     let a2_high_v = $v2max
+    let a2_source_ua = 1e6*($idd - $ipeak)
   end
   let index = index + 1
 end
@@ -106,6 +112,29 @@ let inl_pct = 100*vecmax(abs(peaks - slope*charges - offset))/peaks[7]
 
 print eout_baseline_v gain_mv_per_fc peaking_us eout_fs_v residual_pct inl_pct
 print supply_ua a1_low_v a2_high_v
+
+* Above its idle current the shaper draws from VDD only what the pull-up of A2
+* sources into the output network.
+print a2_source_ua
+
+* ----------------------------------------------------------------------------
+* EOUT load
+* ----------------------------------------------------------------------------
+
+* 1.5 pC peak with 10 pF in place of 5 pF, per pF of load added
+alterparam charge = 1500f
+reset
+alter cload 10p
+tran 5n 6u
+meas tran base10 find v(eout) at=0.95u > /dev/null
+meas tran top10 max v(eout) from=1u to=6u > /dev/null
+let height10 = top10 - base10
+set height10 = "$&height10"
+setplot const
+let eout_peak_5pf_v = eout_fs_v
+let eout_peak_10pf_v = $height10
+let eout_load_pct_per_pf = 100*(eout_peak_5pf_v - eout_peak_10pf_v)/eout_peak_5pf_v/5
+print eout_peak_5pf_v eout_peak_10pf_v eout_load_pct_per_pf
 
 * ----------------------------------------------------------------------------
 * Noise of the shaper alone, estimate
