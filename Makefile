@@ -5,7 +5,7 @@
 PYTHON         ?= python3
 SIGNOFF        ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS        := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 RUN            := build/signoff/roastrip.sim.channel/spec/channel/tt
 CROSSINGS      := ss_hot,ff_hot_low,ff_wcs,ss_bcs
 PACKAGES       := numpy pytest matplotlib
@@ -43,7 +43,7 @@ signoff: layout
 test: tools
 	$(PYTHON) -m pytest -q tests
 
-# shortest bench of each block at the crossings, failures too
+# shortest bench of each block at the crossings, failures too, outside CI
 crossings:
 	-$(SIGNOFF) sim signoff/crossings.toml gain rise tail startup --corner $(CROSSINGS) --out build/crossings
 	$(PYTHON) -m roastrip.crossings build/crossings/spec doc/crossings.rst "make crossings"

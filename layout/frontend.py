@@ -63,8 +63,8 @@ SIZES = {
     },
     "follower_bank": {
         "XMBF":  ("pmos",    16,     8,      2,  1),
-        "XMS":   ("nmos",    6,      20,     1,  1),
-        "XMR":   ("nmos",    6,      20,     1,  1),
+        "XMS":   ("nmos",    6,      15,     1,  1),
+        "XMR":   ("nmos",    6,      15,     1,  1),
     },
     "follower": {
         "XM1":   ("pmos",    80,     0.5,    8,  1),
