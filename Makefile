@@ -46,7 +46,7 @@ test: tools
 # shortest bench of each block at the crossings, failures too, outside CI
 crossings:
 	-$(SIGNOFF) sim signoff/crossings.toml gain rise tail startup --corner $(CROSSINGS) --out build/crossings
-	$(PYTHON) -m roastrip.crossings build/crossings/spec doc/crossings.rst "make crossings"
+	$(PYTHON) -m roastrip.crossings signoff/crossings.toml build/crossings/spec doc/crossings.rst "make crossings"
 
 clean:
 	rm -rf build

@@ -45,43 +45,16 @@ meas tran fb_less_sense_v min headroom from=0.9u to=2u
 print rise_ns fire_ns
 
 * ----------------------------------------------------------------------------
-* Share of F1's current change in the detector current, 1 uA for 100 ns
-* ----------------------------------------------------------------------------
-
-* The excess over 1 bounds the capacitance on FB besides C_f, as a share of
-* C_f, because FB ramps at the detector current over C_f.
-alterparam charge=100f
-alterparam width=100n
-alterparam edge=1n
-reset
-save @n.xchannel.xfrontend.xbank.xf1.xm1.nsg13_hv_pmos[ids]
-tran 1n 1.5u 0 2n
-meas tran f1_before find @n.xchannel.xfrontend.xbank.xf1.xm1.nsg13_hv_pmos[ids] at=0.95u
-meas tran f1_during find @n.xchannel.xfrontend.xbank.xf1.xm1.nsg13_hv_pmos[ids] at=1.095u
-let f1_current_ratio = (f1_before - f1_during) / 1u
-let fb_extra_cap_pct = 100 * (f1_current_ratio - 1)
-print f1_current_ratio fb_extra_cap_pct
-
-* ----------------------------------------------------------------------------
 * Full scale, 1.5 pC in 100 ns, idle and the 10 us after it
 * ----------------------------------------------------------------------------
+
+* The drawn cells' devices are renumbered in their extraction, so the triode
+* ratios and follower margins come from sense_margins.sp on the schematic.
 
 alterparam charge=1.5p
 reset
 save v(xchannel.sense) v(xchannel.thr) v(xchannel.xfrontend.fb) v(xchannel.vtri)
-save @n.xchannel.xfrontend.xbank.xms.nsg13_hv_nmos[vds] @n.xchannel.xfrontend.xbank.xms.nsg13_hv_nmos[vdss]
-save @n.xchannel.xfrontend.xbank.xmr.nsg13_hv_nmos[vds] @n.xchannel.xfrontend.xbank.xmr.nsg13_hv_nmos[vdss]
-save @n.xchannel.xfrontend.xbank.xf1.xm1.nsg13_hv_pmos[vds] @n.xchannel.xfrontend.xbank.xf1.xm1.nsg13_hv_pmos[vdss]
-save @n.xchannel.xfrontend.xbank.xf1c.xm1.nsg13_hv_pmos[vds] @n.xchannel.xfrontend.xbank.xf1c.xm1.nsg13_hv_pmos[vdss]
 tran 2n 11u 0 5n
-let ms_ratio = @n.xchannel.xfrontend.xbank.xms.nsg13_hv_nmos[vds] / @n.xchannel.xfrontend.xbank.xms.nsg13_hv_nmos[vdss]
-let mr_ratio = @n.xchannel.xfrontend.xbank.xmr.nsg13_hv_nmos[vds] / @n.xchannel.xfrontend.xbank.xmr.nsg13_hv_nmos[vdss]
-let f1_margin = @n.xchannel.xfrontend.xbank.xf1.xm1.nsg13_hv_pmos[vds] - @n.xchannel.xfrontend.xbank.xf1.xm1.nsg13_hv_pmos[vdss]
-let f1c_margin = @n.xchannel.xfrontend.xbank.xf1c.xm1.nsg13_hv_pmos[vds] - @n.xchannel.xfrontend.xbank.xf1c.xm1.nsg13_hv_pmos[vdss]
-meas tran ms_triode_ratio max ms_ratio from=0.2u to=11u
-meas tran mr_triode_ratio max mr_ratio from=0.2u to=11u
-meas tran f1_margin_v min f1_margin from=0.2u to=11u
-meas tran f1_copy_margin_v min f1c_margin from=0.2u to=11u
 meas tran sense_idle_v find v(xchannel.sense) at=0.95u
 meas tran thr_idle_v find v(xchannel.thr) at=0.95u
 meas tran fb_idle_v find v(xchannel.xfrontend.fb) at=0.95u
@@ -96,7 +69,6 @@ meas tran vtri_bottom_v min v(xchannel.vtri) from=1u to=11u
 let sense_drift_mv = 1e3 * (sense_late_v - sense_idle_v)
 let vtri_drift_mv = 1e3 * (vtri_late_v - vtri_idle_v)
 let vtri_swing_mv = 1e3 * (vtri_top_v - vtri_bottom_v)
-print ms_triode_ratio mr_triode_ratio f1_margin_v f1_copy_margin_v
 print sense_idle_v thr_idle_v fb_idle_v vtri_idle_v sense_low_v
 print sense_drift_mv vtri_drift_mv vtri_swing_mv
 

@@ -19,14 +19,17 @@ Xchannel  in eout tout trim0 trim1 trim2 vdd 0 channel
 Xloads    eout tout trim0 trim1 trim2 channel_loads code=4
 
 * Each reference current is read in the diode of the block that takes it,
-* and VREF at the CSA input. roastrip.settle judges every saved vector.
+* and VREF at the CSA input. The drawn cells' devices are renumbered in their
+* extraction, so IBCSA and IBF are read in the bias generator's output
+* cascodes, which carry the same currents. roastrip.settle judges every
+* saved vector.
 .control
 set num_threads=1
 
 * fast ramp
 save v(vdd) v(in) v(xchannel.vref) v(xchannel.vrf) v(xchannel.vtri)
-save @n.xchannel.xfrontend.xcsa.xmb0.nsg13_hv_pmos[ids]
-save @n.xchannel.xfrontend.xbank.xmbf.nsg13_hv_pmos[ids]
+save @n.xchannel.xbias.xmoc1.nsg13_hv_nmos[ids]
+save @n.xchannel.xbias.xmocf.nsg13_hv_nmos[ids]
 save @n.xchannel.xshaper.xmp0.nsg13_hv_pmos[ids]
 save @n.xchannel.xcomparator.xmb.nsg13_hv_pmos[ids]
 save @n.xchannel.xtrim.xmr.nsg13_hv_nmos[ids]
@@ -37,8 +40,8 @@ write startup_fast.raw
 alterparam ramp = 1m
 reset
 save v(vdd) v(in) v(xchannel.vref) v(xchannel.vrf) v(xchannel.vtri)
-save @n.xchannel.xfrontend.xcsa.xmb0.nsg13_hv_pmos[ids]
-save @n.xchannel.xfrontend.xbank.xmbf.nsg13_hv_pmos[ids]
+save @n.xchannel.xbias.xmoc1.nsg13_hv_nmos[ids]
+save @n.xchannel.xbias.xmocf.nsg13_hv_nmos[ids]
 save @n.xchannel.xshaper.xmp0.nsg13_hv_pmos[ids]
 save @n.xchannel.xcomparator.xmb.nsg13_hv_pmos[ids]
 save @n.xchannel.xtrim.xmr.nsg13_hv_nmos[ids]

@@ -110,33 +110,64 @@ them. All runs are on the schematic.
   end of the pulse, and gave a ratio of 0.89. F1's own drain current gives
   1.04 (rise.sp, tt).
 
-2. Open findings
+2. Corners on the schematic
+===========================
+
+Each note below is a failure met while the corners were closed, with its
+cause and its fix. Figures name the bench and corner that showed them.
+
+- After a supply ramp IN charged through R_f alone, at about 0.3 uA, and
+  took 120 us to reach VREF (startup.sp, tt, 183 us). While START_N is low
+  the CSA now ties IN to VREF (XSU) and shunts R_f (XSH), so the loop stays
+  closed as the references come up (startup.sp: 31 us at tt, 49 us at
+  slow_cold, 50 us at fast_hot).
+- The gate filters of the CSA held the tail and the sinks off for tens of
+  us, and the tail came up first and drove the fold nodes to VDD. Each
+  filter is shunted while START_N is low (XSB1 to XSB3).
+- With XSH alone the loop rang near 1 MHz for 10 us once IN reached VREF,
+  because SENSE sat at FB until VTRI came up and the C_f path was lost. With
+  XSU alone X stayed at its rail and OUT recovered with tau_f after the
+  release (90 us). Both switches together fixed it, and the VTRI servo's
+  output mirrors run 1:1 to slew faster.
+- The two-stage VRF servo rang for several us after 1.5 pC and VRF rose by
+  0.27 V (channel.sp, tt). It is one stage into 20 pF now, and VRF rises by
+  44 mV (channel.sp, tt, vrf_rise_mv).
+- With the 20 pF straight on VRF the pseudo-transient operating point
+  stopped with a time step too small at slow_cold and fast_hot. The
+  capacitor hangs behind 2 kOhm.
+- At 5 uA the VRF amplifier settled in 60 us at fast_hot, because the
+  replica moves rf_source by only a few percent of VRF. It runs at 20 uA.
+- The VRF loop opened at the amplifier's input turned past 180 degrees,
+  since VRF moved vref_raw, and with it rf_target, through the replica's
+  gate capacitance. vref_raw carries 10 pF, and the stability bench opens
+  the loop at the amplifier's output lead (XRVO), which every path passes.
+- The pseudo-transient operating point with a 100 ns step failed at
+  fast_hot on the stability deck. The step is 200 ns.
+- The start-up pull-up XMW saw the full supply on its gate. A diode in its
+  source keeps it under 3.3 V.
+- The fold sinks and their 0.2 V degeneration gave 299 e at 85 C (enc.sp,
+  tt). The drop is 0.3 V and the tail 550 uA, which gives 246 e in the same
+  run.
+- The enlarged pairs of the shaper's amplifiers kicked their VREF input
+  by about 0.6 mV at 1.5 pC, which moved IN and raised the charge gain by
+  4% (gain.sp, tt, 0.522 against 0.501 mV/fC). The shaper takes its own
+  filtered copy VREFS.
+- The charge gain window is narrow: on the extracted front end gain.sp
+  gives 0.4524 mV/fC at slow_cold and 0.5499 at fast_hot, so C_f at
+  1.970 pF leaves under 0.6% either side.
+
+3. Open findings
 ================
 
-These were met in the first cut and are not mended yet. Each is listed in
-signoff/pending where it touches a row.
+These are not mended yet. Each is listed in signoff/pending where it
+touches a row.
 
-- ENC is 1094 e at tt and 85 C (enc.sp), against 1000 e. The shaper's later
-  stages give 583 e and stage 1 gives 493 e, against the plan's 100 e and
-  365 e.
-- Start-up takes 183 us after a 1 us ramp at tt (startup.sp). VRF is the
-  slowest reference, then IBF and the comparator's current.
-- MS runs close to saturation at 0.80 V with 25 uA (VDS,sat near 0.91 V at
-  tt). At slow_cold after 1.5 pC, SENSE drifts from 0.82 V up to FB within
-  8 us, F1 leaves saturation, C_f stops closing the loop and OUT falls below
-  its baseline. tail.sp at slow_cold reads -39.5% and channel.sp counts one
-  error there.
-- The gain at slow_cold is 0.447 mV/fC (gain.sp), below 0.45, as design
-  review finding 1 predicted.
-- At fast_hot, the code chosen at 27 C and 3.3 V leaves errors down to
-  -0.165 uA (trim, 30 samples), and some samples still choose code 0. The
-  drift after trim and the dependence of the trigger on the SENSE time
-  constant are still to be mended.
-- At slow_cold, 13 of 30 trim samples give no value (8 stop with a time step
-  too small at IN, 5 never fire up to 3.2 uA), and 11 of the other 17 miss
-  the row by up to 2.66 uA. The SENSE drift above is the likely cause.
-- OUT couples into VRF through the gate capacitance of the ten R_pz units and
-  R_f. VRF moves by 13% of the OUT step at tt and by 0.26 V at slow_cold.
-- The start-up pull-up XMW in the bias generator has its gate on VSS, so it
-  sees 3.6 V gate-source at fast_hot, above the 3.3 V rating of an analog
-  device (channel.sp, fast_hot).
+- The threshold row has not been run over 30 samples at the three corners
+  since the sense path was reworked.
+- ENC meets 1000 e at 85 C (enc.sp, schematic, 916 to 972 e over the three
+  corners before the shaper's last noise change), above the plan's aim of
+  900 e. The 600 e stretch row is not met.
+- The VRF servo's loop gain at DC is about 14, so R_f sits a few percent
+  from its replica target. tau_f is 9.7 us at tt (gain.sp).
+- The shaper's C_d units are still 2.00 pF while C_f is 1.970 pF. The tail
+  row is met at the three corners (tail.sp, within 0.13%).

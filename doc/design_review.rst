@@ -6,12 +6,11 @@ roastrip channel design review
 ===========
 
 The plan was reviewed before design work began, with concrete cases worked
-through at the worst corner, and changed where a case failed. A second set of
-cases (10 and 11) was raised later against the same plan. Each finding is
-listed in the table below with its fix and the bench or run that covers it.
-The runs named are single benches on the schematic, each at one corner.
-Case 12 is a change made during the first cut that still needs its own
-review.
+through at the worst corner, and changed where a case failed. Cases 22 and
+23 were raised later against the same plan, and cases 10 to 21 come from the
+reviews of the shaper change and of the first cut (section 2). Each finding
+is listed with its fix and the bench or run that covers it. The runs named
+in this section are single benches on the schematic, each at one corner.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +113,7 @@ review.
      - channel.sp prints the largest gate-source voltage of each class. At
        fast_hot the logic class reaches 3.60 V as intended, and so does the
        bias generator's start-up pull-up, an analog device, which is open.
-   * - 10
+   * - 22
      - The trim code is set once by pins, but a search that chooses a new code
        at each corner's own temperature and supply reports only the
        quantisation residue and never the drift after trim (a 2-sigma sample
@@ -125,7 +124,7 @@ review.
        temperature and supply.
      - trim.py, in its search. At fast_hot the held code leaves errors
        down to -0.165 uA, so the case holds. The row is pending.
-   * - 11
+   * - 23
      - The C_f current rings with the CSA loop, so after a 1.5 pC event it can
        come back above a low threshold and fire TOUT a second time, while a
        1 pC event alone passes.
@@ -134,13 +133,107 @@ review.
        unless TOUT gives exactly one pulse for every event above threshold.
      - channel.sp gives one pulse for the 1.5 pC event at code 0 at tt,
        slow_cold and fast_hot.
+
+2. Shaper change and first cut
+==============================
+
+The findings of the review of the shaper change (10 to 14) and of the first
+cut (15 to 21) are listed in the following table. Figures name the bench,
+the corner and the netlist, where the front end is the extracted csa and
+follower_bank and the other blocks are schematic. They come from single
+bench runs while the corners were closed, not from the whole sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 10
+     - Stage 2 and the output pole are limited by the kT/C of their
+       capacitors, 541 e against about 300 e.
+     - high
+     - R_2 8 kOhm with C_2 24 pF, R_O 5.6 kOhm into 75 pF.
+     - enc.sp at 85 C prints each group's share. ENC 869 e at fast_hot
+       (extracted front end); 916 to 972 e over the three corners on the
+       schematic before the shaper's last noise change.
+   * - 11
+     - A1 and A2 give about 301 e and 372 e through their 1/f noise.
+     - high
+     - Doubled tails, pair devices four times the area, the baseline
+       resistor out of A2's noise gain.
+     - enc.sp shares; stability bench at the three corners (shaper margin
+       77 to 78 degrees, schematic).
    * - 12
-     - The shaper was built with two amplifiers and a passive last pole
-       instead of three amplifiers, because a third amplifier driving EOUT
-       put its noise on the output unfiltered. EOUT now has a 22.5 kOhm
-       source impedance, and its last pole depends on the load.
+     - A2 cannot source the full-scale edge and runs open loop on the INL
+       pulses.
      - medium
-     - None yet. The change needs the same review as the plan, with the
-       load of the later peak-and-hold.
-     - inl.sp and tail.sp run on the new structure (0.040% and 0.007% at
-       tt). Listed in signoff/pending as shaper-review.
+     - Class-AB output for A2 (opamp_ab).
+     - tail.sp prints A2's source current at 1.5 pC; inl.sp at every corner.
+   * - 13
+     - The baseline resistor to VDD puts supply ripple on EOUT through the
+       gain of stage 2.
+     - medium
+     - The baseline shift is a cascoded copy of the temperature-flat IBBL.
+     - supply.sp, the project's row eout_baseline_supply (within 50 mV/V):
+       -22 mV/V at slow_cold, -8 mV/V at fast_hot (extracted front end).
+   * - 14
+     - EOUT is 22.5 kOhm behind 15 pF, so each pF of load costs 1.6% of the
+       peak.
+     - medium
+     - Output pole 5.6 kOhm into 75 pF.
+     - shaper_block prints the EOUT peak with 5 pF and 10 pF loads.
+   * - 15
+     - MS is not a triode, SENSE drifts into FB after 1.5 pC at slow_cold
+       and the tail row reads -39.5%.
+     - high
+     - MS and MR at about 0.35 V, deep in triode, with VTRI from a
+       half-width replica.
+     - tail.sp within 0.13% at the three corners; channel.sp 0 errors at the
+       three corners (extracted front end). sense_margins.sp prints the
+       triode ratios and F1's margin on the schematic, since the drawn
+       cells' devices are renumbered in their extraction.
+   * - 16
+     - The untrimmed threshold sits 0.05 to 0.45 uA high and the held code
+       drifts to -0.165 uA at fast_hot.
+     - high
+     - Comparator preamp for a fast decision, DAC re-centred on the
+       measured mean, drift printed per sample.
+     - trim at tt on 3 samples: 0.003 to 0.038 uA after trim. Not yet run
+       over 30 samples at the three corners, so the row is pending.
+   * - 17
+     - VRF rises 0.27 V at 1.5 pC and rings for microseconds, and no row
+       shows the servos' stability.
+     - medium
+     - One-stage VRF servo into 20 pF, vref_raw held by 10 pF, and the
+       stability bench opens the VRF and VTRI loops.
+     - channel.sp prints vrf_rise_mv (44 mV at tt); servo_pm_deg 86 to 90
+       degrees at the three corners (schematic).
+   * - 18
+     - Start-up takes 160 to 183 us, longer than the 200 us
+       pseudo-transient can be trusted to cover.
+     - medium
+     - START_N holds IN at VREF and shunts R_f and the CSA's gate filters
+       while the references come up.
+     - startup.sp: 31 us at tt, 49 us at slow_cold, 50 us at fast_hot
+       (schematic), against a 200 us pseudo-transient.
+   * - 19
+     - channel.sp does not judge EOUT's amplitude.
+     - medium
+     - Each event of 500 fC or more must give 0.667 mV/fC within 20% at
+       EOUT.
+     - channel.sp and tests/test_channel_check.py.
+   * - 20
+     - `make` fails on a fresh machine for want of matplotlib.
+     - medium
+     - `make tools` installs the Python packages, and .ci/run runs `make`
+       before `make check`.
+     - .ci/run in a clean clone with an empty HOME.
+   * - 21
+     - The start-up pull-up sees 3.6 V on its gate at fast_hot.
+     - low
+     - A diode in its source.
+     - channel.sp's largest gate-source voltage per class.
