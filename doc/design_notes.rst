@@ -171,3 +171,13 @@ touches a row.
   from its replica target. tau_f is 9.7 us at tt (gain.sp).
 - The shaper's C_d units are still 2.00 pF while C_f is 1.970 pF. The tail
   row is met at the three corners (tail.sp, within 0.13%).
+- At the crossings (doc/crossings.rst) the charge gain reads 0.5517 mV/fC
+  at ff_hot_low and 0.5529 at ss_bcs, above 0.55, and 0.4507 at ff_wcs,
+  just inside. The cap_cmim corners alone span the whole row, so the
+  crossings leave C_f no window. The plan's fallback is a one-bit C_f trim
+  set by a pin, which needs its own review first.
+- rise.sp and startup.sp at the crossings gave no value in that run: rise.sp
+  still read device parameters of the drawn cells, which are renumbered in
+  their extraction, and startup.sp read IBF in the drawn follower bank.
+  Both now read what the extraction keeps (sense_margins.sp holds the
+  device figures on the schematic), and the crossings were not run again.
