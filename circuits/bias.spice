@@ -179,13 +179,13 @@ XMIC4  drain_ref pcasc pmid5 VDD sg13_hv_pmos w=4u l=2u      $ cascode
 XR08   drain_ref VSS VSS rppd w=1u l=673u                    $ 175 kOhm, 0.35 V
 
 * Symmetrical OTA with VTRI as its one high-impedance node. The replica stays
-* deep in triode, where its gain from VTRI to ms_drain is below 1, and the
-* output mirrors at a quarter of the pair current keep the crossover low.
+* deep in triode, where its gain from VTRI to ms_drain is below 1. The output
+* mirrors run 1:1, so VTRI slews up within a few us at power-up.
 XMT2   tri_tail flat_p VDD VDD sg13_hv_pmos w=2u l=2u        $ 1 uA tail
 XMVU   tri_up   drain_ref tri_tail tri_tail sg13_hv_pmos w=8u l=2u $ pair
 XMVD   tri_down ms_drain  tri_tail tri_tail sg13_hv_pmos w=8u l=2u $ pair
-XMNU   tri_up   tri_up   VSS VSS sg13_hv_nmos w=8u l=4u ng=2 $ 4 x XMNU2
-XMNDN  tri_down tri_down VSS VSS sg13_hv_nmos w=8u l=4u ng=2 $ 4 x XMND3
+XMNU   tri_up   tri_up   VSS VSS sg13_hv_nmos w=8u l=4u ng=2 $ as XMNU2
+XMNDN  tri_down tri_down VSS VSS sg13_hv_nmos w=8u l=4u ng=2 $ as XMND3
 XMNU2  tri_mirror tri_up VSS VSS sg13_hv_nmos w=8u l=4u ng=2 $ 0.5 uA
 XMPO   tri_mirror tri_mirror VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ 1:1
 XMPO2  VTRI tri_mirror VDD VDD sg13_hv_pmos w=8u l=2u ng=2  $ 1:1
@@ -193,7 +193,7 @@ XMND3  VTRI tri_down VSS VSS sg13_hv_nmos w=8u l=4u ng=2    $ 0.5 uA
 XCVT   VSS VTRI cap_cmim w=37u l=37u                         $ 2 pF, dominant pole
 
 * clamp, conducts above vref_raw + |Vth|, about VDD - 0.7 V
-XMCL   VSS vref_raw VTRI VTRI sg13_hv_pmos w=1u l=4u         $ sinks the OTA's 0.25 uA
+XMCL   VSS vref_raw VTRI VTRI sg13_hv_pmos w=1u l=4u         $ sinks the OTA's output current
 
 * ----------------------------------------------------------------------------
 * Bypass timer
