@@ -32,16 +32,16 @@ XCB   VDD  GBLF cap_cmim w=81.6u l=81.6u               $ 10 pF, 20 us, settles w
 * ----------------------------------------------------------------------------
 
 * C_d, ten 2 pF units like C_f
-XCD1  OUT  SUM1 cap_cmim w=36.46u l=36.46u
-XCD2  OUT  SUM1 cap_cmim w=36.46u l=36.46u
-XCD3  OUT  SUM1 cap_cmim w=36.46u l=36.46u
-XCD4  OUT  SUM1 cap_cmim w=36.46u l=36.46u
-XCD5  OUT  SUM1 cap_cmim w=36.46u l=36.46u
-XCD6  OUT  SUM1 cap_cmim w=36.46u l=36.46u
-XCD7  OUT  SUM1 cap_cmim w=36.46u l=36.46u
-XCD8  OUT  SUM1 cap_cmim w=36.46u l=36.46u
-XCD9  OUT  SUM1 cap_cmim w=36.46u l=36.46u
-XCD10 OUT  SUM1 cap_cmim w=36.46u l=36.46u
+XCD1  OUT  SUM1 cap_cmim w=36.15u l=36.15u
+XCD2  OUT  SUM1 cap_cmim w=36.15u l=36.15u
+XCD3  OUT  SUM1 cap_cmim w=36.15u l=36.15u
+XCD4  OUT  SUM1 cap_cmim w=36.15u l=36.15u
+XCD5  OUT  SUM1 cap_cmim w=36.15u l=36.15u
+XCD6  OUT  SUM1 cap_cmim w=36.15u l=36.15u
+XCD7  OUT  SUM1 cap_cmim w=36.15u l=36.15u
+XCD8  OUT  SUM1 cap_cmim w=36.15u l=36.15u
+XCD9  OUT  SUM1 cap_cmim w=36.15u l=36.15u
+XCD10 OUT  SUM1 cap_cmim w=36.15u l=36.15u
 
 * R_pz, ten copies of R_f
 XRPZ1  OUT SUM1 VRF rf_unit

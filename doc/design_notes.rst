@@ -156,7 +156,35 @@ cause and its fix. Figures name the bench and corner that showed them.
   gives 0.4524 mV/fC at slow_cold and 0.5499 at fast_hot, so C_f at
   1.970 pF leaves under 0.6% either side.
 
-3. Open findings
+3. Drawn front end
+==================
+
+Each note below is a failure met on the extracted front end, with its cause
+and its fix.
+
+- The CSA loop read a phase past 180 degrees from 10 Hz to 20 kHz with
+  |T| near 2,500, so the stability bench gave no margin (stability, tt,
+  extracted), while the schematic gave 73 degrees. The extraction showed
+  11 fF between the X and VREF trunks, which ran side by side over the
+  cell's height. VREF is held by 20 pF and 1.6 GOhm, so X drove it at 5e-4
+  of its swing, and with the CSA's gain near 10,000 that inner loop had a
+  gain above 1. It also kicked VREF by 0.4 mV at 1.5 pC and added about
+  0.5% to the charge gain. The VREF trunk now lies between IN and VDD, the
+  coupling is below 0.1 fF, and the loop reads 71.7 degrees (stability,
+  tt, extracted).
+- With that coupling gone gain.sp gave 0.4494 mV/fC at slow_cold. C_f is
+  re-centred at 1.966 pF (36.15 um), which gives 0.4514 at slow_cold,
+  0.4946 at tt and 0.5474 at fast_hot (gain.sp, extracted front end). The
+  C_d units follow C_f, so that R_pz C_d stays equal to R_f C_f.
+- The front end's own row first ran on the whole channel, whose bias,
+  shaper and comparator are not drawn, so kind analog counted it as unmet.
+  frontend_gain.sp now runs the two drawn cells alone, fed with the bias
+  block's references at each corner. With an ideal virtual ground behind
+  C_d it read 1.1% above gain.sp, because A1 lets SUM1 rise by 23 mV over
+  the pulse and then pulls it back through OUT. About 1.2 kOhm in series
+  with C_d stands for it, and the two benches then agree within 0.4%.
+
+4. Open findings
 ================
 
 These are not mended yet. Each is listed in signoff/pending where it
@@ -169,8 +197,6 @@ touches a row.
   900 e. The 600 e stretch row is not met.
 - The VRF servo's loop gain at DC is about 14, so R_f sits a few percent
   from its replica target. tau_f is 9.7 us at tt (gain.sp).
-- The shaper's C_d units are still 2.00 pF while C_f is 1.970 pF. The tail
-  row is met at the three corners (tail.sp, within 0.13%).
 - At the crossings (doc/crossings.rst) the charge gain reads 0.5517 mV/fC
   at ff_hot_low and 0.5529 at ss_bcs, above 0.55, and 0.4507 at ff_wcs,
   just inside. The cap_cmim corners alone span the whole row, so the

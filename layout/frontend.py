@@ -18,7 +18,7 @@ import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev PCells
 # ----------------------------------------------------------------------------
 
 # C_f is square, and its side is the one number to retune.
-CF_SIDE = 36.19
+CF_SIDE = 36.15
 
 # name          kind     w        l       ng  units
 SIZES = {
@@ -460,7 +460,7 @@ def draw_csa():
         row.mos(device, drain, "START_N", source, source)
         rows.append(row)
 
-    nets = ["VSS", "VDD", "IN", "VREF", "X", "OUT", "IBCSA", "VRF", "START_N", "TAIL", "FOLD1", "FOLD2", "SINK1",
+    nets = ["VSS", "IN", "VREF", "VDD", "X", "OUT", "IBCSA", "VRF", "START_N", "TAIL", "FOLD1", "FOLD2", "SINK1",
             "SINK2", "MIRROR", "LOAD1", "LOAD2", "VBN", "VCN", "VBP", "VCP", "VBN_DIODE", "VCN_DIODE",
             "REPLICA", "CASCODE", "LOAD"]
     trunks = Trunks(drawing, nets, -1.0)

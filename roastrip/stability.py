@@ -144,7 +144,17 @@ def deck_text(header, root, probed):
     return "\n".join(lines) + "\n"
 
 
-def measure(session, site, net):
+def write_loop(path, frequency, loop):
+    """The loop gain as frequency, magnitude and phase in degrees, for plots."""
+    loop = numpy.asarray(loop, dtype=complex)
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(loop)))
+    with open(path, "w") as table:
+        table.write("frequency_hz,magnitude,phase_deg\n")
+        for row in zip(frequency, numpy.abs(loop), phase):
+            table.write("%.6g,%.6g,%.4f\n" % row)
+
+
+def measure(session, site, net, folder=None):
     voltage_source, current_source = f"v.{site.path}.vprobe_{site.name}", f"i.{site.path}.iprobe_{site.name}"
     node, branch = f"v({site.path}.{net})", f"{voltage_source}#branch"
     runs = []
@@ -157,7 +167,10 @@ def measure(session, site, net):
     session.command(f"alter {current_source} acmag=0")
     (frequency, v1, i1), (_, v2, i2) = runs
     frequency = [value.real for value in frequency]
-    return phase_margin(frequency, tian(v1, i1, v2, i2))
+    loop = tian(v1, i1, v2, i2)
+    if folder is not None:
+        write_loop(Path(folder, f"loop_{site.name}.csv"), frequency, loop)
+    return phase_margin(frequency, loop)
 
 
 def main():
@@ -177,7 +190,7 @@ def main():
         results = {}
         for site in SITES:
             try:
-                results[site.name] = measure(session, site, nets[site.name])
+                results[site.name] = measure(session, site, nets[site.name], folder)
             except StabilityError as problem:
                 print(f"stability: {site.name}: {problem}; no margin is given for this loop", file=sys.stderr)
     except (StabilityError, SimulationError, OSError) as problem:
