@@ -5,18 +5,27 @@
 PYTHON         ?= python3
 SIGNOFF        ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+OPENVAF        ?= openvaf
 CONFIGS        := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 RUN            := build/signoff/roastrip.sim.channel/spec/channel/tt
 CROSSINGS      := ss_hot,ff_hot_low,ff_wcs,ss_bcs
 PACKAGES       := numpy pytest matplotlib
+MODEL_OSDI     := build/models/roastrip.osdi
 
-.PHONY: all tools channel plot layout layout-png check signoff test crossings clean
+.PHONY: all tools model channel plot layout layout-png check signoff test crossings clean
 
-all: channel plot
+all: model channel plot
 
 # Python packages that the scripts import
 tools:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check $(PACKAGES)
+
+# Verilog-A channel model
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): models/roastrip.va
+	mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@
 
 # whole channel at the typical corner
 channel: layout
