@@ -2,12 +2,9 @@
 # model.py   Verilog-A model parameters and agreement at one corner
 # ============================================================================
 
-# Every model parameter comes from a block run at the corner. The charge
-# amplifier is read at OUT in the channel for a small charge, the shaper is
-# driven at its input from a follower-like source, and the trim DAC and the
-# comparator are read through the follower bank with a current drawn from FB.
-# The model is then run on the detector fixture and its EOUT peak compared
-# with the channel's own at the same charge.
+# The model takes every parameter from block runs at the corner. The
+# channel's own EOUT at the reference charge is read only for the comparison,
+# so the shaper is driven from a source of its own and never from that run.
 
 import math
 import os
@@ -170,7 +167,7 @@ def decayed_charge(time, points, tau_f):
 
 @dataclass
 class Section:
-    """y over x as gain (1 + s tau_pz) / (s tau_pz) (1 + s tau) (1 + s tau_fast), where tau_pz is finite."""
+    """y/x = gain / (1 + s tau)(1 + s tau_fast), times tau (s + 1/tau_pz) where tau_pz is finite."""
     gain: float
     tau: float
     tau_fast: float = 0.0
@@ -242,8 +239,8 @@ def fit_section(time, x, y, poles, pole_zero=False, tolerance=0.01):
 def charge_gain(amplitude, charge, tau_f, tau_loop):
     """V/C at OUT, from the decay's amplitude at the pulse's centre.
 
-    A loop pole ahead of the decay raises its extrapolated amplitude by
-    tau_f / (tau_f - tau_loop).
+    A loop pole in series with the decay raises its extrapolated amplitude
+    by tau_f / (tau_f - tau_loop).
     """
     if charge <= 0 or amplitude <= 0 or not 0 < tau_loop < tau_f:
         raise ModelError("the charge amplifier's step, charge and time constants must be positive, with the loop pole the faster")
@@ -314,8 +311,8 @@ def channel_deck(header, netlist, root, charge, width, edge, stop, raw):
              "Xchannel  in eout tout trim0 trim1 trim2 vdd 0 channel",
              f"Xloads    eout tout trim0 trim1 trim2 channel_loads code={RAMP_CODE}",
              ".control", "set num_threads=1",
-              "save v(xchannel.out) v(xchannel.vref) v(eout) v(tout)",
-              f"tran 1n {stop:.9g} 0 5n", f"write {raw}", ".endc", ".end"]
+             "save v(xchannel.out) v(xchannel.vref) v(eout) v(tout)",
+             f"tran 1n {stop:.9g} 0 5n", f"write {raw}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -491,10 +488,14 @@ def timing_parameters(plot, supply):
         raise ModelError("TOUT is high before the current step")
     delay = crossing(time, tout, 0.5 * supply, True, STEP_ONSET, STEP_ONSET + STEP_LENGTH) - (STEP_ONSET + 0.5 * PULSE_EDGE)
     threshold = 0.5 * (up.current + down.current)
+
+    # The tanh swings from -1 to +1 at once for so large a step, so the pole
+    # alone sets the delay to the half-supply point.
+    tau = delay / math.log(2)
     return {"dac_offset": offset, "dac_step": step,
             "comparator_offset": threshold - (offset + step * RAMP_CODE),
             "comparator_width": 0.5 * (up.width + down.width),
-            "tau_comparator": delay / math.log(2)}, up.current - down.current
+            "tau_comparator": tau}, up.current - down.current
 
 
 # ----------------------------------------------------------------------------

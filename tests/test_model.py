@@ -255,14 +255,10 @@ def test_dac_with_a_bit_off_its_weight_fails():
         model.dac_line(currents)
 
 
-def timing_plot(threshold=0.47e-6, width=5e-9, delay_tau=27e-9, supply=3.3, offset=0.24e-6, dac_step=0.06e-6):
+def timing_plot(threshold=0.47e-6, width=20e-9, delay_tau=27e-9, supply=3.3, offset=0.24e-6, dac_step=0.06e-6):
     time = numpy.arange(0, model.BLOCKS_STOP, 1e-9)
     current = numpy.interp(time, *zip(*model.sense_points()))
-    decision = numpy.tanh((current - threshold) / width)
-    onset = model.STEP_ONSET + 0.5 * model.PULSE_EDGE
-    late = time >= onset
-    decision[late] = numpy.where(time[late] < model.STEP_ONSET + model.STEP_LENGTH,
-                                 1 - 2 * numpy.exp(-(time[late] - onset) / delay_tau), -1)
+    decision = model.lowpass(time, numpy.tanh((current - threshold) / width), delay_tau)
     codes = numpy.clip(numpy.floor(time / model.CODE_SLOT), 0, 8).astype(int)
     codes[codes == 8] = model.RAMP_CODE
     return Plot("tran", {"time": time, "v(tout)": 0.5 * supply * (1 + decision), "i(vdac)": offset + dac_step * codes})
@@ -273,15 +269,24 @@ def test_timing_parameters_of_a_known_comparator():
     assert found["dac_offset"] == pytest.approx(0.24e-6)
     assert found["dac_step"] == pytest.approx(0.06e-6)
     assert found["comparator_offset"] == pytest.approx(0.47e-6 - 0.48e-6, abs=1e-9)
-    assert found["comparator_width"] == pytest.approx(5e-9, rel=0.05)
+    assert found["comparator_width"] == pytest.approx(20e-9, rel=0.05)
     assert found["tau_comparator"] == pytest.approx(27e-9, rel=0.05)
-    assert hysteresis == pytest.approx(0, abs=1e-9)
+
+    # the pole lags each ramp by tau, in opposite directions
+    rate = model.RAMP_TOP / model.RAMP_LENGTH
+    assert hysteresis == pytest.approx(2 * 27e-9 * rate, rel=0.05)
 
 
 def test_timing_parameters_follow_a_doubled_width_and_delay():
-    found, _ = model.timing_parameters(timing_plot(width=10e-9, delay_tau=54e-9), 3.3)
-    assert found["comparator_width"] == pytest.approx(10e-9, rel=0.05)
+    found, _ = model.timing_parameters(timing_plot(width=40e-9, delay_tau=54e-9), 3.3)
+    assert found["comparator_width"] == pytest.approx(40e-9, rel=0.05)
     assert found["tau_comparator"] == pytest.approx(54e-9, rel=0.05)
+
+
+def test_timing_parameters_follow_the_threshold():
+    low, _ = model.timing_parameters(timing_plot(threshold=0.3e-6), 3.3)
+    high, _ = model.timing_parameters(timing_plot(threshold=0.6e-6), 3.3)
+    assert high["comparator_offset"] - low["comparator_offset"] == pytest.approx(0.3e-6, abs=2e-9)
 
 
 def test_an_inverted_comparator_fails():
