@@ -62,12 +62,68 @@ def device_noise(totals):
     return result
 
 
-def grouped(devices):
-    shares = {name: 0.0 for name, _ in GROUPS}
+# ----------------------------------------------------------------------------
+# Extracted CSA
+# ----------------------------------------------------------------------------
+
+# An extraction renumbers the devices of csa finger by finger, so the input
+# pair and R_f are found by their nets: pMOS with IN or VREF on the gate and
+# the source on tail, and the pMOS with VRF on the gate between OUT and IN.
+ROLES = (
+    ("feedback_resistor", lambda drain, gate, source: gate == "vrf" and {drain, source} == {"in", "out"}),
+    ("input_pair", lambda drain, gate, source: gate in ("in", "vref") and "tail" in (drain, source) and drain != source),
+)
+
+
+def extracted_roles(cells_text, subckt="csa"):
+    """{group: [device names]} of an extracted subcircuit, or None where it keeps its schematic names."""
+    lines, inside = [], False
+    for line in cells_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == subckt:
+            inside = True
+        elif words[0].lower() == ".ends" and inside:
+            break
+        elif inside:
+            lines.append(words)
+    if not lines:
+        raise NoiseTableError(f"the netlist holds no subcircuit {subckt}")
+    names = {words[0].lower() for words in lines if words[0][0] in "xX"}
+    if "xm1" in names or "xrf" in names:
+        return None
+    roles = {name: [] for name, _ in ROLES}
+    for words in lines:
+        if words[0][0] not in "xX" or len(words) < 6 or words[5].lower() != "sg13_hv_pmos":
+            continue
+        drain, gate, source = (word.lower() for word in words[1:4])
+        role = next((name for name, test in ROLES if test(drain, gate, source)), None)
+        if role:
+            roles[role].append(words[0].lower())
+    missing = [name for name, devices in roles.items() if not devices]
+    if missing:
+        raise NoiseTableError(f"no device of {', '.join(missing)} is found in the extracted {subckt}")
+    return roles
+
+
+def groups_for(roles):
+    """GROUPS with the extracted devices of each role placed ahead of the rest of the CSA."""
+    if roles is None:
+        return GROUPS
+    named = tuple((name, r"\.xcsa\.(" + "|".join(re.escape(device) for device in devices) + r")\.")
+                  for name, devices in roles.items())
+    plain = tuple(group for group in GROUPS if group[0] not in roles)
+    position = next(index for index, (name, _) in enumerate(plain) if name == "csa_other")
+    return plain[:position] + named + plain[position:]
+
+
+def grouped(devices, groups=GROUPS):
+    shares = {name: 0.0 for name, _ in groups}
     for device, volts in devices.items():
-        group = next(name for name, pattern in GROUPS if re.search(pattern, "." + device))
+        group = next(name for name, pattern in groups if re.search(pattern, "." + device))
         shares[group] += volts ** 2
-    return {name: math.sqrt(power) for name, power in shares.items()}
+    return {name: math.sqrt(shares[name]) for name, _ in GROUPS}
 
 
 def main():
@@ -77,7 +133,8 @@ def main():
         scale = float((folder / "enc_scale.txt").read_text().split()[0])
         if not scale > 0:
             raise NoiseTableError(f"the EOUT peak per electron is {scale:g} V")
-        shares = grouped(device_noise(totals))
+        roles = extracted_roles((folder / "cells.spice").read_text())
+        shares = grouped(device_noise(totals), groups_for(roles))
     except (OSError, ValueError, IndexError) as problem:
         print(f"enc: {problem}", file=sys.stderr)
         return 1

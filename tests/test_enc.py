@@ -48,3 +48,47 @@ def test_missing_files_fail(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert enc.main() == 1
     assert "noise_totals.txt" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Extracted CSA
+# ----------------------------------------------------------------------------
+
+EXTRACTED = (Path(__file__).parent / "cases" / "extracted_csa_small.spice").read_text()
+
+
+def test_extracted_devices_are_placed_by_their_nets():
+    roles = enc.extracted_roles(EXTRACTED)
+    assert sorted(roles["input_pair"]) == ["x1", "x2"]
+    assert roles["feedback_resistor"] == ["x4"]
+
+
+def test_extracted_pair_and_resistor_reach_their_groups_and_not_the_rest_of_the_csa():
+    groups = enc.groups_for(enc.extracted_roles(EXTRACTED))
+    devices = {"n.xchannel.xfrontend.xcsa.x2.nsg13_hv_pmos": 4.0e-5,
+               "n.xchannel.xfrontend.xcsa.x4.nsg13_hv_pmos": 3.0e-5,
+               "n.xchannel.xfrontend.xcsa.x12.nsg13_hv_pmos": 1.0e-5}
+    shares = enc.grouped(devices, groups)
+    assert shares["input_pair"] == pytest.approx(4.0e-5)
+    assert shares["feedback_resistor"] == pytest.approx(3.0e-5)
+    assert shares["csa_other"] == pytest.approx(1.0e-5)
+    assert list(shares) == [name for name, _ in enc.GROUPS]
+
+
+def test_a_swapped_source_and_drain_still_finds_the_pair():
+    swapped = EXTRACTED.replace("X2 fold1 IN tail tail", "X2 tail IN fold1 tail")
+    assert sorted(enc.extracted_roles(swapped)["input_pair"]) == ["x1", "x2"]
+
+
+def test_a_schematic_csa_keeps_its_names():
+    assert enc.extracted_roles(".subckt csa IN VREF\nXM1 fold1 IN tail tail sg13_hv_pmos w=1u l=1u\n.ends csa\n") is None
+
+
+def test_an_extracted_csa_without_its_resistor_fails():
+    with pytest.raises(enc.NoiseTableError, match="feedback_resistor"):
+        enc.extracted_roles(EXTRACTED.replace("X4 IN VRF OUT OUT", "X4 IN VSS OUT OUT"))
+
+
+def test_a_netlist_without_the_csa_fails():
+    with pytest.raises(enc.NoiseTableError, match="no subcircuit"):
+        enc.extracted_roles(".subckt shaper OUT\n.ends shaper\n")
