@@ -30,7 +30,7 @@ XMPB   pcasc pcasc VDD VDD sg13_hv_pmos w=1u   l=8u          $ 0.45 V over a cas
 
 * The diode keeps the gate-source voltage of XMW under 3.3 V at 3.6 V.
 XMWD   wsource wsource VDD VDD sg13_hv_pmos w=0.5u l=10u    $ drop near 0.8 V
-XMW    start VSS wsource wsource sg13_hv_pmos w=0.5u l=100u $ 0.5 uA pull-up
+XMW    start VSS wsource wsource sg13_hv_pmos w=0.5u l=100u $ 0.1 to 0.3 uA pull-up
 XMD    start ngate VSS VSS sg13_hv_nmos w=2u   l=2u          $ beats XMW at 5 uA
 XMK1   pgate start VSS VSS sg13_hv_nmos w=1u   l=1u          $ kick
 
@@ -118,7 +118,7 @@ XCF4   VDD VREF cap_cmim w=58u l=58u
 
 * shaper's own copy
 * The shaper's amplifiers kick their VREF input through the gate capacitance
-* of their pairs, by about 0.6 mV at 1.5 pC. On the CSA's VREF that kick
+* of their pairs, by 2 to 3 mV at 1.5 pC. On the CSA's VREF that kick
 * moves IN and adds 4% to the charge gain, so the shaper gets a copy.
 XMPR2  VREFS pseudo_gate vref_raw vref_raw sg13_hv_pmos w=1u l=40u $ as XMPR1
 XMBY2  VREFS START_N vref_raw vref_raw sg13_hv_pmos w=2u l=1u $ as XMBY

@@ -237,3 +237,119 @@ bench runs while the corners were closed, not from the whole sign-off run.
      - low
      - A diode in its source.
      - channel.sp's largest gate-source voltage per class.
+
+3. Review of the changed blocks
+===============================
+
+The changes to the plan's blocks were reviewed by a reviewer who had only
+the specification, the plan and the netlists. The parts were the CSA's
+START_N power-up switches, the shaper's own VREFS and its IBBL baseline
+current, the one-stage VRF servo, A2's class-AB output, the fold sinks at
+0.3 V with the 550 uA tail, and the bias block's start-up pull-up. The
+reviewer's figures come from its own ngspice decks on the schematics, at the
+three corners and at the crossings, with the names below. The findings are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 24
+     - The VRF servo leaves its range at 85 C with ss transistors or with ff
+       transistors at 3.0 V. The replica units would need VRF below 0 V, so
+       XMEL2 enters triode, the loop gain falls below 1 and R_f is 24 to 64%
+       high (7.4 MOhm at ss, 3.0 V, 85 C, bcs). At the three corners the
+       loop holds with 17 to 23 dB, which leaves R_f 2 to 4% high.
+     - medium
+     - None yet. The fix is a wider or shorter R_f unit (and the same for
+       R_pz) so that VRF stays above 0.35 V there, which redraws csa. It is
+       recorded as open in the design notes.
+     - make crossings (ss_hot, ff_hot_low) prints the gain and tail there;
+       stability gives servo_pm_deg 86 to 90 degrees at the three corners
+       (extracted front end).
+   * - 25
+     - The 1/f noise of the bias's flat current reaches SUM2 through the
+       4 x IBBL mirror, whose gate filter corner is 8 kHz, and stage 2 has
+       gain at DC. Integrated from 10 Hz the ENC reads 975 e at tt and 991 e
+       at ss, 3.0 V, 85 C, wcs, 0.9% under the row. A noiseless baseline
+       current takes 93 e off at tt.
+     - medium
+     - None yet. enc.sp integrates from 100 Hz and gives 912, 936 and 876 e
+       at the three corners. The fixes (a baseline set by a resistor from
+       VDD, whose ratio to R_2F holds the baseline over corners, or a filter
+       corner near 100 Hz) change the shaper's structure and need their own
+       review first.
+     - enc at 85 C, three corners, extracted front end: shares printed per
+       group, references 351 e at tt.
+   * - 26
+     - The fold sinks give 203 to 209 e, above the plan's 200 e for the rest
+       of the CSA, and with the mirror and cascodes the group reaches about
+       245 e.
+     - medium
+     - None. The sink current cannot fall below the pair's 275 uA, and a
+       0.4 V drop needs the headroom of finding 27. The ENC row is met.
+     - enc prints csa_other (229 e at tt, 85 C, extracted).
+   * - 27
+     - At ss, 3.0 V, 85 C, bcs the constant-gm bias raises the tail to
+       744 uA, and the fold cascode XM5 has 0.173 V across it against
+       0.199 V of VDS,sat. The CSA loop gain drops to 50 dB at 1 kHz, with
+       75 degrees of margin.
+     - medium
+     - None yet. Lowering VCN by 60 to 80 mV (a shorter XRB5) redraws csa
+       and moves the charge gain, which is centred within 0.5%.
+     - make crossings (ss_hot) prints the gain and rise there.
+   * - 28
+     - The IBBL filter XMFB and XCB is not bypassed at power-up, so V2 is
+       still 10 mV off 100 us after a 1 us ramp at ss corners, and the
+       baseline current reaches 1% near 150 us.
+     - medium
+     - None yet. A START_N switch across XMFB adds a port to the shaper and
+       goes with finding 25.
+     - startup.sp judges the references, VREF, VRF and VTRI, not EOUT's
+       baseline.
+   * - 29
+     - A 1 us supply ramp at ff, 3.6 V, 85 C with wcs passives stops with a
+       time step too small at xbias.ngate.
+     - medium
+     - Cause not found. The start-up bench at the crossings is recorded in
+       doc/crossings.rst.
+     - make crossings (ff_wcs).
+   * - 30
+     - START_N releases part-way up a 1 ms ramp, and VREF then follows VDD
+       only through its 20 pF against 0.7 pF to ground, ending 16 to 18 mV
+       low at 3.6 V.
+     - low
+     - None. 0.8% of VREF, within the start-up row's 1%.
+     - startup.sp, 1 ms ramp.
+   * - 31
+     - The start node of the bias start-up goes to -0.37 V during a 1 us
+       ramp, and XMW carries 0.10 to 0.29 uA, not the 0.5 uA of its comment.
+     - low
+     - The comment gives 0.1 to 0.3 uA. The core starts at 1.2 to 1.3 us
+       and the node rests at 7 to 22 mV after start-up.
+     - startup.sp.
+   * - 32
+     - VREFS is kicked by 2.3 to 3.4 mV at 1.5 pC, not about 0.6 mV as its
+       comment says.
+     - low
+     - The comment gives 2 to 3 mV. INL stays at 0.10 to 0.12%.
+     - inl.sp (0.071 to 0.148% at the three corners, extracted front end).
+   * - 33
+     - The shaper's branch current is about 428 uA against the plan's
+       440 uA.
+     - low
+     - None. Power is within the row.
+     - power.sp.
+
+No fault was shown in the START_N switches (leakage into IN at most 6 fA at
+85 C, 5 to 8 fC of charge at release, negligible noise) or in A2's class-AB
+output (73 to 76 degrees of margin and 36 to 40 dB of gain margin with its
+real load at six corners). The reviewer's pseudo-transient operating point
+at tt left OUT less IN at 39 mV against a settled 101 mV. On the project's
+benches it is settled (gain.sp at tt, extracted front end: 101 mV at the
+start of the run).

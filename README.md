@@ -43,7 +43,7 @@ Each block is one subcircuit in one file under circuits/. The blocks are listed 
 | Bias generator | bias.spice | VDD VSS IBCSA IBF IBSH IBBL IBCMP IBDAC VREF VREFS VRF VTRI START_N | constant-gm core with start-up, temperature-flat current, VREF and the shaper's VREFS with their filters and bypass, VRF and VTRI servos, power-up timer |
 | Channel | channel.spice | IN EOUT TOUT TRIM0 TRIM1 TRIM2 VDD VSS | top level |
 
-The follower bank is split from the front end so that the stability bench can open the CSA loop at X between the two. The shaper uses two amplifiers and a passive last pole in place of a third amplifier, because a third amplifier driving EOUT put its own noise on the output unfiltered. EOUT therefore has a 5.6 kOhm source impedance, and its last pole includes the 5 pF load. The shaper takes its own filtered copy of the reference (VREFS), because its amplifiers' input pairs kick their reference by about 0.6 mV at full scale, which on the CSA's VREF would move IN and raise the charge gain by 4%.
+The follower bank is split from the front end so that the stability bench can open the CSA loop at X between the two. The shaper uses two amplifiers and a passive last pole in place of a third amplifier, because a third amplifier driving EOUT put its own noise on the output unfiltered. EOUT therefore has a 5.6 kOhm source impedance, and its last pole includes the 5 pF load. The shaper takes its own filtered copy of the reference (VREFS), because its amplifiers' input pairs kick their reference by 2 to 3 mV at full scale, which on the CSA's VREF would move IN and raise the charge gain by 4%.
 
 At power-up the bias generator holds START_N low for about 40 us. While it is low the CSA ties IN to VREF, shunts R_f and bypasses its gate filters, and VREF and VREFS are bypassed to their raw level, so the whole channel settles within the start-up row.
 
