@@ -62,7 +62,10 @@ then peaks 2.5% low on its own input. The shaper is
    (1 + s\tau_2)(1 + s\tau_{a2}) V_2 = -g_2 V_1, \qquad
    (1 + s\tau_3) E = g_3 V_2,
 
-with EOUT = VDD - vref_drop - eout_drop + E. The trim code c is the sum of
+with EOUT = VDD - vref_drop - eout_drop + E. Before the output pole, A2's
+output VDD - vref_drop - eout_drop + V_2 is clipped at VDD less
+swing_headroom, and the stages before the clip stay linear. EOUT only rises
+with the detector's charge, so the model has no lower limit. The trim code c is the sum of
 2^k times the level of TRIMk over VDD, each clipped to 0 and 1. The
 comparator is a tanh of the sense current against the DAC threshold,
 followed by its delay pole,
@@ -129,6 +132,10 @@ following table.
      - VREF less EOUT with OUT at VREF
      - shaper step, levels before the step, less what R_pz carries from the
        0.1 V lift
+   * - swing_headroom
+     - VDD less A2's highest output
+     - shaper input ramped by a further 1.0 V in 0.5 us, highest V2, which
+       must fall at least 50 mV short of stage 2's linear response to V1
    * - dac_offset, dac_step
      - I_0, the DAC current at code 0, and I_step, a code
      - trim DAC through an ammeter into FBR, codes 0 to 7 for 1 us each,

@@ -41,6 +41,7 @@ module roastrip(IN, EOUT, TOUT, TRIM0, TRIM1, TRIM2, VDD, VSS);
     parameter real tau_amplifier2    = 20e-9   from (0:inf);   // s, closed-loop pole of A2
     parameter real gain3             = 1.0     from (0:inf);   // output pole
     parameter real tau3              = 0.45e-6 from (0:inf);   // s, R_O C_O with the EOUT load
+    parameter real swing_headroom    = 0.05    from [0:inf);   // V, VDD less A2's highest output
 
     // comparator and trim DAC, in detector current
     parameter real dac_offset        = 0.21e-6 from [0:inf);   // A at code 0
@@ -49,7 +50,7 @@ module roastrip(IN, EOUT, TOUT, TRIM0, TRIM1, TRIM2, VDD, VSS);
     parameter real comparator_width  = 5e-9    from (0:inf);   // A, tanh scale
     parameter real tau_comparator    = 10e-9   from (0:inf);   // s, delay pole
 
-    real vdd, vref, input_current, sense_current, code, threshold;
+    real vdd, vref, input_current, sense_current, rest, swing, code, threshold;
 
     analog begin
 
@@ -93,11 +94,18 @@ module roastrip(IN, EOUT, TOUT, TRIM0, TRIM1, TRIM2, VDD, VSS);
         I(amplifier2) <+ V(amplifier2) - V(stage2);
         I(amplifier2) <+ ddt(tau_amplifier2 * V(amplifier2));
 
+        // A2's output held below its top
+        // The clip acts after A2's pole and leaves the stages before it
+        // linear, so the model recovers from saturation at once. EOUT only
+        // moves upwards with the detector's charge, so there is no bottom.
+        rest  = vref - eout_drop;
+        swing = min(rest + V(amplifier2), vdd - swing_headroom) - rest;
+
         // passive output pole
-        I(stage3) <+ V(stage3) - gain3 * V(amplifier2);
+        I(stage3) <+ V(stage3) - gain3 * swing;
         I(stage3) <+ ddt(tau3 * V(stage3));
 
-        I(EOUT, VSS) <+ (V(EOUT, VSS) - (vref - eout_drop + V(stage3))) / output_ohms;
+        I(EOUT, VSS) <+ (V(EOUT, VSS) - (rest + V(stage3))) / output_ohms;
 
         // --------------------------------------------------------------------
         // Trim DAC and comparator

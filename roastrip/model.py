@@ -57,7 +57,15 @@ RAMP_LENGTH       = 12e-6
 STEP_ONSET        = 36e-6
 STEP_LENGTH       = 0.4e-6
 STEP_CURRENT      = REFERENCE_CHARGE / PULSE_WIDTH
-BLOCKS_STOP       = 37e-6
+
+# A2's output swing, with the shaper input ramped past full scale. Only the
+# top is taken, because the detector's events drive EOUT upwards, and A1's
+# output stops about 0.3 V above VREF long before A2 reaches its bottom.
+SWING_UP          = 38e-6
+SWING_RAMP        = 0.5e-6
+SWING_STEP        = 1.0
+SWING_SHORTFALL   = 0.05
+BLOCKS_STOP       = 41e-6
 
 PARALLEL_RUNS     = 2
 FATAL = re.compile(r"^(Error|Fatal)\b|error:|simulation\(s\) aborted|interrupted due to error"
@@ -336,7 +344,9 @@ def sense_points():
 
 def blocks_deck(header, netlist, root, raw):
     """Shaper, follower bank, trim DAC and comparator on one bias generator, as in the channel."""
-    step = [(0, OUT_LIFT), (ONSET, OUT_LIFT), (ONSET + SHAPER_RAMP, OUT_LIFT + SHAPER_STEP)]
+    held = OUT_LIFT + SHAPER_STEP
+    step = [(0, OUT_LIFT), (ONSET, OUT_LIFT), (ONSET + SHAPER_RAMP, held),
+            (SWING_UP, held), (SWING_UP + SWING_RAMP, held + SWING_STEP)]
     lines = ["* roastrip blocks for the model bench", *_includes([header, netlist, Path(root, "circuits/shaper.spice")]),
              "Vdd      vdd 0 {vdd}",
              "Xbias    vdd 0 vdd ibf ibsh ibbl ibcmp ibdac vref vrefs vrf vtri start_n bias",
@@ -469,6 +479,23 @@ def shaper_parameters(plot):
             "eout_drop": levels["v(vrefs)"] - levels["v(eout)"] + carried}
 
 
+def swing_parameters(plot, supply, shaper):
+    """Headroom below VDD of A2's output, which must stop short of stage 2's linear response."""
+    time = plot["time"]
+    selected = window(time, SWING_UP - SWING_RAMP, BLOCKS_STOP)
+    moments, first, output = time[selected], plot["v(xshaper.v1)"][selected], plot["v(xshaper.v2)"][selected]
+    linear = lowpass(moments, first - first[0], shaper["tau2"])
+    if shaper["tau_amplifier2"] > 0:
+        linear = lowpass(moments, linear, shaper["tau_amplifier2"])
+    linear = output[0] - shaper["gain2"] * linear
+    highest = float(numpy.max(output))
+    if not output[0] < highest <= supply:
+        raise ModelError(f"A2's output tops out at {highest:.3f} V, outside its rest at {output[0]:.3f} V and the {supply:g} V supply")
+    if numpy.max(linear) - highest < SWING_SHORTFALL:
+        raise ModelError(f"A2's output reaches {highest:.3f} V and its linear response {numpy.max(linear):.3f} V, so it does not saturate")
+    return {"swing_headroom": supply - highest}
+
+
 def timing_parameters(plot, supply):
     time, tout = plot["time"], plot["v(tout)"]
 
@@ -514,6 +541,7 @@ UNITS = {"charge_gain": ("charge_gain_mv_per_fc", 1e-12), "tau_loop": ("tau_loop
          "gain1": ("gain1", 1), "tau1": ("tau1_us", 1e6), "tau_amplifier1": ("tau_amplifier1_ns", 1e9), "tau_pz": ("tau_pz_us", 1e6),
          "gain2": ("gain2", 1), "tau2": ("tau2_us", 1e6), "tau_amplifier2": ("tau_amplifier2_ns", 1e9),
          "gain3": ("gain3", 1), "tau3": ("tau3_us", 1e6),
+         "swing_headroom": ("swing_headroom_v", 1),
          "dac_offset": ("dac_offset_ua", 1e6), "dac_step": ("dac_step_ua", 1e6),
          "comparator_offset": ("comparator_offset_ua", 1e6), "comparator_width": ("comparator_width_na", 1e9),
          "tau_comparator": ("tau_comparator_ns", 1e9)}
@@ -535,6 +563,7 @@ def main():
             parameters = csa_parameters(csa_run.result(), supply)
             blocks = blocks_run.result()
             parameters.update(shaper_parameters(blocks))
+            parameters.update(swing_parameters(blocks, supply, parameters))
             timing, hysteresis = timing_parameters(blocks, supply)
             parameters.update(timing)
             osdi = compile_model(root, folder)

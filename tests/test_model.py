@@ -223,6 +223,43 @@ def test_shaper_with_a_non_inverting_first_stage_fails():
         model.shaper_parameters(plot)
 
 
+SWING_SHAPER = {"gain2": 2.34, "tau2": 0.46e-6, "tau_amplifier2": 20e-9}
+
+
+def swing_plot(top=3.25, dip=1.2, clip=True):
+    """V1 dipping after SWING_UP and A2's output following stage 2, clipped at top."""
+    time = numpy.linspace(model.SWING_UP - 2e-6, model.BLOCKS_STOP, 20001)
+    first = -dip * shaped(time, height=1.0, onset=model.SWING_UP, tau=0.3e-6)
+    output = 1.64 - 2.34 * model.lowpass(time, model.lowpass(time, first, 0.46e-6), 20e-9)
+    if clip:
+        output = numpy.minimum(output, top)
+    return Plot("tran", {"time": time, "v(xshaper.v1)": 1.88 + first, "v(xshaper.v2)": output})
+
+
+def test_swing_headroom_of_a_clipped_output():
+    assert model.swing_parameters(swing_plot(), 3.3, SWING_SHAPER)["swing_headroom"] == pytest.approx(0.05, abs=1e-6)
+    assert model.swing_parameters(swing_plot(top=3.2), 3.3, SWING_SHAPER)["swing_headroom"] == pytest.approx(0.10, abs=1e-6)
+
+
+def test_swing_of_an_output_that_never_clips_fails():
+    with pytest.raises(model.ModelError, match="does not saturate"):
+        model.swing_parameters(swing_plot(dip=0.6, clip=False), 3.3, SWING_SHAPER)
+
+
+def test_swing_read_with_half_the_stage_gain_fails():
+    with pytest.raises(model.ModelError, match="does not saturate"):
+        model.swing_parameters(swing_plot(), 3.3, dict(SWING_SHAPER, gain2=1.17))
+
+
+def test_swing_above_the_supply_or_the_wrong_way_fails():
+    with pytest.raises(model.ModelError, match="tops out"):
+        model.swing_parameters(swing_plot(), 3.0, SWING_SHAPER)
+    plot = swing_plot()
+    plot.vectors["v(xshaper.v2)"] = 3.28 - plot.vectors["v(xshaper.v2)"]
+    with pytest.raises(model.ModelError, match="tops out"):
+        model.swing_parameters(plot, 3.3, SWING_SHAPER)
+
+
 # ----------------------------------------------------------------------------
 # Trim DAC and comparator
 # ----------------------------------------------------------------------------
