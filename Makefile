@@ -12,7 +12,7 @@ CROSSINGS      := ss_hot,ff_hot_low,ff_wcs,ss_bcs
 PACKAGES       := numpy pytest matplotlib
 MODEL_OSDI     := build/models/roastrip.osdi
 
-.PHONY: all tools model channel plot layout layout-png check signoff test crossings clean
+.PHONY: all tools model channel plot layout layout-png check signoff test crossings records plots clean
 
 all: model channel plot
 
@@ -56,6 +56,14 @@ test: tools
 crossings:
 	-$(SIGNOFF) sim signoff/crossings.toml gain rise tail startup --corner $(CROSSINGS) --out build/crossings
 	$(PYTHON) -m roastrip.crossings signoff/crossings.toml build/crossings/spec doc/crossings.rst "make crossings"
+
+# long records on the model, with the block runs of each corner, outside CI
+records: tools layout model
+	$(PYTHON) -m roastrip.records doc/records.rst "make records"
+
+# datasheet plots from the records and from transistor ENC runs, outside CI
+plots: tools
+	$(PYTHON) -m roastrip.plots doc/plots "make plots"
 
 clean:
 	rm -rf build
