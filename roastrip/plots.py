@@ -163,9 +163,9 @@ def draw_linearity(linears, target, command):
         top.plot(charges * 1e12, peaks, linewidth=1, label=corner)
         bottom.plot(charges * 1e12, 100 * (peaks - line) / line, linewidth=1, label=corner)
     top.set_ylabel("EOUT peak (V)")
-    top.set_title("EOUT peak against charge, model, " + ", ".join(linears))
+    top.set_title("EOUT peak against charge, model")
     bottom.set_ylabel("from line (%)")
-    bottom.set_ylim(-25, 2)
+    bottom.set_ylim(-32, 2)
     bottom.set_xlabel("charge (pC)")
     for axis in (top, bottom):
         axis.axvline(1.5, color="grey", linewidth=0.6, linestyle="--")
@@ -181,7 +181,7 @@ def draw_thresholds(thresholds, target, command):
     axis.axhline(TARGET_UA, color="grey", linewidth=0.6, linestyle="--")
     axis.set_xlabel("trim code")
     axis.set_ylabel("detector current at which TOUT fires (uA)")
-    axis.set_title("Threshold against code, 100 ns pulses, model, " + ", ".join(thresholds))
+    axis.set_title("Threshold against code, 100 ns pulses, model")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     _save(figure, target, command)
@@ -212,6 +212,7 @@ def draw_delay(rows, target, command):
     axis.set_xlabel("charge in 1 ns (fC)")
     axis.set_ylabel("TOUT delay (ns)")
     axis.set_title("TOUT delay against charge, code 4, model, tt")
+    axis.text(0.99, 0.97, "the model's timing is indicative only", transform=axis.transAxes, ha="right", va="top", fontsize=7)
     axis.grid(True, which="both", linewidth=0.3)
     _save(figure, target, command)
 

@@ -660,7 +660,10 @@ def page(records, command):
               "The model is linear below its clip, so its INL shows only that the records",
               "read their peaks cleanly, and the transistors' INL is the inl row's. Above",
               "that range the model saturates where A2's output reaches VDD less",
-              "swing_headroom. The compression point is the smallest charge whose peak",
+              "swing_headroom, which the model bench takes from the shaper driven past",
+              "full scale on transistors (roastrip channel model, section 3). The",
+              "charge amplifier and A1 are linear in the model at every charge. The",
+              "compression point is the smallest charge whose peak",
               f"falls more than {100 * COMPRESSION:g}% below the line. The results of the model at each",
               "corner are listed in the following table.", ""]
     linear_rows = [
