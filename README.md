@@ -90,16 +90,18 @@ The charge gain sits within 0.6% of both ends of its row, because the kit's cap_
 
 The project needs the tool `signoff`, installed on the machine, as its sign-off. It runs every bench at the corners of the specification, with fixed-seed mismatch where a row asks for it, and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row not yet met, and every part not yet built, stands in signoff/pending, which CI prints.
 
-The project also needs ngspice with its shared library, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, KLayout's Python module ($PYTHON_EXE) for the layout, and Python 3 with NumPy, pytest and matplotlib, which `make tools` installs. The two commands are listed in the following table.
+The project also needs ngspice with its shared library, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, KLayout's Python module ($PYTHON_EXE) for the layout, and Python 3 with NumPy, pytest and matplotlib, which `make tools` installs. The commands are listed in the following table.
 
 | Command | What it does |
 |---|---|
 | `make` | draws the front end, runs the whole channel at tt (channel.sp), prints its figures (gain, EOUT peaks, TOUT delay) and writes build/channel_tt.png |
 | `make check` | runs `signoff run` on signoff/roastrip.toml and signoff/frontend.toml and then the project's tests (`python3 -m pytest tests`) |
 | `make crossings` | runs the shortest bench of each block at the crossing corners, outside CI, and writes doc/crossings.rst |
+| `make records` | runs the model bench at each corner, then the model's long records (linearity to 3 pC, EOUT load, threshold against code, rate), outside CI, and writes doc/records.rst |
+| `make plots` | draws the datasheet plots in doc/plots from the records and from ENC runs on the transistors at each corner, outside CI |
 
 CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make check`.
 
 ## 5. Documents
 
-The design review record is doc/design_review.rst, the failures met while designing, with their causes and fixes, are in doc/design_notes.rst, and the crossing runs are in doc/crossings.rst. The two documents behind the specification are cited by title: "The charge amplifier of the SER_09 chip" (translated from Italian) for the sense principle, and "0.18 um CSA ASIC for Microstrip Detectors" for the gain and feedback choice.
+The design review record is doc/design_review.rst, the failures met while designing, with their causes and fixes, are in doc/design_notes.rst, the crossing runs are in doc/crossings.rst, and the long records on the model are in doc/records.rst. The two documents behind the specification are cited by title: "The charge amplifier of the SER_09 chip" (translated from Italian) for the sense principle, and "0.18 um CSA ASIC for Microstrip Detectors" for the gain and feedback choice.
