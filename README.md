@@ -69,39 +69,46 @@ The csa and follower_bank cells are drawn by layout/frontend.py and simulated fr
 | csa | 163.2 x 535.3 um | 87,357 um2 |
 | follower_bank | 226.8 x 219.4 um | 49,771 um2 |
 
-The figures below come from single bench runs with `signoff sim signoff/roastrip.toml BENCH --corner CORNER`, with the extracted front end unless the row says schematic. The whole sign-off run prints every row at the three corners, and signoff/pending lists what is not met.
+The figures below come from single bench runs with `signoff sim signoff/roastrip.toml BENCH --corner CORNER`, with the csa and follower_bank cells simulated from their extracted netlists and the other blocks from their schematics. The whole sign-off run judges the same rows at the three corners, and signoff/pending lists what is not met. doc/datasheet.rst gives the full tables, the noise shares and the plots.
 
-| Row | Limit | tt | slow_cold | fast_hot |
+| Row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Charge gain at OUT (gain.sp) | 0.45 to 0.55 mV/fC | 0.500 | 0.4524 | 0.5499 |
-| Tail 10 us after 1.5 pC (tail.sp) | within 1% | -0.10% (schematic) | -0.08% | -0.04% |
-| ENC at 85 C, .noise estimate (enc.sp) | 1000 e | 916 to 972 e over the three corners (schematic) | | 869 e |
-| CSA 10-90% rise (rise.sp) | 60 ns | 36.4 ns | 38.5 ns | 37.1 ns (schematic) |
-| TOUT delay (rise.sp) | 40 ns | 20.8 ns | 28.1 ns | 19.2 ns (schematic) |
-| Start-up after 1 us and 1 ms ramps (startup.sp) | 100 us | 31.4 us | 48.6 us | 50.3 us (schematic) |
-| Supply power (power.sp) | 6 mW | 5.16 mW (schematic) | | |
-| Whole channel, errors (channel.sp) | 0 | 0 | 0 | 0 |
-| Threshold error after trim (trim) | within 0.1 uA | 0.003 to 0.038 uA on 3 samples | not run | not run |
-| Phase margins, CSA, shaper, servos (stability) | 45 deg | 73, 78, 88 deg (schematic) | 74, 78, 86 deg (schematic) | 73, 77, 90 deg (schematic) |
+| Charge gain at OUT, 200 fC (gain) | 0.45 to 0.55 mV/fC | 0.4946 | 0.4514 | 0.5474 |
+| Shaper peak INL, 10 fC to 1.5 pC (inl) | 0.5%, stretch 0.2% | 0.095% | 0.148% | 0.071% |
+| ENC at 85 C, .noise estimate (enc) | 1000 e, stretch 600 e | 912 e | 936 e | 876 e |
+| Threshold error after trim, 30 samples (trim) | within 0.1 uA | THR_TT | THR_SC | THR_FH |
+| CSA 10-90% rise, 200 fC in 1 ns (rise) | 60 ns | 36.2 ns | 38.3 ns | 33.1 ns |
+| TOUT delay, 200 fC in 1 ns (rise) | 40 ns | 20.8 ns | 28.1 ns | 19.2 ns |
+| EOUT 10 us after 1.5 pC (tail) | within 1% | 0.092% | 0.088% | 0.082% |
+| Supply power (power) | 6 mW at tt | 5.16 mW | 3.72 mW | 7.16 mW |
+| Whole channel, errors (channel) | 0 | 0 | 0 | 0 |
+| Phase margins, CSA, shaper, servos (stability) | 45 deg | 71.7, 71.2, 88.4 deg | 72.1, 71.3, 86.4 deg | 71.3, 70.0, 89.7 deg |
+| Start-up after 1 us and 1 ms ramps (startup) | 100 us | 31.3 us | 48.7 us | 50.0 us |
+| EOUT baseline per volt of VDD (supply) | within 50 mV/V | 12.1 mV/V | -0.8 mV/V | 11.1 mV/V |
+| Model EOUT peak against the transistors, 500 fC (model) | within 3% | -0.13% | 0.02% | -0.18% |
+| Front end alone, charge gain (frontend_gain, signoff/frontend.toml) | 0.45 to 0.55 mV/fC | 0.4958 | 0.4530 | 0.5478 |
 
-The charge gain sits within 0.6% of both ends of its row, because the kit's cap_cmim corners move C_f by 10% either way. At the crossings the gain falls outside the row (doc/crossings.rst), which is recorded in the design notes. channel.sp judges every event of 500 fC or more by its EOUT amplitude, which must be 0.667 mV/fC within 20%, as well as by its peak time and return to baseline.
+The charge gain sits within 0.5% of both ends of its row, because the kit's cap_cmim corners move C_f by 10% either way, which is the row's whole width. At two of the crossings the gain falls just outside the row (doc/crossings.rst), which signoff/pending lists. channel.sp judges every event of 500 fC or more by its EOUT amplitude, which must be 0.667 mV/fC within 20%, as well as by its peak time and return to baseline.
+
+Planted faults check that the sign-off catches a slip. In signoff/roastrip.toml the shaper's R_pz gates wired to VREF must fail the tail row, and the shaper's gate pin wired to VTRI at the top level must fail the model's agreement. In signoff/frontend.toml rows drawn 3 um apart must fail DRC.
 
 ## 4. Sign-off and tests
 
 The project needs the tool `signoff`, installed on the machine, as its sign-off. It runs every bench at the corners of the specification, with fixed-seed mismatch where a row asks for it, and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row not yet met, and every part not yet built, stands in signoff/pending, which CI prints.
 
-The project also needs ngspice with its shared library, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, KLayout's Python module ($PYTHON_EXE) for the layout, and Python 3 with NumPy, pytest and matplotlib, which `make tools` installs. The commands are listed in the following table.
+The project also needs ngspice with its shared library, OpenVAF for the model, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, KLayout's Python module ($PYTHON_EXE) for the layout, and Python 3 with NumPy, pytest and matplotlib, which `make tools` installs. `make` and `make check` are the main and the test command, and the others are listed with them in the following table.
 
 | Command | What it does |
 |---|---|
-| `make` | draws the front end, runs the whole channel at tt (channel.sp), prints its figures (gain, EOUT peaks, TOUT delay) and writes build/channel_tt.png |
+| `make` | compiles the model, draws the front end, runs the whole channel at tt (channel.sp), prints its figures (gain, EOUT peaks, TOUT delay) and writes build/channel_tt.png |
 | `make check` | runs `signoff run` on signoff/roastrip.toml and signoff/frontend.toml and then the project's tests (`python3 -m pytest tests`) |
+| `make model` | compiles the Verilog-A channel model into build/models/roastrip.osdi with OpenVAF |
 | `make crossings` | runs the shortest bench of each block at the crossing corners, outside CI, and writes doc/crossings.rst |
 | `make records` | runs the model bench at each corner, then the model's long records (linearity to 3 pC, EOUT load, threshold against code, rate), outside CI, and writes doc/records.rst |
 | `make plots` | draws the datasheet plots in doc/plots from the records and from ENC runs on the transistors at each corner, outside CI |
 
-CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make check`.
+CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make` and then `make check`.
 
 ## 5. Documents
 
-The design review record is doc/design_review.rst, the failures met while designing, with their causes and fixes, are in doc/design_notes.rst, the crossing runs are in doc/crossings.rst, and the long records on the model are in doc/records.rst. The two documents behind the specification are cited by title: "The charge amplifier of the SER_09 chip" (translated from Italian) for the sense principle, and "0.18 um CSA ASIC for Microstrip Detectors" for the gain and feedback choice.
+The datasheet is doc/datasheet.rst, the model is described in doc/model.rst and its long records are in doc/records.rst. The design review record is doc/design_review.rst, the failures met while designing, with their causes and fixes, are in doc/design_notes.rst, and the crossing runs are in doc/crossings.rst. The two documents behind the specification are cited by title: "The charge amplifier of the SER_09 chip" (translated from Italian) for the sense principle, and "0.18 um CSA ASIC for Microstrip Detectors" for the gain and feedback choice.
