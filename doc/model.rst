@@ -171,19 +171,19 @@ their schematics. Their results are listed in the following table.
      - slow_cold
      - fast_hot
    * - EOUT peak, transistors (mV)
-     - 344.77
-     - 313.93
-     - 382.11
+     - 337.99
+     - 308.04
+     - 374.14
    * - EOUT peak, model (mV)
-     - 344.32
-     - 313.98
-     - 381.41
+     - 337.56
+     - 308.10
+     - 373.45
    * - peak_error_pct (%)
-     - -0.130
-     - 0.017
-     - -0.185
+     - -0.128
+     - 0.020
+     - -0.183
    * - TOUT at half the supply after onset, transistors (ns)
-     - 33.9
+     - 34.0
      - 40.5
      - 32.3
    * - TOUT at half the supply after onset, model (ns)
