@@ -39,17 +39,21 @@ PULSE_EDGE = 1e-9
 PIN_EDGE = 1e-9
 DECISION_TIME = 400e-9
 TRIAL_SPACING = 8e-6
-FIRST_SLOT = 5e-6
 SLOTS_PER_PHASE = 13
 PHASE_LENGTH = SLOTS_PER_PHASE * TRIAL_SPACING
 PHASES = 3
 RUN_LIMIT = 10e-3
 MAX_STEP = 500e-9
 
-# The pseudo-transient operating point of the sign-off configuration fails on
-# some mismatch samples. It is tried once more with a finer step, which takes
-# about twice as long.
-FINE_OPERATING_POINT = "optran 0 0 0 20n 200u 0"
+# Every transient starts from discharged nodes and ramps the supply, so the
+# channel powers up as on a tester, and the first pulse comes after POWER_UP,
+# twice the start-up row. The sign-off's pseudo-transient operating point
+# collapsed with a time step too small on some mismatch samples at slow_cold,
+# and so did a 1 us ramp, where the CSA's fold node falls 2 V in 0.1 us as
+# its sinks come up after the tail.
+SUPPLY_RAMP = 10e-6
+POWER_UP = 200e-6
+FIRST_SLOT = POWER_UP + 5e-6
 
 CIRCUIT_FILES = ("benches/detector.spice", "circuits/follower_bank.spice", "circuits/frontend.spice", "circuits/shaper.spice", "circuits/channel.spice")
 
@@ -127,12 +131,13 @@ def choose_code(codes, thresholds, target=TARGET_UA):
 # ----------------------------------------------------------------------------
 
 def pin_source(bit):
-    """A trim pin driver that steps through the codes of PHASES phases, set by .param code0 .. code2."""
-    points = []
+    """A trim pin driver that rises with the supply and steps through the codes of PHASES phases, set by .param code0 .. code2."""
+    points = ["0 0"]
     for phase in range(PHASES):
         level = f"{{vdd*(floor(code{phase}/{1 << bit})-2*floor(code{phase}/{2 << bit}))}}"
-        start = phase * PHASE_LENGTH
-        points += [f"{start + PIN_EDGE * bool(phase):.9g} {level}", f"{start + PHASE_LENGTH:.9g} {level}"]
+        start = POWER_UP + phase * PHASE_LENGTH
+        first = SUPPLY_RAMP if phase == 0 else start + PIN_EDGE
+        points += [f"{first:.9g} {level}", f"{start + PHASE_LENGTH:.9g} {level}"]
     return f"Vtrim{bit}    drive{bit} 0      PWL(" + " ".join(points) + ")"
 
 
@@ -141,7 +146,7 @@ def deck_text(header, netlist, root):
     edge, flat = f"{PULSE_EDGE:.9g}", f"{PULSE_WIDTH - PULSE_EDGE:.9g}"
     lines = ["* trim search"] + [f'.include "{path}"' for path in includes] + [
         ".param " + " ".join(f"code{phase}={DEFAULT_CODE}" for phase in range(PHASES)),
-        "Vdd       vdd    0      {vdd}",
+        f"Vdd       vdd    0      PWL(0 0 {SUPPLY_RAMP:.9g} {{vdd}})",
         "Xdetector in     detector",
         "Xchannel  in eout tout trim0 trim1 trim2 vdd 0 channel",
         "Ceout     eout   0      5p",
@@ -207,13 +212,7 @@ class Bench:
         if self.started:
             self.session.command("resume")
         else:
-            try:
-                self.session.command(f"tran 1n {RUN_LIMIT:g} 0 {MAX_STEP:g}")
-            except SimulationError:
-                self.session.command(FINE_OPERATING_POINT)
-                self._prepare()
-                self.session.command(f"stop when time > {moment:.9g}")
-                self.session.command(f"tran 1n {RUN_LIMIT:g} 0 {MAX_STEP:g}")
+            self.session.command(f"tran 1n {RUN_LIMIT:g} 0 {MAX_STEP:g} uic")
         self.started = True
         time = self.session.vector("time")
         if time[-1] < moment:

@@ -199,5 +199,65 @@ def test_session_fails_on_a_missing_deck(tmp_path, monkeypatch):
 def test_pin_sources_step_through_three_codes():
     lines = [trim.pin_source(bit) for bit in range(3)]
     assert all(line.count("floor(code2/") == 4 for line in lines)
-    assert f"{trim.PHASE_LENGTH + trim.PIN_EDGE:.9g}" in lines[0]
+    assert f"{trim.POWER_UP + trim.PHASE_LENGTH + trim.PIN_EDGE:.9g}" in lines[0]
     assert "{vdd*(floor(code1/2)-2*floor(code1/4))}" in lines[1]
+
+
+def test_pin_sources_rise_with_the_supply():
+    for bit in range(3):
+        points = trim.pin_source(bit).split("PWL(")[1]
+        assert points.startswith(f"0 0 {trim.SUPPLY_RAMP:.9g} {{vdd*(floor(code0/")
+
+
+def test_deck_powers_up_before_the_first_pulse():
+    deck = trim.deck_text("header.spice", "cells.spice", "/root")
+    supply = next(line for line in deck.splitlines() if line.startswith("Vdd"))
+    assert supply.split()[3:] == ["PWL(0", "0", f"{trim.SUPPLY_RAMP:.9g}", "{vdd})"]
+    gate = next(line for line in deck.splitlines() if line.startswith("Vgate"))
+    onset = float(gate.split("PULSE(")[1].split()[2])
+    assert onset == pytest.approx(trim.FIRST_SLOT, abs=1e-12)
+    assert onset >= 2 * 100e-6
+
+
+class RecordingSession:
+    """Takes commands and answers a transient that has reached every stop."""
+
+    def __init__(self):
+        self.commands = []
+        self.stop = 0.0
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("stop when time >"):
+            self.stop = float(text.split(">")[1])
+        return []
+
+    def vector(self, name):
+        if name == "time":
+            return [self.stop - 2e-6, self.stop - 1e-6, self.stop + 1e-9]
+        return [0.0, 0.0, 0.0]
+
+
+def test_each_condition_starts_from_discharged_nodes():
+    session = RecordingSession()
+    bench = trim.Bench(session)
+    bench.start(-40.0, 3.0, (4,))
+    assert not bench.fires(0.5)
+    assert not bench.fires(0.25)
+    runs = [text for text in session.commands if text.startswith("tran")]
+    assert runs == [f"tran 1n {trim.RUN_LIMIT:g} 0 {trim.MAX_STEP:g} uic"]
+    assert session.commands.count("resume") == 1
+    assert "option temp=-40" in session.commands
+
+
+def test_a_collapsed_start_fails_without_a_second_try():
+    class CollapsingSession(RecordingSession):
+        def command(self, text):
+            if text.startswith("tran"):
+                raise SimulationError("Timestep too small")
+            return super().command(text)
+
+    bench = trim.Bench(CollapsingSession())
+    bench.start(-40.0, 3.0, (4,))
+    with pytest.raises(SimulationError, match="too small"):
+        bench.fires(0.5)
