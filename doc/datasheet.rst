@@ -152,9 +152,9 @@ is not met.
      - 876 e
    * - Threshold error after trim, 30 samples (trim)
      - within 0.1 uA
-     - THR_TT
-     - THR_SC
-     - THR_FH
+     - pending
+     - pending
+     - pending
    * - CSA 10-90% rise, 200 fC in 1 ns (rise)
      - 60 ns
      - 36.2 ns
@@ -272,12 +272,41 @@ noise of the baseline current that sets EOUT's idle level, which enters the
 shaper after its differentiator. Integrated from 10 Hz instead of 100 Hz,
 the total reads about 975 e at tt (design review, finding 25).
 
-.. image:: plots/enc_shares.png
+.. image:: plots/enc.png
 
 6. Threshold and trim
 =====================
 
-THRESHOLD_SECTION
+The comparator fires when the detector current exceeds the trim DAC's
+current, which is set by the pins TRIM2 to TRIM0. Each code adds about
+0.06 uA to a 0.24 uA offset, so the codes span 0.24 to 0.68 uA around the
+0.5 uA target. The thresholds against code on the model at the three
+corners are listed in doc/records.rst (section 4) and plotted below.
+
+The code is chosen once per chip, at 27 C and 3.3 V, and then held. The
+procedure (roastrip/trim.py, run by the trim bench) drives IN through the
+detector with 100 ns current pulses, one every 8 us, and reads whether TOUT
+passes half the supply within 400 ns. It first checks that TOUT stays low
+with no signal at code 0. It then finds the firing current at codes 1 and 6
+by bisection to 0.02 uA, draws the line through them and picks the code
+whose threshold lies nearest 0.5 uA. At the corner's own temperature and
+supply it bisects the held code's threshold to 0.01 uA within 0.25 uA of
+the line, and it also measures the held code again at 27 C and 3.3 V, so
+that the drift is measured rather than interpolated. It prints, for each
+sample, the chosen code, the error after trim (error_ua), the error at the
+default code 4 before trim (untrimmed_error_ua), the drift and whether the
+code sits at an end of the range. Each trim transient powers the channel up
+from discharged nodes through a 1 us supply ramp, and the first pulse comes
+200 us later, twice the start-up row.
+
+The threshold row asks for the error after trim within 0.1 uA over 30
+mismatch samples at each corner. It is not met yet. In the last whole
+sign-off run 7 of the 90 samples gave no value, because their operating
+point failed at slow_cold with a time step too small. The search now starts each sample from a power-up transient in
+place of that operating point, and it has not yet been run over the 90
+samples (signoff/pending).
+
+.. image:: plots/threshold.png
 
 7. Timing
 =========
@@ -289,7 +318,7 @@ switches on a smaller current difference. The trigger delay against
 charge is plotted from the model at tt below. The model's TOUT is about
 12 ns early (section 10), so the plot shows the trend and not the figure.
 
-.. image:: plots/trigger_delay.png
+.. image:: plots/tout_delay_tt.png
 
 8. Power
 ========
@@ -380,7 +409,43 @@ model's EOUT peak at 500 fC with the channel's own (doc/model.rst). Its
 results are listed in the following table (model bench, extracted front
 end).
 
-MODEL_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - EOUT peak at 500 fC, transistors (mV)
+     - 337.99
+     - 308.04
+     - 374.14
+   * - EOUT peak at 500 fC, model (mV)
+     - 337.56
+     - 308.10
+     - 373.45
+   * - peak_error_pct, row within 3% (%)
+     - -0.13
+     - 0.02
+     - -0.18
+   * - Charge gain taken by the model (mV/fC)
+     - 0.5036
+     - 0.4590
+     - 0.5580
+   * - tau_f taken by the model (us)
+     - 9.83
+     - 11.67
+     - 8.11
+
+The model's charge gain is the OUT step extrapolated to the pulse centre
+with no R_f droop, so it reads about 2% above the gain bench's peak. The
+long records on the model (linearity past full scale, EOUT against load,
+threshold against code and random events at 10 to 100 kHz) are in
+doc/records.rst, made by `make records`.
+
+.. image:: plots/eout_pulses_tt.png
+
+.. image:: plots/linearity.png
 
 The model's TOUT fires about 12 ns earlier than the transistors', because a
 single loop pole and a single comparator pole do not follow the slower
@@ -393,9 +458,15 @@ build-up of the C_f current. No row judges the model's timing.
   that the 3.6 V supply could overstress. The largest gate-source voltage of
   each device class is printed by the channel bench.
 - EOUT has a 5.6 kOhm source impedance, and its last pole counts the 5 pF
-  load. LOAD_SENTENCE
+  load. On the model at 1 pC, 20 pF in place of 5 pF lowers the
+  peak by 5.7% and delays it by 5% (doc/records.rst, section 3), so a later
+  peak-and-hold must be calibrated with its own input capacitance.
 - The charge gain sits within 0.5% of both ends of its row at the corners,
   because the kit's cap_cmim corners move C_f by 10% either way, exactly the
   width of the row. At the crossings of the ranges the gain leaves the row
   (doc/crossings.rst).
-- RATE_SENTENCE
+- EOUT returns within 1% of its peak 4.2 to 7.0 us after an event (model).
+  At a mean rate of 10 kHz with random arrivals, 13 of 250 events at tt
+  miss their isolated peak by more than 1% (doc/records.rst, section 5).
+- The shaper saturates near 2 pC (model, 1% below the line at 1.8 pC at
+  fast_hot and 2.3 pC at slow_cold).

@@ -188,22 +188,49 @@ and its fix.
 ================
 
 These are not mended yet. Each is listed in signoff/pending where it
-touches a row.
+touches a row, and the review findings are in the design review record
+(section 3).
 
-- The threshold row has not been run over 30 samples at the three corners
-  since the sense path was reworked.
-- ENC meets 1000 e at 85 C (enc.sp, schematic, 916 to 972 e over the three
-  corners before the shaper's last noise change), above the plan's aim of
-  900 e. The 600 e stretch row is not met.
-- The VRF servo's loop gain at DC is about 14, so R_f sits a few percent
-  from its replica target. tau_f is 9.7 us at tt (gain.sp).
-- At the crossings (doc/crossings.rst) the charge gain reads 0.5517 mV/fC
-  at ff_hot_low and 0.5529 at ss_bcs, above 0.55, and 0.4507 at ff_wcs,
-  just inside. The cap_cmim corners alone span the whole row, so the
-  crossings leave C_f no window. The plan's fallback is a one-bit C_f trim
-  set by a pin, which needs its own review first.
-- rise.sp and startup.sp at the crossings gave no value in that run: rise.sp
-  still read device parameters of the drawn cells, which are renumbered in
-  their extraction, and startup.sp read IBF in the drawn follower bank.
-  Both now read what the extraction keeps (sense_margins.sp holds the
-  device figures on the schematic), and the crossings were not run again.
+- The threshold row is not met (section 5). Every other binding row is met
+  at the three corners in single bench runs on the extracted front end.
+- ENC meets 1000 e at 85 C at the three corners (enc, extracted front end,
+  912 e at tt, 936 e at slow_cold, 876 e at fast_hot, integrated from
+  100 Hz), and exceeds the plan's aim of 900 e at slow_cold. The 600 e
+  stretch row is not met. The baseline current's 1/f noise is the largest
+  share that a circuit change can remove (review finding 25).
+- The VRF servo's loop gain at DC is 7 to 14, so R_f sits 2 to 4% from its
+  replica target at the three corners. At 85 C with ss transistors, or ff at
+  3.0 V, the servo leaves its range (review finding 24).
+- At the crossings (doc/crossings.rst) the charge gain reads 0.4497 mV/fC at
+  ff_wcs and 0.5503 at ss_bcs, each within 0.07% outside the row. The
+  cap_cmim corners alone span the whole row, so the crossings leave C_f no
+  window. The plan's fallback is a one-bit C_f trim set by a pin, which
+  needs its own review first.
+
+5. Attempts on open rows
+========================
+
+Each attempt below names its change, its figure and why it fell short.
+
+Threshold after trim (trim bench, 30 samples at each corner, extracted
+front end):
+
+1. The search retried a failed pseudo-transient operating point once with a
+   20 ns step in place of 200 ns. In the whole sign-off run 7 of the 90
+   samples still gave no value, all at slow_cold, where the operating point
+   stopped with a time step too small at IN.
+2. Each trim transient now starts from discharged nodes with a 1 us supply
+   ramp and the first pulse 200 us later, as a tester powers the chip up,
+   so no operating point is computed at all. A run of the 30 samples at
+   slow_cold had started but not finished when this was committed, so the
+   row stays pending without a figure from this attempt.
+
+Charge gain at the crossings (make crossings, extracted front end):
+
+1. C_f at 1.970 pF gave 0.5517 mV/fC at ff_hot_low and 0.5529 at ss_bcs.
+2. With the VREF trunk moved off X and C_f at 1.966 pF, the gain is
+   0.4497 at ff_wcs and 0.5503 at ss_bcs, each within 0.07% of the row.
+   The cap_cmim corners are 0.9 and 1.1 of nominal, exactly the row's
+   ratio, so the row holds at the crossings only if the amplifier's loss
+   were the same at every transistor corner. A third attempt needs the
+   one-bit C_f trim of the plan.
