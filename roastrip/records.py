@@ -137,12 +137,10 @@ def corner_supplies(text):
 # ----------------------------------------------------------------------------
 
 def _trace(time, values):
-    time, values = numpy.asarray(time, dtype=float), numpy.asarray(values, dtype=float)
-    if time.shape != values.shape or time.size < 3:
-        raise RecordsError("a waveform needs at least three points, as many as its time axis")
-    if not numpy.all(numpy.isfinite(values)) or numpy.any(numpy.diff(time) <= 0):
-        raise RecordsError("a waveform holds a value that is not a number or a time that does not rise")
-    return time, values
+    try:
+        return model._arrays(time, values)
+    except model.ModelError as problem:
+        raise RecordsError(str(problem)) from None
 
 
 def level_at(time, values, moment):
