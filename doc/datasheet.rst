@@ -150,11 +150,11 @@ is not met.
      - 912 e
      - 936 e
      - 876 e
-   * - Threshold error after trim, 30 samples (trim)
+   * - Threshold error after trim, 30 samples (trim, whole sign-off run)
      - within 0.1 uA
-     - pending
-     - pending
-     - pending
+     - -0.030 to +0.028 uA
+     - -0.054 to +0.057 uA, 2 samples no value
+     - -0.069 to +0.053 uA
    * - CSA 10-90% rise, 200 fC in 1 ns (rise)
      - 60 ns
      - 36.2 ns
@@ -296,15 +296,46 @@ that the drift is measured rather than interpolated. It prints, for each
 sample, the chosen code, the error after trim (error_ua), the error at the
 default code 4 before trim (untrimmed_error_ua), the drift and whether the
 code sits at an end of the range. Each trim transient powers the channel up
-from discharged nodes through a 1 us supply ramp, and the first pulse comes
+from discharged nodes through a 10 us supply ramp, and the first pulse comes
 200 us later, twice the start-up row.
 
 The threshold row asks for the error after trim within 0.1 uA over 30
-mismatch samples at each corner. It is not met yet. In the last whole
-sign-off run 7 of the 90 samples gave no value, because their operating
-point failed at slow_cold with a time step too small. The search now starts each sample from a power-up transient in
-place of that operating point, and it has not yet been run over the 90
-samples (signoff/pending).
+mismatch samples at each corner. It is not met yet, because 2 of the 90
+samples give no value. The whole sign-off run on commit 7535985
+(extracted front end) gives the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Samples with a value
+     - 30 of 30
+     - 28 of 30
+     - 30 of 30
+   * - Error after trim (uA)
+     - -0.030 to +0.028
+     - -0.054 to +0.057
+     - -0.069 to +0.053
+   * - Error at code 4, before trim (uA)
+     - -0.140 to +0.280
+     - -0.155 to +0.251
+     - -0.105 to +0.340
+   * - Drift of the held code from 27 C, 3.3 V (uA)
+     - 0
+     - -0.027 to +0.051
+     - -0.035 to +0.020
+   * - Samples whose code sits at 0 or 7
+     - 1
+     - 2
+     - 2
+
+The two samples without a value (slow_cold, samples 9 and 22) stop with a
+time step too small at IN during the power-up ramp. The drift at slow_cold
+exceeds the plan's 0.04 uA, and a few samples need a code at an end of the
+range.
 
 .. image:: plots/threshold.png
 

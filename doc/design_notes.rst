@@ -176,6 +176,11 @@ and its fix.
   re-centred at 1.966 pF (36.15 um), which gives 0.4514 at slow_cold,
   0.4946 at tt and 0.5474 at fast_hot (gain.sp, extracted front end). The
   C_d units follow C_f, so that R_pz C_d stays equal to R_f C_f.
+- The enc bench's shares of the input pair and R_f read 0 e on the
+  extracted front end, and their noise landed in the rest of the CSA,
+  because the extraction renumbers the devices. roastrip/enc.py now finds
+  them in the extracted csa by their nets (enc, tt, 85 C, extracted: 412 e
+  and 303 e).
 - The front end's own row first ran on the whole channel, whose bias,
   shaper and comparator are not drawn, so kind analog counted it as unmet.
   frontend_gain.sp now runs the two drawn cells alone, fed with the bias
@@ -219,11 +224,13 @@ front end):
    20 ns step in place of 200 ns. In the whole sign-off run 7 of the 90
    samples still gave no value, all at slow_cold, where the operating point
    stopped with a time step too small at IN.
-2. Each trim transient now starts from discharged nodes with a 1 us supply
+2. Each trim transient now starts from discharged nodes with a 10 us supply
    ramp and the first pulse 200 us later, as a tester powers the chip up,
-   so no operating point is computed at all. A run of the 30 samples at
-   slow_cold had started but not finished when this was committed, so the
-   row stays pending without a figure from this attempt.
+   so no operating point is computed at all. A 1 us ramp failed too, where
+   the CSA's fold node falls 2 V in 0.1 us as its sinks come up after the
+   tail. In the whole sign-off run on commit 7535985, 88 of the 90 samples
+   give -0.069 to +0.057 uA after trim, and slow_cold samples 9 and 22 stop
+   with a time step too small at IN during the ramp.
 
 Charge gain at the crossings (make crossings, extracted front end):
 

@@ -76,7 +76,7 @@ The figures below come from single bench runs with `signoff sim signoff/roastrip
 | Charge gain at OUT, 200 fC (gain) | 0.45 to 0.55 mV/fC | 0.4946 | 0.4514 | 0.5474 |
 | Shaper peak INL, 10 fC to 1.5 pC (inl) | 0.5%, stretch 0.2% | 0.095% | 0.148% | 0.071% |
 | ENC at 85 C, .noise estimate (enc) | 1000 e, stretch 600 e | 912 e | 936 e | 876 e |
-| Threshold error after trim, 30 samples (trim) | within 0.1 uA | pending | pending | pending |
+| Threshold error after trim, 30 samples (trim, whole sign-off run on commit 7535985) | within 0.1 uA | -0.030 to +0.028 uA | -0.054 to +0.057 uA, 2 of 30 give no value | -0.069 to +0.053 uA |
 | CSA 10-90% rise, 200 fC in 1 ns (rise) | 60 ns | 36.2 ns | 38.3 ns | 33.1 ns |
 | TOUT delay, 200 fC in 1 ns (rise) | 40 ns | 20.8 ns | 28.1 ns | 19.2 ns |
 | EOUT 10 us after 1.5 pC (tail) | within 1% | 0.092% | 0.088% | 0.082% |
