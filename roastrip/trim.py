@@ -47,12 +47,13 @@ MAX_STEP = 500e-9
 
 # Every transient starts from discharged nodes and ramps the supply, so the
 # channel powers up as on a tester, and the first pulse comes after POWER_UP,
-# twice the start-up row. The sign-off's pseudo-transient operating point
-# collapsed with a time step too small on some mismatch samples at slow_cold,
-# and so did a 1 us ramp, where the CSA's fold node falls 2 V in 0.1 us as
-# its sinks come up after the tail.
+# twice the start-up row. The current tolerance is 100 pA, a hundredth of the
+# search's resolution. At the default 1 pA the sign-off's pseudo-transient
+# operating point and the power-up both stopped with a time step too small on
+# some mismatch samples at slow_cold, naming IN each time.
 SUPPLY_RAMP = 10e-6
 POWER_UP = 200e-6
+ABSTOL = 1e-10
 FIRST_SLOT = POWER_UP + 5e-6
 
 CIRCUIT_FILES = ("benches/detector.spice", "circuits/follower_bank.spice", "circuits/frontend.spice", "circuits/shaper.spice", "circuits/channel.spice")
@@ -188,6 +189,7 @@ class Bench:
         self.session.command("reset")
         # reset takes the deck's own temperature back, so set it after
         self.session.command(f"option temp={self.temperature:g}")
+        self.session.command(f"option abstol={ABSTOL:g}")
         self.session.command("alter vheight dc=0")
         self.started = False
         self.phase = 0

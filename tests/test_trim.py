@@ -248,6 +248,7 @@ def test_each_condition_starts_from_discharged_nodes():
     assert runs == [f"tran 1n {trim.RUN_LIMIT:g} 0 {trim.MAX_STEP:g} uic"]
     assert session.commands.count("resume") == 1
     assert "option temp=-40" in session.commands
+    assert session.commands.index("option abstol=1e-10") > session.commands.index("reset")
 
 
 def test_a_collapsed_start_fails_without_a_second_try():
