@@ -45,15 +45,18 @@ PHASES = 3
 RUN_LIMIT = 10e-3
 MAX_STEP = 500e-9
 
-# Every transient starts from discharged nodes and ramps the supply, so the
-# channel powers up as on a tester, and the first pulse comes after POWER_UP,
-# twice the start-up row. The current tolerance is 100 pA, a hundredth of the
-# search's resolution. At the default 1 pA the sign-off's pseudo-transient
-# operating point and the power-up both stopped with a time step too small on
-# some mismatch samples at slow_cold, naming IN each time.
-SUPPLY_RAMP = 10e-6
+# Every transient ramps the supply up from zero, so the channel powers up as
+# on a tester, and the first pulse comes after POWER_UP, twice the start-up
+# row. The sign-off's pseudo-transient operating point stopped with a time
+# step too small on 5 of 30 mismatch samples at slow_cold.
+#
+# A power-up stops too, on about one condition in thirty at slow_cold, when
+# a device evaluation turns every node to NaN (IN is named, being the first
+# node checked). The event moves with the smallest change to the run, so the
+# condition is powered up once more with the slower ramp, and the restart is
+# printed.
+SUPPLY_RAMPS = (10e-6, 30e-6)
 POWER_UP = 200e-6
-ABSTOL = 1e-10
 FIRST_SLOT = POWER_UP + 5e-6
 
 CIRCUIT_FILES = ("benches/detector.spice", "circuits/follower_bank.spice", "circuits/frontend.spice", "circuits/shaper.spice", "circuits/channel.spice")
@@ -137,8 +140,8 @@ def pin_source(bit):
     for phase in range(PHASES):
         level = f"{{vdd*(floor(code{phase}/{1 << bit})-2*floor(code{phase}/{2 << bit}))}}"
         start = POWER_UP + phase * PHASE_LENGTH
-        first = SUPPLY_RAMP if phase == 0 else start + PIN_EDGE
-        points += [f"{first:.9g} {level}", f"{start + PHASE_LENGTH:.9g} {level}"]
+        first = "{ramp}" if phase == 0 else f"{start + PIN_EDGE:.9g}"
+        points += [f"{first} {level}", f"{start + PHASE_LENGTH:.9g} {level}"]
     return f"Vtrim{bit}    drive{bit} 0      PWL(" + " ".join(points) + ")"
 
 
@@ -146,8 +149,8 @@ def deck_text(header, netlist, root):
     includes = [header, netlist, *(Path(root, name) for name in CIRCUIT_FILES)]
     edge, flat = f"{PULSE_EDGE:.9g}", f"{PULSE_WIDTH - PULSE_EDGE:.9g}"
     lines = ["* trim search"] + [f'.include "{path}"' for path in includes] + [
-        ".param " + " ".join(f"code{phase}={DEFAULT_CODE}" for phase in range(PHASES)),
-        f"Vdd       vdd    0      PWL(0 0 {SUPPLY_RAMP:.9g} {{vdd}})",
+        ".param " + " ".join(f"code{phase}={DEFAULT_CODE}" for phase in range(PHASES)) + f" ramp={SUPPLY_RAMPS[0]:g}",
+        "Vdd       vdd    0      PWL(0 0 {ramp} {vdd})",
         "Xdetector in     detector",
         "Xchannel  in eout tout trim0 trim1 trim2 vdd 0 channel",
         "Ceout     eout   0      5p",
@@ -172,6 +175,7 @@ class Bench:
     def __init__(self, session):
         self.session = session
         self.trials = 0
+        self.restarts = []
         self.codes = ()
 
     def start(self, temperature, supply, codes):
@@ -179,6 +183,7 @@ class Bench:
         if not 0 < len(codes) <= PHASES:
             raise TrimError(f"a run takes 1 to {PHASES} codes, not {len(codes)}")
         self.temperature, self.supply, self.codes = temperature, supply, tuple(codes)
+        self.ramp = SUPPLY_RAMPS[0]
         self._prepare()
 
     def _prepare(self):
@@ -186,10 +191,10 @@ class Bench:
         for phase, code in enumerate(padded):
             self.session.command(f"alterparam code{phase}={code}")
         self.session.command(f"alterparam vdd={self.supply:g}")
+        self.session.command(f"alterparam ramp={self.ramp:g}")
         self.session.command("reset")
         # reset takes the deck's own temperature back, so set it after
         self.session.command(f"option temp={self.temperature:g}")
-        self.session.command(f"option abstol={ABSTOL:g}")
         self.session.command("alter vheight dc=0")
         self.started = False
         self.phase = 0
@@ -208,25 +213,42 @@ class Bench:
         while self.phase < self.codes.index(code, self.phase):
             self.advance()
 
-    def _run_until(self, moment):
+    def _run_until(self, moment, height):
         self.session.command("delete all")
         self.session.command(f"stop when time > {moment:.9g}")
         if self.started:
             self.session.command("resume")
         else:
-            self.session.command(f"tran 1n {RUN_LIMIT:g} 0 {MAX_STEP:g} uic")
+            self._power_up(moment, height)
         self.started = True
         time = self.session.vector("time")
         if time[-1] < moment:
             raise SimulationError(f"the transient ended at {time[-1]:g} s, before {moment:g} s")
         return time, self.session.vector("v(tout)")
 
+    def _power_up(self, moment, height):
+        try:
+            self.session.command(f"tran 1n {RUN_LIMIT:g} 0 {MAX_STEP:g} uic")
+        except SimulationError as problem:
+            slower = [ramp for ramp in SUPPLY_RAMPS if ramp > self.ramp]
+            if not slower:
+                raise
+            self.restarts.append(f"{self.temperature:g} C, {self.supply:g} V, {self.ramp * 1e6:g} us ramp: {problem}")
+            phase, slot = self.phase, self.slot
+            self.ramp = slower[0]
+            self._prepare()
+            self.phase, self.slot = phase, slot
+            self.session.command(f"alter vheight dc={height:.9g}")
+            self.session.command(f"stop when time > {moment:.9g}")
+            self._power_up(moment, height)
+
     def fires(self, amplitude_ua):
         if self.slot >= (self.phase + 1) * SLOTS_PER_PHASE:
             raise TrimError(f"the search at code {self.codes[self.phase]} needs more than {SLOTS_PER_PHASE - 1} trials")
         onset = FIRST_SLOT + self.slot * TRIAL_SPACING
-        self.session.command(f"alter vheight dc={amplitude_ua * 1e-6:.9g}")
-        time, tout = self._run_until(onset + DECISION_TIME)
+        height = amplitude_ua * 1e-6
+        self.session.command(f"alter vheight dc={height:.9g}")
+        time, tout = self._run_until(onset + DECISION_TIME, height)
         self.session.command("alter vheight dc=0")
         self.trials += 1
         self.slot += 1
@@ -295,7 +317,13 @@ def environment_value(name):
     return value
 
 
+def print_restarts(bench):
+    for note in bench.restarts if bench else ():
+        print(f"note: powered up again after {note}", file=sys.stderr)
+
+
 def main():
+    bench = None
     try:
         header = environment_value("SIGNOFF_HEADER")
         netlist = environment_value("SIGNOFF_NETLIST")
@@ -309,6 +337,7 @@ def main():
         bench = Bench(session)
         result = measure_reference(bench, search(bench, temperature, supply), temperature, supply)
     except (TrimError, SimulationError, OSError, ValueError) as problem:
+        print_restarts(bench)
         print(f"trim: {problem}", file=sys.stderr)
         return 1
     print(f"error_ua = {result.error_ua:.4f}")
@@ -320,6 +349,8 @@ def main():
     for code, value in zip(PROBE_CODES, result.probe_thresholds_ua):
         print(f"probe_code{code}_ua = {value:.4f}")
     print(f"trials = {bench.trials}")
+    print(f"restarts = {len(bench.restarts)}")
+    print_restarts(bench)
     figures = (result.error_ua, result.untrimmed_error_ua, result.drift_ua)
     if not all(map(math.isfinite, figures)):
         print("trim: a figure of this sample is not a number", file=sys.stderr)

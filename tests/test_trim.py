@@ -206,13 +206,14 @@ def test_pin_sources_step_through_three_codes():
 def test_pin_sources_rise_with_the_supply():
     for bit in range(3):
         points = trim.pin_source(bit).split("PWL(")[1]
-        assert points.startswith(f"0 0 {trim.SUPPLY_RAMP:.9g} {{vdd*(floor(code0/")
+        assert points.startswith("0 0 {ramp} {vdd*(floor(code0/")
 
 
 def test_deck_powers_up_before_the_first_pulse():
     deck = trim.deck_text("header.spice", "cells.spice", "/root")
     supply = next(line for line in deck.splitlines() if line.startswith("Vdd"))
-    assert supply.split()[3:] == ["PWL(0", "0", f"{trim.SUPPLY_RAMP:.9g}", "{vdd})"]
+    assert supply.split()[3:] == ["PWL(0", "0", "{ramp}", "{vdd})"]
+    assert f"ramp={trim.SUPPLY_RAMPS[0]:g}" in deck
     gate = next(line for line in deck.splitlines() if line.startswith("Vgate"))
     onset = float(gate.split("PULSE(")[1].split()[2])
     assert onset == pytest.approx(trim.FIRST_SLOT, abs=1e-12)
@@ -248,17 +249,52 @@ def test_each_condition_starts_from_discharged_nodes():
     assert runs == [f"tran 1n {trim.RUN_LIMIT:g} 0 {trim.MAX_STEP:g} uic"]
     assert session.commands.count("resume") == 1
     assert "option temp=-40" in session.commands
-    assert session.commands.index("option abstol=1e-10") > session.commands.index("reset")
 
 
-def test_a_collapsed_start_fails_without_a_second_try():
-    class CollapsingSession(RecordingSession):
-        def command(self, text):
-            if text.startswith("tran"):
-                raise SimulationError("Timestep too small")
-            return super().command(text)
+class CollapsingSession(RecordingSession):
+    """Stops the first few power-ups with a time step too small."""
 
-    bench = trim.Bench(CollapsingSession())
+    def __init__(self, collapses):
+        super().__init__()
+        self.collapses = collapses
+
+    def command(self, text):
+        if text.startswith("tran") and self.collapses:
+            self.collapses -= 1
+            self.commands.append(text)
+            raise SimulationError("Timestep too small; trouble with node \"in\"")
+        return super().command(text)
+
+
+def test_a_collapsed_power_up_runs_again_with_the_slower_ramp():
+    session = CollapsingSession(1)
+    bench = trim.Bench(session)
+    bench.start(-40.0, 3.0, (4, 4))
+    bench.advance()
+    assert bench.fires(0.5) is False
+    resets = [index for index, text in enumerate(session.commands) if text == "reset"]
+    assert len(resets) == 2
+    assert session.commands[resets[1] - 1] == "alterparam ramp=3e-05"
+    after = session.commands[resets[1]:]
+    assert "alter vheight dc=5e-07" in after
+    onset = trim.FIRST_SLOT + (trim.SLOTS_PER_PHASE + 1) * trim.TRIAL_SPACING
+    assert f"stop when time > {onset + trim.DECISION_TIME:.9g}" in after
+    assert len(bench.restarts) == 1 and "-40 C, 3 V, 10 us ramp" in bench.restarts[0]
+    assert bench.slot == trim.SLOTS_PER_PHASE + 2
+
+
+def test_a_second_collapse_fails_the_sample():
+    bench = trim.Bench(CollapsingSession(2))
     bench.start(-40.0, 3.0, (4,))
     with pytest.raises(SimulationError, match="too small"):
         bench.fires(0.5)
+    assert len(bench.restarts) == 1
+
+
+def test_each_condition_starts_with_the_faster_ramp():
+    session = CollapsingSession(1)
+    bench = trim.Bench(session)
+    bench.start(27.0, 3.3, (4,))
+    bench.fires(0.5)
+    bench.start(-40.0, 3.0, (4,))
+    assert session.commands[-6:].count("alterparam ramp=1e-05") == 1
