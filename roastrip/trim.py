@@ -52,10 +52,11 @@ MAX_STEP = 500e-9
 #
 # A power-up stops too, on about one condition in thirty at slow_cold, when
 # a device evaluation turns every node to NaN (IN is named, being the first
-# node checked). The event moves with the smallest change to the run, so the
-# condition is powered up once more with the slower ramp, and the restart is
-# printed.
-SUPPLY_RAMPS = (10e-6, 30e-6)
+# node checked), mostly at an event of the start-up (the bias core's kick,
+# the CSA sinks turning on, START_N released). The event moves with the
+# smallest change to the run, so the condition is powered up again with the
+# next ramp, and each restart is printed.
+SUPPLY_RAMPS = (10e-6, 30e-6, 3e-6)
 POWER_UP = 200e-6
 FIRST_SLOT = POWER_UP + 5e-6
 
@@ -230,12 +231,12 @@ class Bench:
         try:
             self.session.command(f"tran 1n {RUN_LIMIT:g} 0 {MAX_STEP:g} uic")
         except SimulationError as problem:
-            slower = [ramp for ramp in SUPPLY_RAMPS if ramp > self.ramp]
-            if not slower:
+            attempt = SUPPLY_RAMPS.index(self.ramp) + 1
+            if attempt == len(SUPPLY_RAMPS):
                 raise
             self.restarts.append(f"{self.temperature:g} C, {self.supply:g} V, {self.ramp * 1e6:g} us ramp: {problem}")
             phase, slot = self.phase, self.slot
-            self.ramp = slower[0]
+            self.ramp = SUPPLY_RAMPS[attempt]
             self._prepare()
             self.phase, self.slot = phase, slot
             self.session.command(f"alter vheight dc={height:.9g}")

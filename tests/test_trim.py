@@ -270,6 +270,7 @@ def test_a_collapsed_power_up_runs_again_with_the_slower_ramp():
     session = CollapsingSession(1)
     bench = trim.Bench(session)
     bench.start(-40.0, 3.0, (4, 4))
+    assert trim.SUPPLY_RAMPS[:2] == (10e-6, 30e-6)
     bench.advance()
     assert bench.fires(0.5) is False
     resets = [index for index, text in enumerate(session.commands) if text == "reset"]
@@ -283,12 +284,20 @@ def test_a_collapsed_power_up_runs_again_with_the_slower_ramp():
     assert bench.slot == trim.SLOTS_PER_PHASE + 2
 
 
-def test_a_second_collapse_fails_the_sample():
-    bench = trim.Bench(CollapsingSession(2))
+def test_a_collapse_at_every_ramp_fails_the_sample():
+    bench = trim.Bench(CollapsingSession(len(trim.SUPPLY_RAMPS)))
     bench.start(-40.0, 3.0, (4,))
     with pytest.raises(SimulationError, match="too small"):
         bench.fires(0.5)
-    assert len(bench.restarts) == 1
+    assert len(bench.restarts) == len(trim.SUPPLY_RAMPS) - 1
+
+
+def test_the_last_ramp_still_gives_a_value():
+    session = CollapsingSession(len(trim.SUPPLY_RAMPS) - 1)
+    bench = trim.Bench(session)
+    bench.start(-40.0, 3.0, (4,))
+    assert bench.fires(0.5) is False
+    assert f"alterparam ramp={trim.SUPPLY_RAMPS[-1]:g}" in session.commands
 
 
 def test_each_condition_starts_with_the_faster_ramp():
