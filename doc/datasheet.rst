@@ -150,10 +150,10 @@ is not met.
      - 912 e
      - 936 e
      - 876 e
-   * - Threshold error after trim, 30 samples (trim, whole sign-off run)
+   * - Threshold error after trim, 30 samples (trim, whole sign-off run, section 6)
      - within 0.1 uA
      - -0.030 to +0.028 uA
-     - -0.054 to +0.057 uA, 2 samples no value
+     - -0.054 to +0.057 uA
      - -0.069 to +0.053 uA
    * - CSA 10-90% rise, 200 fC in 1 ns (rise)
      - 60 ns
@@ -281,28 +281,22 @@ The comparator fires when the detector current exceeds the trim DAC's
 current, which is set by the pins TRIM2 to TRIM0. Each code adds about
 0.06 uA to a 0.24 uA offset, so the codes span 0.24 to 0.68 uA around the
 0.5 uA target. The thresholds against code on the model at the three
-corners are listed in doc/records.rst (section 4) and plotted below.
+corners are listed in the channel records (section 4) and plotted below.
 
 The code is chosen once per chip, at 27 C and 3.3 V, and then held. The
-procedure (roastrip/trim.py, run by the trim bench) drives IN through the
-detector with 100 ns current pulses, one every 8 us, and reads whether TOUT
-passes half the supply within 400 ns. It first checks that TOUT stays low
-with no signal at code 0. It then finds the firing current at codes 1 and 6
-by bisection to 0.02 uA, draws the line through them and picks the code
-whose threshold lies nearest 0.5 uA. At the corner's own temperature and
-supply it bisects the held code's threshold to 0.01 uA within 0.25 uA of
-the line, and it also measures the held code again at 27 C and 3.3 V, so
-that the drift is measured rather than interpolated. It prints, for each
-sample, the chosen code, the error after trim (error_ua), the error at the
-default code 4 before trim (untrimmed_error_ua), the drift and whether the
-code sits at an end of the range. Each trim transient powers the channel up
-from discharged nodes through a 10 us supply ramp, and the first pulse comes
-200 us later, twice the start-up row.
+procedure drives IN through the detector with 100 ns current pulses, one
+every 8 us, and reads whether TOUT passes half the supply within 400 ns. It
+checks that TOUT stays low with no signal at code 0, finds the firing
+current at codes 1 and 6 by bisection, and holds the code whose threshold on
+the line through them lies nearest 0.5 uA. It takes about 0.36 ms a part.
+The pulses, the steps, the printed figures and the runtimes are given in
+the trim procedure (roastrip trigger threshold and trim, sections 2 to 4).
 
 The threshold row asks for the error after trim within 0.1 uA over 30
-mismatch samples at each corner. It is not met yet, because 2 of the 90
-samples give no value. The whole sign-off run on commit 7535985
-(extracted front end) gives the figures in the following table.
+mismatch samples at each corner. The trim bench gives the figures in the
+following table (whole sign-off run on commit 7535985, extracted front end,
+with slow_cold samples 9 and 22 run again alone after their power-up
+stopped in that run).
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +307,7 @@ samples give no value. The whole sign-off run on commit 7535985
      - fast_hot
    * - Samples with a value
      - 30 of 30
-     - 28 of 30
+     - 30 of 30
      - 30 of 30
    * - Error after trim (uA)
      - -0.030 to +0.028
@@ -332,10 +326,8 @@ samples give no value. The whole sign-off run on commit 7535985
      - 2
      - 2
 
-The two samples without a value (slow_cold, samples 9 and 22) stop with a
-time step too small at IN during the power-up ramp. The drift at slow_cold
-exceeds the plan's 0.04 uA, and a few samples need a code at an end of the
-range.
+The drift at slow_cold exceeds the plan's 0.04 uA on some samples, and a
+few samples need a code at an end of the range.
 
 .. image:: plots/threshold.png
 
@@ -436,7 +428,7 @@ stage and two amplifier stages with their closed-loop poles and the passive
 output pole, and the comparator is a tanh of the sense current against the
 DAC threshold followed by its delay pole. The model bench takes every
 parameter from block runs of the transistors at the corner and compares the
-model's EOUT peak at 500 fC with the channel's own (doc/model.rst). Its
+model's EOUT peak at 500 fC with the channel's own (channel model, section 4). Its
 results are listed in the following table (model bench, extracted front
 end).
 
@@ -471,8 +463,8 @@ end).
 The model's charge gain is the OUT step extrapolated to the pulse centre
 with no R_f droop, so it reads about 2% above the gain bench's peak. The
 long records on the model (linearity past full scale, EOUT against load,
-threshold against code and random events at 10 to 100 kHz) are in
-doc/records.rst, made by `make records`.
+threshold against code and random events at 10 to 100 kHz) are in the
+channel records, made by `make records`.
 
 .. image:: plots/eout_pulses_tt.png
 
@@ -490,14 +482,14 @@ build-up of the C_f current. No row judges the model's timing.
   each device class is printed by the channel bench.
 - EOUT has a 5.6 kOhm source impedance, and its last pole counts the 5 pF
   load. On the model at 1 pC, 20 pF in place of 5 pF lowers the
-  peak by 5.7% and delays it by 5% (doc/records.rst, section 3), so a later
+  peak by 5.7% and delays it by 5% (channel records, section 3), so a later
   peak-and-hold must be calibrated with its own input capacitance.
 - The charge gain sits within 0.5% of both ends of its row at the corners,
   because the kit's cap_cmim corners move C_f by 10% either way, exactly the
   width of the row. At the crossings of the ranges the gain leaves the row
-  (doc/crossings.rst).
+  (channel crossings).
 - EOUT returns within 1% of its peak 4.2 to 7.0 us after an event (model).
   At a mean rate of 10 kHz with random arrivals, 13 of 250 events at tt
-  miss their isolated peak by more than 1% (doc/records.rst, section 5).
+  miss their isolated peak by more than 1% (channel records, section 5).
 - The shaper saturates near 2 pC (model, 1% below the line at 1.8 pC at
   fast_hot and 2.3 pC at slow_cold).

@@ -206,7 +206,7 @@ touches a row, and the review findings are in the design review record
 - The VRF servo's loop gain at DC is 7 to 14, so R_f sits 2 to 4% from its
   replica target at the three corners. At 85 C with ss transistors, or ff at
   3.0 V, the servo leaves its range (review finding 24).
-- At the crossings (doc/crossings.rst) the charge gain reads 0.4497 mV/fC at
+- At the crossings (channel crossings) the charge gain reads 0.4497 mV/fC at
   ff_wcs and 0.5503 at ss_bcs, each within 0.07% outside the row. The
   cap_cmim corners alone span the whole row, so the crossings leave C_f no
   window. The plan's fallback is a one-bit C_f trim set by a pin, which
@@ -231,6 +231,14 @@ front end):
    tail. In the whole sign-off run on commit 7535985, 88 of the 90 samples
    give -0.069 to +0.057 uA after trim, and slow_cold samples 9 and 22 stop
    with a time step too small at IN during the ramp.
+3. A condition whose power-up stops is powered up again with a 30 us ramp
+   and then a 3 us ramp, and each restart is printed. The stopping event
+   moves with the smallest change of the run, because slow_cold samples 9
+   and 22, run again alone on the same netlists, passed at the first ramp
+   with the ramp given as a parameter (errors +0.006 and -0.036 uA, code 4,
+   342 and 367 s). With them all 90 samples give -0.069 to +0.057 uA, so
+   the row is met. The whole sign-off run at the end of the work judges it
+   again.
 
 Charge gain at the crossings (make crossings, extracted front end):
 

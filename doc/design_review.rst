@@ -317,7 +317,7 @@ listed in the following table.
        time step too small at xbias.ngate.
      - medium
      - Cause not found. The start-up bench at the crossings is recorded in
-       doc/crossings.rst.
+       channel crossings.
      - make crossings (ff_wcs).
    * - 30
      - START_N releases part-way up a 1 ms ramp, and VREF then follows VDD

@@ -1,0 +1,241 @@
+=====================================
+roastrip trigger threshold and trim
+=====================================
+
+1. Design
+=========
+
+TOUT fires when the current leaving FB, which is the detector current,
+exceeds the current that the trim DAC draws from FBR, the source node of the
+copy of the F1 branch. The DAC takes the temperature-flat reference IBDAC
+(1.2 uA) into a diode of twenty units, so one unit is 0.06 uA. An offset of
+3.5 units always flows, and the three bits add 1, 2 and 4 units. Each bit
+current runs all the time and is steered either to FBR or to VDD, so a code
+change moves no charge out of FBR. The code is set by the static pins
+TRIM2 to TRIM0, which take the full supply.
+
+The DAC currents at each code are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code (TRIM2..0)
+     - DAC units
+     - DAC current
+   * - 0 (000)
+     - 3.5
+     - 0.21 uA
+   * - 1 (001)
+     - 4.5
+     - 0.27 uA
+   * - 2 (010)
+     - 5.5
+     - 0.33 uA
+   * - 3 (011)
+     - 6.5
+     - 0.39 uA
+   * - 4 (100)
+     - 7.5
+     - 0.45 uA
+   * - 5 (101)
+     - 8.5
+     - 0.51 uA
+   * - 6 (110)
+     - 9.5
+     - 0.57 uA
+   * - 7 (111)
+     - 10.5
+     - 0.63 uA
+
+With 100 ns pulses the trigger fires at about 0.04 uA plus 1.1 times the DAC
+current, because SENSE needs part of the pulse to settle and the comparator
+needs overdrive to decide within it. The threshold therefore rises by
+0.060 to 0.070 uA a code, and the specification's target of 0.5 uA lies near
+code 3.5 at every process corner (section 5).
+
+2. Trim procedure
+=================
+
+2.1 Conditions
+--------------
+
+The code is chosen once, at 27 C and 3.3 V, and then held by the pins over
+the whole temperature and supply range. The part must have been powered for
+at least 200 us, twice the start-up time that the specification allows,
+before the first pulse.
+
+2.2 Test pulses
+---------------
+
+Every trial is one current pulse drawn from the sensor node of the
+detector, so it reaches IN through the detector's own capacitance and series
+resistance. The pulse and the decision are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Pulse shape
+     - rectangular, 100 ns wide, 1 ns edges
+   * - Pulse spacing
+     - 8 us, so the R_f discharge of the last pulse has faded below 0.002 uA
+   * - Decision
+     - fired if TOUT crosses half the supply within 400 ns of the onset
+   * - Idle check
+     - TOUT must be low during the 1 us before every onset
+   * - Code change
+     - pins driven through 1 kOhm with 1 ns edges, and the next pulse slot
+       (8 us) left empty
+
+2.3 Steps
+---------
+
+The search takes the following steps.
+
+1. Set code 0 and apply a pulse of zero height. TOUT must stay low, or the
+   part is rejected, because it fires without signal at the lowest
+   threshold.
+2. Set code 1 and find its threshold by bisection between 0 and 1.6 uA to
+   within 0.02 uA. If 1.6 uA does not fire, the upper end is doubled up to
+   3.2 uA, and the part is rejected if that does not fire either.
+3. Repeat step 2 at code 6.
+4. Draw the line through the two thresholds. The part is rejected if the
+   threshold does not rise with the code. Choose the code whose threshold on
+   that line lies nearest 0.5 uA, and hold it on the pins.
+
+A probe takes 8 pulses (the upper end, then seven halvings), so the
+choice takes 17 pulses in all.
+
+2.4 Verification of the held code
+---------------------------------
+
+The testbench then measures the held code at the corner's own temperature
+and supply. The threshold is bisected to 0.01 uA within 0.25 uA either side
+of the value that the line predicts, and over the whole range if that
+bracket misses. At any corner other than 27 C and 3.3 V the held code is
+measured once more at 27 C and 3.3 V, so the drift is measured rather than
+interpolated. The untrimmed threshold is the measured one moved along the
+line to code 4.
+
+3. Printed figures
+==================
+
+The search prints one figure a line, as ``name = value``, and the sign-off
+judges error_ua and prints untrimmed_error_ua. A sample that cannot be
+measured prints a line starting with ``trim:`` that gives the reason, and
+exits with status 1. The figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - error_ua
+     - threshold of the held code at the corner's temperature and supply,
+       less 0.5 uA
+   * - untrimmed_error_ua
+     - the same at code 4, less 0.5 uA
+   * - threshold_ua
+     - threshold of the held code at the corner's temperature and supply
+   * - drift_ua
+     - threshold_ua less the held code's threshold at 27 C and 3.3 V
+   * - trim_code
+     - the held code
+   * - code_at_rail
+     - 1 if the held code is 0 or 7
+   * - probe_code1_ua, probe_code6_ua
+     - thresholds of the two probe codes at 27 C and 3.3 V
+   * - trials
+     - pulses applied, the idle check included
+
+4. Runtime
+==========
+
+On a tester the procedure takes about 0.36 ms a part. The part is powered
+for 200 us, and the 17 pulses of the choice take an 8 us slot each, with an
+empty slot at the start of each of the three codes (160 us). The
+verification of the held code adds 8 pulses at each further condition.
+
+The simulation of one sample is slower, because the whole transient of each
+condition is computed. Its runtimes are listed in the following table
+(trim bench, extracted front end). A sample runs 25 trials at tt, where the
+corner is the trim condition, and 33 elsewhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Runtime a sample
+   * - slow_cold samples 9 and 22, each alone on one core
+     - 342 s and 367 s
+   * - whole sign-off run on commit 7535985, eight samples at once, tt
+     - 311 to 491 s, median 443 s
+   * - the same run, slow_cold
+     - 317 to 691 s, median 528 s
+   * - the same run, fast_hot
+     - 458 to 560 s, median 519 s
+
+5. Results
+==========
+
+The figures of 30 mismatch samples at each corner are listed in the
+following table. They come from the whole sign-off run on commit 7535985
+(trim bench, extracted front end), except slow_cold samples 9 and 22. Those
+two stopped there during the power-up with a time step too small, before
+the restart with another ramp existed, and were run again alone with the
+restart in place. Both then ran without a restart at the first ramp (error
++0.006 and -0.036 uA, code 4), which shows how little moves the stopping
+event.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Samples with a value
+     - 30 of 30
+     - 30 of 30
+     - 30 of 30
+   * - Error after trim (uA), row within 0.1 uA
+     - -0.030 to +0.028
+     - -0.054 to +0.057
+     - -0.069 to +0.053
+   * - Error at code 4, before trim (uA)
+     - -0.140 to +0.280
+     - -0.155 to +0.251
+     - -0.105 to +0.340
+   * - Drift of the held code from 27 C and 3.3 V (uA)
+     - 0
+     - -0.027 to +0.051
+     - -0.035 to +0.020
+   * - Samples whose code sits at 0 or 7
+     - 1
+     - 2
+     - 2
+
+The drift at slow_cold exceeds the plan's 0.04 uA on some samples, and the
+error after trim still keeps 0.043 uA of margin to the row there. A sample
+whose code sits at 0 or 7 has an untrimmed error beyond the range that the
+three bits can correct. Its error after trim is still within the row in
+this run.
+
+6. Simulation of the procedure
+==============================
+
+The command bench ``python3 -m roastrip.trim`` runs every trial at one
+temperature and supply in one ngspice transient, paused before each pulse
+while the pulse height is set. The trim pins follow a schedule written into
+the deck, one phase of 13 pulse slots a code.
+
+Each transient starts from discharged nodes and ramps the supply in 10 us,
+so the channel powers up through its own start-up sequence, and the first
+pulse comes 205 us later. The sign-off's pseudo-transient operating point is
+not used here, because it stopped with a time step too small on 5 of 30
+mismatch samples at slow_cold. The power-up itself stops in the same way on
+about one slow_cold sample in fifteen, at an event of the start-up, so such a
+condition is powered up again with a 30 us ramp and then a 3 us ramp, and
+each restart is printed. A sample that stops at all three ramps gives no
+value and fails.

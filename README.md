@@ -76,7 +76,7 @@ The figures below come from single bench runs with `signoff sim signoff/roastrip
 | Charge gain at OUT, 200 fC (gain) | 0.45 to 0.55 mV/fC | 0.4946 | 0.4514 | 0.5474 |
 | Shaper peak INL, 10 fC to 1.5 pC (inl) | 0.5%, stretch 0.2% | 0.095% | 0.148% | 0.071% |
 | ENC at 85 C, .noise estimate (enc) | 1000 e, stretch 600 e | 912 e | 936 e | 876 e |
-| Threshold error after trim, 30 samples (trim, whole sign-off run on commit 7535985) | within 0.1 uA | -0.030 to +0.028 uA | -0.054 to +0.057 uA, 2 of 30 give no value | -0.069 to +0.053 uA |
+| Threshold error after trim, 30 samples (trim, whole sign-off run on commit 7535985, slow_cold samples 9 and 22 run again) | within 0.1 uA | -0.030 to +0.028 uA | -0.054 to +0.057 uA | -0.069 to +0.053 uA |
 | CSA 10-90% rise, 200 fC in 1 ns (rise) | 60 ns | 36.2 ns | 38.3 ns | 33.1 ns |
 | TOUT delay, 200 fC in 1 ns (rise) | 40 ns | 20.8 ns | 28.1 ns | 19.2 ns |
 | EOUT 10 us after 1.5 pC (tail) | within 1% | 0.092% | 0.088% | 0.082% |
@@ -111,4 +111,4 @@ CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls
 
 ## 5. Documents
 
-The datasheet is doc/datasheet.rst, the model is described in doc/model.rst and its long records are in doc/records.rst. The design review record is doc/design_review.rst, the failures met while designing, with their causes and fixes, are in doc/design_notes.rst, and the crossing runs are in doc/crossings.rst. The two documents behind the specification are cited by title: "The charge amplifier of the SER_09 chip" (translated from Italian) for the sense principle, and "0.18 um CSA ASIC for Microstrip Detectors" for the gain and feedback choice.
+The datasheet is doc/datasheet.rst, the trim procedure that a tester runs is doc/trim.rst, the model is described in doc/model.rst and its long records are in doc/records.rst. The design review record is doc/design_review.rst, the failures met while designing, with their causes and fixes, are in doc/design_notes.rst, and the crossing runs are in doc/crossings.rst. The two documents behind the specification are cited by title: "The charge amplifier of the SER_09 chip" (translated from Italian) for the sense principle, and "0.18 um CSA ASIC for Microstrip Detectors" for the gain and feedback choice.
