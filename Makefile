@@ -11,8 +11,9 @@ RUN            := build/signoff/roastrip.sim.channel/spec/channel/tt
 CROSSINGS      := ss_hot,ff_hot_low,ff_wcs,ss_bcs
 PACKAGES       := numpy pytest matplotlib
 MODEL_OSDI     := build/models/roastrip.osdi
+TRIM_RUNS      ?= build/signoff/roastrip/spec/trim
 
-.PHONY: all tools model channel plot layout layout-png check signoff test crossings records plots clean
+.PHONY: all tools model channel plot layout layout-png check signoff test crossings records trim-model plots clean
 
 all: model channel plot
 
@@ -60,6 +61,14 @@ crossings:
 # long records on the model, with the block runs of each corner, outside CI
 records: tools layout model
 	$(PYTHON) -m roastrip.records doc/records.rst "make records"
+
+# trim search on model samples of the mismatch run, outside CI; the samples
+# table is collected again only where a whole sign-off run exists
+trim-model: tools layout model
+	if [ -d $(TRIM_RUNS) ]; then \
+	  $(PYTHON) -m roastrip.trim_model collect $(TRIM_RUNS) doc/trim_samples.csv "make trim-model"; \
+	fi
+	$(PYTHON) -m roastrip.trim_model run doc/trim_samples.csv doc/trim_model.rst "make trim-model"
 
 # datasheet plots from the records and from transistor ENC runs, outside CI
 plots: tools
