@@ -292,6 +292,16 @@ the line through them lies nearest 0.5 uA. It takes about 0.36 ms a part.
 The pulses, the steps, the printed figures and the runtimes are given in
 the trim procedure (roastrip trigger threshold and trim, sections 2 to 4).
 
+The procedure also runs on the model (`make trim-model`), on samples whose
+comparator offset and DAC step reproduce each transistor sample's probe
+thresholds at codes 1 and 6. The model holds the transistor sample's code in
+every sample that it could map, and its error after trim at 27 C and 3.3 V
+is -0.027 to +0.028 uA at tt, -0.023 to +0.033 uA at slow_cold and -0.038 to
++0.048 uA at fast_hot. Four slow_cold samples could not be mapped, because
+their code 6 probe stayed one bisection step off (roastrip trim on model
+samples, sections 3 and 7). The model leaves out the drift to the corner's
+temperature and supply.
+
 The threshold row asks for the error after trim within 0.1 uA over 30
 mismatch samples at each corner. The trim bench gives the figures in the
 following table (whole sign-off run on commit 7535985, extracted front end,

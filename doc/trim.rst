@@ -79,7 +79,8 @@ resistance. The pulse and the decision are listed in the following table.
    * - Pulse shape
      - rectangular, 100 ns wide, 1 ns edges
    * - Pulse spacing
-     - 8 us, so the R_f discharge of the last pulse has faded below 0.002 uA
+     - 8 us, so the R_f discharge of the last pulse has faded below the
+       0.01 uA resolution (8 nA after a 1.6 uA pulse, model at tt)
    * - Decision
      - fired if TOUT crosses half the supply within 400 ns of the onset
    * - Idle check

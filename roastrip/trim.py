@@ -33,7 +33,7 @@ PROBE_RESOLUTION_UA = 0.02
 # so the trim pins follow a schedule written into the deck instead, one phase
 # of SLOTS_PER_PHASE slots a code. The first slot of a phase is left empty for
 # the code to settle. The spacing lets the R_f discharge of the last pulse
-# fade below 0.002 uA.
+# fade below the 0.01 uA resolution (8 nA after 1.6 uA on the model at tt).
 PULSE_WIDTH = 100e-9
 PULSE_EDGE = 1e-9
 PIN_EDGE = 1e-9

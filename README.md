@@ -105,10 +105,11 @@ The project also needs ngspice with its shared library, OpenVAF for the model, t
 | `make model` | compiles the Verilog-A channel model into build/models/roastrip.osdi with OpenVAF |
 | `make crossings` | runs the shortest bench of each block at the crossing corners, outside CI, and writes doc/crossings.rst |
 | `make records` | runs the model bench at each corner, then the model's long records (linearity to 3 pC, EOUT load, threshold against code, rate), outside CI, and writes doc/records.rst |
+| `make trim-model` | runs the trim procedure on model samples whose offsets come from the trim bench's mismatch run (doc/trim_samples.csv, collected again when a whole sign-off run is in build/), outside CI, and writes doc/trim_model.rst |
 | `make plots` | draws the datasheet plots in doc/plots from the records and from ENC runs on the transistors at each corner, outside CI |
 
 CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make` and then `make check`.
 
 ## 5. Documents
 
-The datasheet is doc/datasheet.rst, the trim procedure that a tester runs is doc/trim.rst, the model is described in doc/model.rst and its long records are in doc/records.rst. The design review record is doc/design_review.rst, the failures met while designing, with their causes and fixes, are in doc/design_notes.rst, and the crossing runs are in doc/crossings.rst. The two documents behind the specification are cited by title: "The charge amplifier of the SER_09 chip" (translated from Italian) for the sense principle, and "0.18 um CSA ASIC for Microstrip Detectors" for the gain and feedback choice.
+The datasheet is doc/datasheet.rst, the trim procedure that a tester runs is doc/trim.rst and its run on model samples is doc/trim_model.rst, the model is described in doc/model.rst and its long records are in doc/records.rst. The design review record is doc/design_review.rst, the failures met while designing, with their causes and fixes, are in doc/design_notes.rst, and the crossing runs are in doc/crossings.rst. The two documents behind the specification are cited by title: "The charge amplifier of the SER_09 chip" (translated from Italian) for the sense principle, and "0.18 um CSA ASIC for Microstrip Detectors" for the gain and feedback choice.
