@@ -211,8 +211,8 @@ touches a row, and the review findings are in the design review record
 - At the crossings (channel crossings) the charge gain reads 0.4497 mV/fC at
   ff_wcs and 0.5503 at ss_bcs, each within 0.07% outside the row. The
   cap_cmim corners alone span the whole row, so the crossings leave C_f no
-  window. The plan's fallback is a one-bit C_f trim set by a pin, which
-  needs its own review first.
+  window. Three attempts are recorded in section 5. The plan's fallback
+  is a one-bit C_f trim set by a pin, which needs its own review first.
 
 5. Attempts on open rows
 ========================
@@ -249,5 +249,45 @@ Charge gain at the crossings (make crossings, extracted front end):
    0.4497 at ff_wcs and 0.5503 at ss_bcs, each within 0.07% of the row.
    The cap_cmim corners are 0.9 and 1.1 of nominal, exactly the row's
    ratio, so the row holds at the crossings only if the amplifier's loss
-   were the same at every transistor corner. A third attempt needs the
-   one-bit C_f trim of the plan.
+   were the same at every transistor corner.
+3. The spread was traced in a copy of gain.sp that prints FB, X, OUT, IN,
+   FOLD1 and the shaper's SUM1 (ff_wcs and ss_bcs, extracted front end).
+   Once settled, OUT follows FB within 0.05 mV of a 90 to 110 mV step, so
+   the followers are not the cause. Three terms move with corner. OUT peaks
+   202 ns after the middle of the pulse at ff_wcs and 136 ns at ss_bcs,
+   because SUM1 swings by 24 mV and holds OUT up to 2.8 mV behind FB through
+   C_d, and R_f discharges C_f meanwhile. IN stays 12.5 uV off VREF at
+   ff_wcs against 3.8 uV at ss_bcs, which leaves 0.13% and 0.04% of the
+   charge on the detector. FOLD1 follows X by 1.5% at ff_wcs and 2.5% at
+   ss_bcs, where XM5 has only 0.24 V across it, and draws charge from IN
+   through the input pair's gate-drain capacitance. Followers with a 160 um
+   input device lowered the effective C_f by 0.14% at ss_bcs and 0.10% at
+   ff_wcs, which widens the spread. The nMOS cascode diode XMB5 at 2 um in
+   place of 3 um lifts the fold nodes by 84 mV, raises the effective C_f at
+   ss_bcs by 0.25% and moves slow_cold and ff_wcs by under 0.01%. With C_f
+   at 36.125 um (1.963 pF) gain.sp then gives the figures below, every
+   corner inside the row and ff_wcs and ss_bcs by 0.07% (extracted front
+   end). At 2.4 um the operating point stopped with a time step too small
+   at IN (ss_bcs).
+
+   ============  ==========  ===============  ==============
+   Corner        mV/fC       cf_effective_pf  pulse_loss_pct
+   ============  ==========  ===============  ==============
+   tt            0.49527     2.0191           0.51
+   slow_cold     0.45194     2.2127           0.43
+   fast_hot      0.54816     1.8243           0.62
+   ss_hot        0.45086     2.2180           0.34
+   ff_wcs        0.45032     2.2206           0.43
+   ff_hot_low    0.54948     1.8199           0.51
+   ss_bcs        0.54963     1.8194           0.55
+   ============  ==========  ===============  ==============
+
+   The change was not taken into the design. It meets the row only by
+   taking XM5 nearer triode at ss with bcs passives and 3.0 V, where review
+   finding 27 already finds it short of saturation at 85 C, and the INL,
+   noise and stability with it were not run. About 25 fF of the extracted
+   coupling into IN (21.7 fF from OUT, 3.0 fF from FB) does not follow the
+   cap corners either, and the 0.07% left is smaller than that term's
+   share. The row therefore stays open with the figures of attempt 2, and
+   the plan's one-bit C_f trim set by a pin is the fix, to be reviewed
+   first.
