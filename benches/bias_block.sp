@@ -16,7 +16,7 @@ bias_block: references, output compliance and start-up of the bias generator
 
 Vdd     vdd  0 pwl(0 0 {tramp} {vdd})
 Vbias   vdd  vddb 0
-Xbias   vddb 0 ibcsa ibf ibsh ibbl ibcmp ibdac vref vrefs vrf vtri start_n bias
+Xbias   vddb 0 ibcsa ibf ibsh ibcmp ibdac vref vrefs vrf vtri start_n bias
 
 * ----------------------------------------------------------------------------
 * Loads standing in for the channel
@@ -29,8 +29,6 @@ Vf      vdd  pf 0
 XLF     ibf ibf pf pf sg13_hv_pmos w=4u l=2u
 Vsh     vdd  psh 0
 XLSH    ibsh ibsh psh psh sg13_hv_pmos w=8u l=2u
-Vbl     vdd  pbl 0
-XLBL    ibbl ibbl pbl pbl sg13_hv_pmos w=4u l=2u
 
 * comparator idling low, and the DAC at code 000 into FBR at 2.0 V
 Vcmp    icmp ibcmp 0

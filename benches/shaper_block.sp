@@ -17,7 +17,6 @@ Vdd   vdd  0 {vdd}
 Vref  vref 0 {vref}
 Vrf   vrf  0 0.41
 Ibsh  ibsh 0 10u
-Ibbl  ibbl 0 5u
 
 * ----------------------------------------------------------------------------
 * CSA stand-in
@@ -36,15 +35,14 @@ XRF   out  in  vrf rf_unit
 * Shaper and load
 * ----------------------------------------------------------------------------
 
-Xsh   out  eout vref vrf ibsh ibbl vdd 0 shaper
+Xsh   out  eout vref vrf ibsh vdd 0 shaper
 Cload eout 0 5p
 
 * second copy on a noiseless OUT, for the noise of the shaper alone
 Vdd2  vdd2 0 {vdd}
 Ibsh2 ibsh2 0 10u
 Vout2 out2 0 {vref+0.1}
-Ibbl2 ibbl2 0 5u
-Xsh2  out2 eout2 vref vrf ibsh2 ibbl2 vdd2 0 shaper
+Xsh2  out2 eout2 vref vrf ibsh2 vdd2 0 shaper
 Cl2   eout2 0 5p
 
 .control

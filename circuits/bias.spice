@@ -2,7 +2,7 @@
 * bias.spice   self-biased references with start-up
 * ============================================================================
 
-.subckt bias VDD VSS IBCSA IBF IBSH IBBL IBCMP IBDAC VREF VREFS VRF VTRI START_N
+.subckt bias VDD VSS IBCSA IBF IBSH IBCMP IBDAC VREF VREFS VRF VTRI START_N
 
 * ----------------------------------------------------------------------------
 * Constant-gm core
@@ -69,8 +69,6 @@ XMNF   fmid0 flat_n VSS   VSS sg13_hv_nmos w=20u l=4u ng=4   $ 5 uA
 XMNCF  flat_n ncasc fmid0 VSS sg13_hv_nmos w=10u l=2u ng=2   $ cascode
 XMOF   fmid1 flat_n VSS   VSS sg13_hv_nmos w=20u l=4u ng=4   $ 5 uA
 XMOCF  IBF   ncasc  fmid1 VSS sg13_hv_nmos w=10u l=2u ng=2   $ cascode
-XMOB   fmid3 flat_n VSS   VSS sg13_hv_nmos w=20u l=4u ng=4   $ 5 uA, shaper baseline
-XMOCB  IBBL  ncasc  fmid3 VSS sg13_hv_nmos w=10u l=2u ng=2   $ cascode
 
 * pMOS side of the flat current
 XMNFP  fmid2 flat_n VSS   VSS sg13_hv_nmos w=20u l=4u ng=4   $ 5 uA
@@ -219,7 +217,6 @@ XCW1   IBCSA    VSS cparasitic c=20f
 XCW2   IBSH     VSS cparasitic c=20f
 XCW3   IBCMP    VSS cparasitic c=20f
 XCW4   IBF      VSS cparasitic c=20f
-XCW16  IBBL     VSS cparasitic c=20f
 XCW5   IBDAC    VSS cparasitic c=20f
 XCW6   VREF     VSS cparasitic c=30f
 XCW18  VREFS    VSS cparasitic c=30f

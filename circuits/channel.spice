@@ -5,13 +5,13 @@
 .subckt channel IN EOUT TOUT TRIM0 TRIM1 TRIM2 VDD VSS
 
 * references
-Xbias       VDD VSS IBCSA IBF IBSH IBBL IBCMP IBDAC VREF VREFS VRF VTRI START_N bias
+Xbias       VDD VSS IBCSA IBF IBSH IBCMP IBDAC VREF VREFS VRF VTRI START_N bias
 
 * charge amplifier, followers and sense triodes
 Xfrontend   IN VREF OUT SENSE THR FBR IBCSA IBF VRF VTRI START_N VDD VSS frontend
 
 * energy path
-Xshaper     OUT EOUT VREFS VRF IBSH IBBL VDD VSS shaper
+Xshaper     OUT EOUT VREFS VRF IBSH VDD VSS shaper
 
 * timing path
 Xcomparator THR SENSE TOUT IBCMP VDD VSS comparator
@@ -25,7 +25,6 @@ XCW3  VTRI  VSS cparasitic c=30f
 XCW4  IBCSA VSS cparasitic c=20f
 XCW5  IBF   VSS cparasitic c=20f
 XCW6  IBSH  VSS cparasitic c=30f
-XCW13 IBBL  VSS cparasitic c=20f
 XCW7  IBCMP VSS cparasitic c=30f
 XCW8  IBDAC VSS cparasitic c=20f
 XCW9  OUT   VSS cparasitic c=40f

@@ -2,7 +2,7 @@
 * shaper.spice   CR-RC2 shaper with pole-zero cancellation
 * ============================================================================
 
-.subckt shaper OUT EOUT VREF VRF IBSH IBBL VDD VSS
+.subckt shaper OUT EOUT VREF VRF IBSH VDD VSS
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -16,16 +16,6 @@ XMP1  NB   IBSH VDD  VDD  sg13_hv_pmos w=5u  l=1u ng=1    $ 5 uA into the sink d
 XMN0  NB   NB   VSS  VSS  sg13_hv_nmos w=10u l=4u ng=5    $ 1 uA a finger
 XMN1  IB1  NB   VSS  VSS  sg13_hv_nmos w=12u l=4u ng=6    $ 6 uA from A1
 XMN2  IB2  NB   VSS  VSS  sg13_hv_nmos w=12u l=4u ng=6    $ 6 uA from A2
-
-* baseline reference
-* The IBBL pin sits XRBC below the diode and serves as the cascode gate.
-* The mirror gate is filtered, because the reference noise would otherwise
-* reach SUM2 multiplied by the mirror ratio.
-XRPB  VDD  SPB  VSS  rppd w=1u l=466u                     $ 120 kOhm, 0.6 V at 5 uA
-XMPB  GBL  GBL  SPB  VDD  sg13_hv_pmos w=6u  l=2u         $ 5 uA, temperature-flat
-XRBC  GBL  IBBL VSS  rppd w=1u l=56.5u                    $ 14.6 kOhm, shares the headroom of XMBL and XMBC
-XMFB  GBL  VSS  GBLF GBL  sg13_hv_pmos w=0.5u l=25u       $ about 2 MOhm, well on GBL
-XCB   VDD  GBLF cap_cmim w=81.6u l=81.6u               $ 10 pF, 20 us, settles within the start-up
 
 * ----------------------------------------------------------------------------
 * Stage 1, CR with pole-zero cancellation
@@ -70,10 +60,11 @@ XR2F  SUM2 V2   VSS rppd w=1u l=72.45u                   $ 18.7 kOhm, gain 2.34 
 XC2   SUM2 V2   cap_cmim w=126.7u l=126.7u               $ 24.1 pF, 0.45 us
 XCS   VSS  SUM2 cap_cmim w=126.7u l=126.7u               $ halves the loop gain of A2 above 1 MHz
 
-* baseline current, 4 x IBBL into SUM2, holds V2 about 0.36 V below VREF
-XRBL  VDD  SBL  VSS  rppd w=1u l=116.5u                   $ 30 kOhm, 0.6 V, sets the current noise
-XMBL  NBL  GBLF SBL  VDD  sg13_hv_pmos w=24u l=2u ng=4    $ 4 x XMPB
-XMBC  SUM2 IBBL NBL  NBL  sg13_hv_pmos w=20u l=1u ng=4    $ cascode, 0.4 V across it at idle
+* baseline current into SUM2, holds V2 0.31 to 0.37 V below VREF
+* VREF sits a flat current times an rppd below VDD and follows VDD through
+* its capacitors, so this resistor to VDD sets a flat current without the
+* bias's 1/f noise, and supply ripple does not cross it.
+XRBS  VDD  SUM2 VSS  rppd w=1u l=272u                     $ 70 kOhm, 20 uA from the 1.4 V of VDD less VREF
 
 * ----------------------------------------------------------------------------
 * Stage 3, passive output pole
@@ -99,7 +90,5 @@ XCW5  EOUT VSS cparasitic c=30f
 XCW6  NB   VSS cparasitic c=10f
 XCW7  IB1  VSS cparasitic c=10f
 XCW8  IB2  VSS cparasitic c=10f
-XCW9  GBLF VSS cparasitic c=10f
-XCW10 NBL  VSS cparasitic c=10f
 
 .ends shaper

@@ -137,19 +137,19 @@ is not met.
      - 0.5474
    * - Shaper peak INL, 10 fC to 1.5 pC, of full scale (inl)
      - 0.5%, stretch 0.2%
-     - 0.095%
+     - 0.096%
      - 0.148%
-     - 0.071%
+     - 0.073%
    * - EOUT gain, slope of the INL fit (inl)
      - none
-     - 0.674 mV/fC
-     - 0.613 mV/fC
-     - 0.746 mV/fC
+     - 0.672 mV/fC
+     - 0.612 mV/fC
+     - 0.745 mV/fC
    * - ENC at 85 C, .noise estimate (enc)
      - 1000 e, stretch 600 e
-     - 912 e
-     - 936 e
-     - 876 e
+     - 840 e
+     - 862 e
+     - 813 e
    * - Threshold error after trim, 30 samples (trim, whole sign-off run, section 6)
      - within 0.1 uA
      - -0.030 to +0.028 uA
@@ -168,13 +168,13 @@ is not met.
    * - EOUT 10 us after 1.5 pC, of its peak (tail)
      - within 1%
      - 0.092%
-     - 0.088%
+     - 0.101%
      - 0.082%
    * - Supply power at idle (power)
      - 6 mW at tt
-     - 5.16 mW
-     - 3.72 mW
-     - 7.16 mW
+     - 5.14 mW
+     - 3.70 mW
+     - 7.14 mW
    * - Whole channel, errors (channel)
      - 0
      - 0
@@ -182,12 +182,12 @@ is not met.
      - 0
    * - CSA phase margin (stability)
      - 45 deg
-     - 71.7 deg
-     - 72.1 deg
-     - 71.3 deg
+     - 71.8 deg
+     - 72.2 deg
+     - 71.4 deg
    * - Shaper amplifiers, worst phase margin (stability)
      - 45 deg
-     - 71.2 deg
+     - 71.1 deg
      - 71.3 deg
      - 70.0 deg
    * - VRF and VTRI servos, worst phase margin (stability)
@@ -197,18 +197,18 @@ is not met.
      - 89.7 deg
    * - Start-up after 1 us and 1 ms supply ramps (startup)
      - 100 us
-     - 31.3 us
-     - 48.7 us
+     - 31.4 us
+     - 48.6 us
      - 50.0 us
    * - EOUT baseline per volt of VDD (supply)
      - within 50 mV/V
+     - 11.9 mV/V
      - 12.1 mV/V
-     - -0.8 mV/V
-     - 11.1 mV/V
+     - 11.8 mV/V
    * - Model EOUT peak against the transistors, 500 fC (model)
      - within 3%
-     - -0.13%
-     - 0.02%
+     - -0.12%
+     - -0.05%
      - -0.18%
 
 The power row holds at tt only, as the specification states, and the
@@ -232,11 +232,11 @@ total, are listed in the following table.
      - fast_hot (e)
    * - Detector leakage and series resistance
      - 393
-     - 429
+     - 430
      - 358
    * - Input pair
-     - 412
-     - 402
+     - 411
+     - 401
      - 425
    * - Feedback resistor R_f
      - 303
@@ -244,8 +244,8 @@ total, are listed in the following table.
      - 294
    * - Rest of the CSA (fold sinks, mirror, cascodes, bias)
      - 229
-     - 227
-     - 233
+     - 226
+     - 232
    * - Followers and sense devices
      - 115
      - 122
@@ -253,24 +253,25 @@ total, are listed in the following table.
    * - Shaper stage 1 (C_d, R_pz, A1, R_1)
      - 374
      - 390
-     - 354
-   * - Shaper stage 2 and output pole
-     - 295
-     - 313
-     - 276
+     - 355
+   * - Shaper stage 2, baseline resistor and output pole
+     - 287
+     - 306
+     - 269
    * - References (bias generator)
-     - 351
-     - 362
-     - 323
+     - 45
+     - 47
+     - 46
    * - Total
-     - 912
-     - 936
-     - 876
+     - 840
+     - 862
+     - 813
 
-The 600 e stretch row is not met. The references' share is mostly the 1/f
-noise of the baseline current that sets EOUT's idle level, which enters the
-shaper after its differentiator. Integrated from 10 Hz instead of 100 Hz,
-the total reads about 975 e at tt (design review, finding 25).
+The 600 e stretch row is not met. The input pair, the detector and the
+shaper's first stage give the largest shares. The baseline current of stage
+2 is set by a resistor from VDD into A2's virtual ground, so the bias's 1/f
+noise does not reach EOUT, and the design review's decks give 894 to 912 e
+integrated from 10 Hz (design review, section 4).
 
 .. image:: plots/enc.png
 
@@ -368,13 +369,13 @@ specification bounds it at tt only.
      - slow_cold
      - fast_hot
    * - Supply current (mA)
-     - 1.563
-     - 1.240
-     - 1.988
+     - 1.557
+     - 1.235
+     - 1.983
    * - Power (mW)
-     - 5.16
-     - 3.72
-     - 7.16
+     - 5.14
+     - 3.70
+     - 7.14
 
 The input pair's tail (550 uA) and the fold sinks take most of it, because
 the input pair's noise sets the ENC with a 20 pF detector.
@@ -450,16 +451,16 @@ end).
      - slow_cold
      - fast_hot
    * - EOUT peak at 500 fC, transistors (mV)
-     - 337.99
-     - 308.04
-     - 374.14
+     - 337.41
+     - 307.55
+     - 373.48
    * - EOUT peak at 500 fC, model (mV)
-     - 337.56
-     - 308.10
-     - 373.45
+     - 336.99
+     - 307.39
+     - 372.82
    * - peak_error_pct, row within 3% (%)
-     - -0.13
-     - 0.02
+     - -0.12
+     - -0.05
      - -0.18
    * - Charge gain taken by the model (mV/fC)
      - 0.5036
@@ -503,3 +504,8 @@ build-up of the C_f current. No row judges the model's timing.
   miss their isolated peak by more than 1% (channel records, section 5).
 - The shaper saturates near 2 pC (model, 1% below the line at 1.8 pC at
   fast_hot and 2.3 pC at slow_cold).
+- VREF and VREFS follow VDD through their capacitors, and IN follows VREF,
+  so supply ripple reaches EOUT through the detector's own capacitance. The
+  design review's AC runs give 18.6 to 22.7 V/V of EOUT per volt of VDD
+  near 160 to 250 kHz (design review, finding 37). VDD must be filtered on
+  the board in that band. The supply row judges the DC move only.

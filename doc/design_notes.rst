@@ -156,6 +156,16 @@ cause and its fix. Figures name the bench and corner that showed them.
   gives 0.4524 mV/fC at slow_cold and 0.5499 at fast_hot, so C_f at
   1.970 pF leaves under 0.6% either side.
 
+- The shaper's baseline current came from the bias's flat current through
+  a 4 x mirror whose gate filter corner was 8 kHz, so the flat current's
+  1/f noise reached SUM2 with the DC gain of stage 2 (enc, 85 C,
+  extracted front end: references 351 e of 912 e at tt, and about 1020 e
+  at slow_cold from 10 Hz in the review's decks). The filter also held V2
+  off by 1.28% 100 us after a 1 us ramp (ss, -40 C, bcs). A 70 kOhm rppd
+  from VDD into SUM2 now sets the current from the VREFS drop, and the
+  mirror, its filter and the IBBL output are gone (enc: 840 e at tt,
+  references 45 e; review finding 25).
+
 3. Drawn front end
 ==================
 
@@ -201,10 +211,10 @@ touches a row, and the review findings are in the design review record
   whole sign-off run on commit 7535985 with slow_cold samples 9 and 22 run
   again (section 5).
 - ENC meets 1000 e at 85 C at the three corners (enc, extracted front end,
-  912 e at tt, 936 e at slow_cold, 876 e at fast_hot, integrated from
-  100 Hz), and exceeds the plan's aim of 900 e at slow_cold. The 600 e
-  stretch row is not met. The baseline current's 1/f noise is the largest
-  share that a circuit change can remove (review finding 25).
+  840 e at tt, 862 e at slow_cold, 813 e at fast_hot, integrated from
+  100 Hz), within the plan's aim of 900 e. The 600 e stretch row is not
+  met. The input pair, the detector and the shaper's first stage are the
+  largest shares.
 - The VRF servo's loop gain at DC is 7 to 14, so R_f sits 2 to 4% from its
   replica target at the three corners. At 85 C with ss transistors, or ff at
   3.0 V, the servo leaves its range (review finding 24).

@@ -164,7 +164,8 @@ bench runs while the corners were closed, not from the whole sign-off run.
      - A1 and A2 give about 301 e and 372 e through their 1/f noise.
      - high
      - Doubled tails, pair devices four times the area, the baseline
-       resistor out of A2's noise gain.
+       resistor out of A2's noise gain. XRBS (70 kOhm) now adds about 8%
+       to A2's noise gain (finding 34).
      - enc.sp shares; stability bench at the three corners (shaper margin
        77 to 78 degrees, schematic).
    * - 12
@@ -177,7 +178,9 @@ bench runs while the corners were closed, not from the whole sign-off run.
      - The baseline resistor to VDD puts supply ripple on EOUT through the
        gain of stage 2.
      - medium
-     - The baseline shift is a cascoded copy of the temperature-flat IBBL.
+     - The baseline shift was a cascoded copy of the temperature-flat IBBL.
+       It is a resistor from VDD again (XRBS), but into A2's virtual ground
+       at VREFS, which follows VDD through its capacitors (finding 34).
      - supply.sp, the project's row eout_baseline_supply (within 50 mV/V):
        -22 mV/V at slow_cold, -8 mV/V at fast_hot (extracted front end).
    * - 14
@@ -279,13 +282,14 @@ listed in the following table.
        at ss, 3.0 V, 85 C, wcs, 0.9% under the row. A noiseless baseline
        current takes 93 e off at tt.
      - medium
-     - None yet. enc.sp integrates from 100 Hz and gives 912, 936 and 876 e
-       at the three corners. The fixes (a baseline set by a resistor from
-       VDD, whose ratio to R_2F holds the baseline over corners, or a filter
-       corner near 100 Hz) change the shaper's structure and need their own
-       review first.
-     - enc at 85 C, three corners, extracted front end: shares printed per
-       group, references 351 e at tt.
+     - The baseline current is set by XRBS, 70 kOhm from VDD into SUM2,
+       and the mirror, its filter and the IBBL output are gone. The
+       current is the VREFS drop over XRBS, a flat current times a ratio
+       of rppd resistors as before. It was reviewed first (section 4).
+     - enc at 85 C, extracted front end: 840, 862 and 813 e at tt,
+       slow_cold and fast_hot from 100 Hz (912, 936 and 876 e before), the
+       references' share 45 e at tt (351 e before). The review's own decks
+       give 894 to 912 e from 10 Hz.
    * - 26
      - The fold sinks give 203 to 209 e, above the plan's 200 e for the rest
        of the CSA, and with the mirror and cascodes the group reaches about
@@ -308,10 +312,10 @@ listed in the following table.
        still 10 mV off 100 us after a 1 us ramp at ss corners, and the
        baseline current reaches 1% near 150 us.
      - medium
-     - None yet. A START_N switch across XMFB adds a port to the shaper and
-       goes with finding 25.
-     - startup.sp judges the references, VREF, VRF and VTRI, not EOUT's
-       baseline.
+     - The filter is gone with the fix of finding 25.
+     - The review's power-up decks (section 4): EOUT within 0.70% of its
+       operating point 100 us after a 1 us ramp at every corner and
+       crossing (1.28% before at ss, -40 C, bcs).
    * - 29
      - A 1 us supply ramp at ff, 3.6 V, 85 C with wcs passives stops with a
        time step too small at xbias.ngate.
@@ -353,3 +357,75 @@ real load at six corners). The reviewer's pseudo-transient operating point
 at tt left OUT less IN at 39 mV against a settled 101 mV. On the project's
 benches it is settled (gain.sp at tt, extracted front end: 101 mV at the
 start of the run).
+
+4. Review of the shaper's baseline resistor
+===========================================
+
+The fix of finding 25 changes the shaper's structure, so it was reviewed
+before it was taken, by a reviewer who had only the specification, the plan
+and the netlists with the change. The reviewer's figures come from its own
+ngspice decks on the schematics, started from nodesets taken at the end of
+a 250 us power-up, and compare the netlists before and after the change at
+the three corners and the crossings. The findings are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 34
+     - The plan sets EOUT's baseline by a current and never by a resistor
+       to VDD, so that supply ripple does not reach EOUT through the gain
+       of stage 2. XRBS is such a resistor.
+     - low
+     - None. SUM2 is held at VREFS, which follows VDD through its
+       capacitors, so the ripple across XRBS is small. The reviewer's AC
+       runs from 1 kHz to 10 MHz give the same EOUT per volt of VDD before
+       and after within 0.3% at tt and slow_cold, and a DC step moves EOUT
+       by -2.56 mV/V from VREFS against -2.65 before (tt). XRBS adds about
+       8% to A2's noise gain, and its own share is 46 to 51 e.
+     - supply at the three corners (eout_baseline_supply), enc shares.
+   * - 35
+     - VREFS now reaches EOUT with a gain of about 1.27 (1 + R_2F/R_BS) in
+       place of 1. The charge kick of the VREFS bypass XMBY2 at release
+       leaves VREFS 1.6 to 6.4 mV high after a 1 us ramp, which shows at
+       EOUT as 2.1 to 8.1 mV (6.5 mV before at the worst case) and decays
+       with the pseudo-resistor's time constant, about 32 ms at tt.
+     - low
+     - None. EOUT is within 0.70% of its operating point 100 us after the
+       ramp at every corner and crossing.
+     - The reviewer's power-up decks, 1 us and 1 ms ramps.
+   * - 36
+     - The comment of XRBS gave about 0.37 V between VREFS and V2. The
+       review measured 0.342 V at tt and 0.314 to 0.372 V over the corners
+       and crossings (0.346 V before).
+     - low
+     - The comment gives 0.31 to 0.37 V.
+     - The reviewer's operating points.
+   * - 37
+     - EOUT per volt of VDD peaks at 18.6 to 22.7 V/V near 160 to 250 kHz at
+       every corner, before and after the change alike. The reviewer reads
+       it, without a run that isolates it, as the detector's 20 pF to
+       ground seeing VREF follow VDD. A 0.1 V step of VDD in 10 us throws
+       EOUT by 337 mV for a while at tt.
+     - medium
+     - None yet. It is not caused by the change. The supply row judges the
+       DC move only, and the specification gives no ripple figure. The
+       board must filter VDD near 200 kHz (datasheet, limits of use).
+     - The reviewer's AC runs of EOUT against VDD.
+
+No fault was shown in the baseline and A2's headroom (V2 stays 0.19 V or
+more below VDD at 1.5 pC at every corner and crossing, the same as before,
+with a mismatch sample at ff, 85 C, 3.0 V reaching 0.157 V), in the
+mismatch of the baseline (sigma 5.45 mV of VREFS less V2 over 30 samples at
+tt, 5.57 mV before) or in the power at tt (5.14 mW against 5.16 mW). A1's
+output reaches 0.21 V at ss, -40 C, bcs for 1.5 pC, which does not come
+from the change. The review did not run A2's loop stability with XRBS, the
+INL over the whole charge sweep, the threshold and trim, or any extracted
+netlist. Those are covered by the project's stability, inl and trim
+benches on the extracted front end.

@@ -171,17 +171,17 @@ their schematics. Their results are listed in the following table.
      - slow_cold
      - fast_hot
    * - EOUT peak, transistors (mV)
-     - 337.99
-     - 308.04
-     - 374.14
+     - 337.41
+     - 307.55
+     - 373.48
    * - EOUT peak, model (mV)
-     - 337.56
-     - 308.10
-     - 373.45
+     - 336.99
+     - 307.39
+     - 372.82
    * - peak_error_pct (%)
-     - -0.128
-     - 0.020
-     - -0.183
+     - -0.123
+     - -0.053
+     - -0.177
    * - TOUT at half the supply after onset, transistors (ns)
      - 34.0
      - 40.5
@@ -201,44 +201,44 @@ The parameters that the same runs took are listed in the following table.
      - slow_cold
      - fast_hot
    * - charge_gain (mV/fC)
-     - 0.5054
-     - 0.4602
-     - 0.5608
+     - 0.5036
+     - 0.4590
+     - 0.5580
    * - tau_loop (ns)
-     - 22.6
-     - 23.5
-     - 21.0
+     - 22.5
+     - 23.4
+     - 20.9
    * - tau_f (us)
-     - 9.80
-     - 11.64
-     - 8.07
+     - 9.83
+     - 11.67
+     - 8.11
    * - gain1
-     - 2.121
-     - 2.106
-     - 2.134
+     - 2.083
+     - 2.068
+     - 2.095
    * - tau1 (us)
      - 0.467
-     - 0.562
+     - 0.563
      - 0.381
    * - tau_amplifier1 (ns)
-     - 47.1
-     - 52.9
-     - 40.7
+     - 46.6
+     - 52.3
+     - 40.3
    * - tau_pz (us)
-     - 9.45
-     - 11.01
-     - 7.89
+     - 9.29
+     - 10.82
+     - 7.75
    * - gain2
      - 2.339
-     - 2.338
+     - 2.339
      - 2.339
    * - tau2 (us)
-     - 0.461
-     - 0.549
-     - 0.378
+     - 0.463
+     - 0.554
+     - 0.380
    * - tau_amplifier2 (ns)
      - 20.6
-     - 24.8
+     - 23.9
      - 17.1
    * - gain3
      - 1.000

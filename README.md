@@ -37,10 +37,10 @@ Each block is one subcircuit in one file under circuits/. The blocks are listed 
 | Front end | frontend.spice | IN VREF OUT SENSE THR FBR IBCSA IBF VRF VTRI START_N VDD VSS | CSA core and follower bank |
 | Operational amplifier | opamp.spice | INP INM O IB VDD VSS | two-stage Miller amplifier, A1 |
 | Class-AB amplifier | opamp_ab.spice | INP INM O IB VDD VSS | two-stage Miller amplifier with a class-AB output, A2 |
-| Shaper | shaper.spice | OUT EOUT VREF VRF IBSH IBBL VDD VSS | stage 1 (C_d and R_pz into A1, R_1 and C_1), stage 2 (A2 with gain, one pole and a current-set baseline), a passive output pole |
+| Shaper | shaper.spice | OUT EOUT VREF VRF IBSH VDD VSS | stage 1 (C_d and R_pz into A1, R_1 and C_1), stage 2 (A2 with gain, one pole and a baseline set by a resistor from VDD), a passive output pole |
 | Comparator | comparator.spice | INP INM OUT IB VDD VSS | continuous, latch-free, pMOS input, CMOS output |
 | Trim DAC | trim_dac.spice | D0 D1 D2 IOUT IREF VDD VSS | binary-weighted current sink from FBR, steered by the pins |
-| Bias generator | bias.spice | VDD VSS IBCSA IBF IBSH IBBL IBCMP IBDAC VREF VREFS VRF VTRI START_N | constant-gm core with start-up, temperature-flat current, VREF and the shaper's VREFS with their filters and bypass, VRF and VTRI servos, power-up timer |
+| Bias generator | bias.spice | VDD VSS IBCSA IBF IBSH IBCMP IBDAC VREF VREFS VRF VTRI START_N | constant-gm core with start-up, temperature-flat current, VREF and the shaper's VREFS with their filters and bypass, VRF and VTRI servos, power-up timer |
 | Channel | channel.spice | IN EOUT TOUT TRIM0 TRIM1 TRIM2 VDD VSS | top level |
 
 The follower bank is split from the front end so that the stability bench can open the CSA loop at X between the two. The shaper uses two amplifiers and a passive last pole in place of a third amplifier, because a third amplifier driving EOUT put its own noise on the output unfiltered. EOUT therefore has a 5.6 kOhm source impedance, and its last pole includes the 5 pF load. The shaper takes its own filtered copy of the reference (VREFS), because its amplifiers' input pairs kick their reference by 2 to 3 mV at full scale, which on the CSA's VREF would move IN and raise the charge gain by 4%.
@@ -53,7 +53,7 @@ The bias generator sinks every reference current out of a pMOS diode in the bloc
 |---|---|---|
 | IBCSA, IBSH | constant-gm, sunk | 10 uA |
 | IBCMP | constant-gm, sunk | 5 uA |
-| IBF, IBBL | temperature-flat, sunk | 5 uA |
+| IBF | temperature-flat, sunk | 5 uA |
 | IBDAC | temperature-flat, sourced | 1.2 uA |
 | VREF, VREFS | VDD less 1.4 V, filtered near 5 Hz | 1.9 V at 3.3 V |
 | VRF | gate of every rf_unit, servoed to a replica of 50 x 100 kOhm | 0.40 V at tt |
@@ -74,18 +74,18 @@ The figures below come from single bench runs with `signoff sim signoff/roastrip
 | Row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Charge gain at OUT, 200 fC (gain) | 0.45 to 0.55 mV/fC | 0.4946 | 0.4514 | 0.5474 |
-| Shaper peak INL, 10 fC to 1.5 pC (inl) | 0.5%, stretch 0.2% | 0.095% | 0.148% | 0.071% |
-| ENC at 85 C, .noise estimate (enc) | 1000 e, stretch 600 e | 912 e | 936 e | 876 e |
+| Shaper peak INL, 10 fC to 1.5 pC (inl) | 0.5%, stretch 0.2% | 0.096% | 0.148% | 0.073% |
+| ENC at 85 C, .noise estimate (enc) | 1000 e, stretch 600 e | 840 e | 862 e | 813 e |
 | Threshold error after trim, 30 samples (trim, whole sign-off run on commit 7535985, slow_cold samples 9 and 22 run again) | within 0.1 uA | -0.030 to +0.028 uA | -0.054 to +0.057 uA | -0.069 to +0.053 uA |
 | CSA 10-90% rise, 200 fC in 1 ns (rise) | 60 ns | 36.2 ns | 38.3 ns | 33.1 ns |
 | TOUT delay, 200 fC in 1 ns (rise) | 40 ns | 20.8 ns | 28.1 ns | 19.2 ns |
-| EOUT 10 us after 1.5 pC (tail) | within 1% | 0.092% | 0.088% | 0.082% |
-| Supply power (power) | 6 mW at tt | 5.16 mW | 3.72 mW | 7.16 mW |
+| EOUT 10 us after 1.5 pC (tail) | within 1% | 0.092% | 0.101% | 0.082% |
+| Supply power (power) | 6 mW at tt | 5.14 mW | 3.70 mW | 7.14 mW |
 | Whole channel, errors (channel) | 0 | 0 | 0 | 0 |
-| Phase margins, CSA, shaper, servos (stability) | 45 deg | 71.7, 71.2, 88.4 deg | 72.1, 71.3, 86.4 deg | 71.3, 70.0, 89.7 deg |
-| Start-up after 1 us and 1 ms ramps (startup) | 100 us | 31.3 us | 48.7 us | 50.0 us |
-| EOUT baseline per volt of VDD (supply) | within 50 mV/V | 12.1 mV/V | -0.8 mV/V | 11.1 mV/V |
-| Model EOUT peak against the transistors, 500 fC (model) | within 3% | -0.13% | 0.02% | -0.18% |
+| Phase margins, CSA, shaper, servos (stability) | 45 deg | 71.8, 71.1, 88.4 deg | 72.2, 71.3, 86.4 deg | 71.4, 70.0, 89.7 deg |
+| Start-up after 1 us and 1 ms ramps (startup) | 100 us | 31.4 us | 48.6 us | 50.0 us |
+| EOUT baseline per volt of VDD (supply) | within 50 mV/V | 11.9 mV/V | 12.1 mV/V | 11.8 mV/V |
+| Model EOUT peak against the transistors, 500 fC (model) | within 3% | -0.12% | -0.05% | -0.18% |
 | Front end alone, charge gain (frontend_gain, signoff/frontend.toml) | 0.45 to 0.55 mV/fC | 0.4958 | 0.4530 | 0.5478 |
 
 The charge gain sits within 0.5% of both ends of its row, because the kit's cap_cmim corners move C_f by 10% either way, which is the row's whole width. At two of the crossings the gain falls just outside the row (doc/crossings.rst), which signoff/pending lists. channel.sp judges every event of 500 fC or more by its EOUT amplitude, which must be 0.667 mV/fC within 20%, as well as by its peak time and return to baseline.
