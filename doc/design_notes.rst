@@ -249,8 +249,19 @@ front end):
    and 22, run again alone on the same netlists, passed at the first ramp
    with the ramp given as a parameter (errors +0.006 and -0.036 uA, code 4,
    342 and 367 s). With them all 90 samples give -0.069 to +0.057 uA, so
-   the row is met. The whole sign-off run at the end of the work judges it
-   again.
+   the row is met.
+4. With the shaper's baseline resistor in place, the whole sign-off run on
+   commit 4399038 (stopped after 60 of 90 samples to take this change)
+   restarted ten power-ups, at tt too, and two conditions stopped at both
+   the 10 us and the 30 us ramps. In a saved transient of tt sample 8 the
+   fold node FOLD2 fell from 2.17 to 0.47 V over the last five steps before
+   the stop, 7.9 us into the 10 us ramp, as the CSA's sinks came up. A
+   source that sets a breakpoint every 20 ns through the first 45 us holds
+   the step small there. tt samples 1 and 8 and slow_cold samples 5 and 11,
+   which had restarted one to three times, then powered up at the first
+   ramp every time, with the same figures as before (trim bench, alone,
+   extracted front end, 450 to 616 s a sample, four at once). The whole
+   sign-off run at the end of the work judges the row.
 
 Charge gain at the crossings (make crossings, extracted front end):
 

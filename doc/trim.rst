@@ -235,8 +235,11 @@ Each transient starts from discharged nodes and ramps the supply in 10 us,
 so the channel powers up through its own start-up sequence, and the first
 pulse comes 205 us later. The sign-off's pseudo-transient operating point is
 not used here, because it stopped with a time step too small on 5 of 30
-mismatch samples at slow_cold. The power-up itself stops in the same way on
-about one slow_cold sample in fifteen, at an event of the start-up, so such a
-condition is powered up again with a 30 us ramp and then a 3 us ramp, and
-each restart is printed. A sample that stops at all three ramps gives no
-value and fails.
+mismatch samples at slow_cold. The power-up itself stopped in the same way
+at the moment the CSA's sinks come up, when the fold nodes fall by about
+2 V in 0.1 us and the 500 ns step limit lets the solver step over it. A
+source on a node of its own therefore sets a breakpoint every 20 ns through
+the first 45 us, which holds the step small through the power-up only.
+Should a power-up still stop, the condition is powered up again with a
+30 us ramp and then a 3 us ramp, and each restart is printed. A sample that
+stops at all three ramps gives no value and fails.

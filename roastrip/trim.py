@@ -53,10 +53,14 @@ MAX_STEP = 500e-9
 # A power-up stops too, on about one condition in thirty at slow_cold, when
 # a device evaluation turns every node to NaN (IN is named, being the first
 # node checked), mostly at an event of the start-up (the bias core's kick,
-# the CSA sinks turning on, START_N released). The event moves with the
-# smallest change to the run, so the condition is powered up again with the
-# next ramp, and each restart is printed.
+# the CSA sinks turning on, START_N released). At that event the CSA's fold
+# nodes fall by about 2 V in 0.1 us, and a 500 ns step limit lets the solver
+# step over it, so a breakpoint source holds the step to PACE_STEP through the
+# power-up. Should a power-up still stop, the condition is powered up again
+# with the next ramp, and each restart is printed.
 SUPPLY_RAMPS = (10e-6, 30e-6, 3e-6)
+PACE_STEP = 20e-9
+PACE_END = 45e-6
 POWER_UP = 200e-6
 FIRST_SLOT = POWER_UP + 5e-6
 
@@ -146,6 +150,13 @@ def pin_source(bit):
     return f"Vtrim{bit}    drive{bit} 0      PWL(" + " ".join(points) + ")"
 
 
+def pace_source():
+    """A source on its own node whose corners set a breakpoint every PACE_STEP until PACE_END."""
+    count = round(PACE_END / PACE_STEP)
+    points = " ".join(f"{index * PACE_STEP:.9g} 0" for index in range(count + 1))
+    return f"Vpace     pace   0      PWL({points})"
+
+
 def deck_text(header, netlist, root):
     includes = [header, netlist, *(Path(root, name) for name in CIRCUIT_FILES)]
     edge, flat = f"{PULSE_EDGE:.9g}", f"{PULSE_WIDTH - PULSE_EDGE:.9g}"
@@ -160,6 +171,8 @@ def deck_text(header, netlist, root):
         "Rtrim0    drive0 trim0  1k",
         "Rtrim1    drive1 trim1  1k",
         "Rtrim2    drive2 trim2  1k",
+        pace_source(),
+        "Rpace     pace   0      1meg",
         "* pulses enter at the sensor node of the fixture, behind its 20 Ohm",
         f"Vgate     gate   0      PULSE(0 1 {FIRST_SLOT:.9g} {edge} {edge} {flat} {TRIAL_SPACING:.9g})",
         "Vheight   height 0      dc 0",

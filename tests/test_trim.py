@@ -220,6 +220,20 @@ def test_deck_powers_up_before_the_first_pulse():
     assert onset >= 2 * 100e-6
 
 
+def test_power_up_is_paced_by_breakpoints():
+    deck = trim.deck_text("header.spice", "cells.spice", "/root")
+    pace = next(line for line in deck.splitlines() if line.startswith("Vpace"))
+    values = [float(value) for value in pace.split("PWL(")[1].rstrip(")").split()]
+    times, levels = values[0::2], values[1::2]
+    assert set(levels) == {0.0}
+    assert times[0] == 0.0 and times[-1] == pytest.approx(trim.PACE_END)
+    steps = [later - earlier for earlier, later in zip(times, times[1:])]
+    assert max(steps) == pytest.approx(trim.PACE_STEP, rel=1e-6)
+    assert min(steps) == pytest.approx(trim.PACE_STEP, rel=1e-6)
+    assert trim.PACE_END > 1.2 * max(trim.SUPPLY_RAMPS)
+    assert "Rpace     pace   0      1meg" in deck
+
+
 class RecordingSession:
     """Takes commands and answers a transient that has reached every stop."""
 
