@@ -157,26 +157,31 @@ def pace_source():
     return f"Vpace     pace   0      PWL({points})"
 
 
-def deck_text(header, netlist, root):
-    includes = [header, netlist, *(Path(root, name) for name in CIRCUIT_FILES)]
+def stimulus_lines(channel, extra=()):
+    """Supply ramp, detector, loads, pin drivers and the gated pulse source around a channel instance."""
     edge, flat = f"{PULSE_EDGE:.9g}", f"{PULSE_WIDTH - PULSE_EDGE:.9g}"
-    lines = ["* trim search"] + [f'.include "{path}"' for path in includes] + [
-        ".param " + " ".join(f"code{phase}={DEFAULT_CODE}" for phase in range(PHASES)) + f" ramp={SUPPLY_RAMPS[0]:g}",
+    return [
         "Vdd       vdd    0      PWL(0 0 {ramp} {vdd})",
         "Xdetector in     detector",
-        "Xchannel  in eout tout trim0 trim1 trim2 vdd 0 channel",
+        channel,
         "Ceout     eout   0      5p",
         "Ctout     tout   0      0.5p",
         *(pin_source(bit) for bit in range(3)),
-        "Rtrim0    drive0 trim0  1k",
-        "Rtrim1    drive1 trim1  1k",
-        "Rtrim2    drive2 trim2  1k",
-        pace_source(),
-        "Rpace     pace   0      1meg",
+        *(f"Rtrim{bit}    drive{bit} trim{bit}  1k" for bit in range(3)),
+        *extra,
         "* pulses enter at the sensor node of the fixture, behind its 20 Ohm",
         f"Vgate     gate   0      PULSE(0 1 {FIRST_SLOT:.9g} {edge} {edge} {flat} {TRIAL_SPACING:.9g})",
         "Vheight   height 0      dc 0",
         "Bpulse    xdetector.d 0 I=v(gate)*v(height)",
+    ]
+
+
+def deck_text(header, netlist, root):
+    includes = [header, netlist, *(Path(root, name) for name in CIRCUIT_FILES)]
+    pace = (pace_source(), "Rpace     pace   0      1meg")
+    lines = ["* trim search"] + [f'.include "{path}"' for path in includes] + [
+        ".param " + " ".join(f"code{phase}={DEFAULT_CODE}" for phase in range(PHASES)) + f" ramp={SUPPLY_RAMPS[0]:g}",
+        *stimulus_lines("Xchannel  in eout tout trim0 trim1 trim2 vdd 0 channel", pace),
         ".save v(tout)",
         ".end",
     ]

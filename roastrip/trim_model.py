@@ -258,22 +258,12 @@ def deck_text(root, parameters):
     """trim.deck_text's stimulus around the model, whose offset and step are deck parameters."""
     card = [f".model {CARD} roastrip"] + [f"+ {name}={{{name}}}" if name in SAMPLE_PARAMETERS else f"+ {name}={value:.9g}"
                                           for name, value in parameters.items()]
-    edge, flat = f"{trim.PULSE_EDGE:.9g}", f"{trim.PULSE_WIDTH - trim.PULSE_EDGE:.9g}"
     lines = ["* trim search on the channel model", f'.include "{Path(root, "benches/detector.spice")}"',
              ".param " + " ".join(f"code{phase}={trim.DEFAULT_CODE}" for phase in range(trim.PHASES))
              + f" ramp={trim.SUPPLY_RAMPS[0]:g} vdd={trim.TRIM_VDD:g}",
              ".param " + " ".join(f"{name}={parameters[name]:.9g}" for name in SAMPLE_PARAMETERS),
              *card,
-             "Vdd       vdd    0      PWL(0 0 {ramp} {vdd})",
-             "Xdetector in     detector",
-             f"Nchannel  in eout tout trim0 trim1 trim2 vdd 0 {CARD}",
-             "Ceout     eout   0      5p",
-             "Ctout     tout   0      0.5p",
-             *(trim.pin_source(bit) for bit in range(3)),
-             *(f"Rtrim{bit}    drive{bit} trim{bit}  1k" for bit in range(3)),
-             f"Vgate     gate   0      PULSE(0 1 {trim.FIRST_SLOT:.9g} {edge} {edge} {flat} {trim.TRIAL_SPACING:.9g})",
-             "Vheight   height 0      dc 0",
-             "Bpulse    xdetector.d 0 I=v(gate)*v(height)",
+             *trim.stimulus_lines(f"Nchannel  in eout tout trim0 trim1 trim2 vdd 0 {CARD}"),
              ".save v(tout)",
              ".control", "set num_threads=1", ".endc",
              ".end"]
