@@ -110,6 +110,36 @@ them. All runs are on the schematic.
   end of the pulse, and gave a ratio of 0.89. F1's own drain current gives
   1.04 (rise.sp, tt).
 
+1.5 Sign-off run time
+---------------------
+
+- The project's CI did not finish within its 7200 s. The whole sign-off run
+  on commit f534849 (clean clone, empty HOME, eight cores) spent 7276 s in
+  its spec check, and the trim bench's 90 samples took 52432 s of it, summed
+  over the samples. One slow_cold sample took 730 s: each of its three
+  transients spent about 185 s in the power-up, 177 s of it in the first
+  45 us, where a breakpoint every 20 ns cut each step to about 5 ns (10668
+  time points), and the fixed schedule of 13 pulse slots a code ran about
+  twenty slots that no trial used.
+- A breakpoint every 100 ns takes about 2800 points to 50 us. tt sample 8
+  and slow_cold sample 5, which stop without breakpoints at 7.9 and 12.8 us,
+  powered up with it, and so did 56 of 56 power-ups to 50 us of mismatch
+  samples 1 to 11 of each corner, at the corner's conditions and at 27 C and
+  3.3 V, and tt sample 12 (extracted front end, six at once). The
+  code is now set while the transient is paused, so the choice and the
+  measurement of the held code at 27 C and 3.3 V share one transient, and
+  a sample takes two transients, one at tt. A run that stops after its
+  power-up is powered up again too.
+- The pins first took a new level from the gate of the next pulse slot.
+  With a 10 ns copy the change from code 1 to 6 stopped slow_cold sample 1
+  at 27 C with a time step too small at that gate's edge, and with a 2 ns
+  copy samples 4 and 8 of the first 16 stopped in the same way and were
+  powered up again (trim bench at slow_cold, 30 samples, stopped after 16).
+  A latch pulse 3 us after the onset now copies the level within its own
+  1 ns edge, between two breakpoints, as the pin sources' edges were before.
+  The same run then gave the same figures for samples 1 to 8 with no
+  restart.
+
 2. Corners on the schematic
 ===========================
 

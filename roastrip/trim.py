@@ -28,38 +28,50 @@ PROBE_RESOLUTION_UA = 0.02
 
 # One transient carries every trial at a condition. A gate source opens a
 # 100 ns pulse every TRIAL_SPACING, and its height is a DC source that is set
-# while the transient is paused before the pulse and cleared after it. An
-# altered PWL loses its breakpoints, and an altered pin source stops the run,
-# so the trim pins follow a schedule written into the deck instead, one phase
-# of SLOTS_PER_PHASE slots a code. The first slot of a phase is left empty for
-# the code to settle. The spacing lets the R_f discharge of the last pulse
-# fade below the 0.01 uA resolution (8 nA after 1.6 uA on the model at tt).
+# while the transient is paused before the pulse and cleared after it. The
+# spacing lets the R_f discharge of the last pulse fade below the 0.01 uA
+# resolution (8 nA after 1.6 uA on the model at tt).
 PULSE_WIDTH = 100e-9
 PULSE_EDGE = 1e-9
-PIN_EDGE = 1e-9
 DECISION_TIME = 400e-9
 TRIAL_SPACING = 8e-6
-SLOTS_PER_PHASE = 13
-PHASE_LENGTH = SLOTS_PER_PHASE * TRIAL_SPACING
-PHASES = 3
 RUN_LIMIT = 10e-3
 MAX_STEP = 500e-9
+
+# The trim pins are set while the transient is paused, as a tester would set
+# them between pulses. An altered pin source stopped the run, so each pin
+# follows a held level instead: a DC target is set while paused, and a latch
+# pulse LATCH_DELAY after each pulse's onset copies it onto a 1 nF hold node,
+# within the latch's 1 ns rising edge, whose ends are breakpoints, as a
+# pin source's edge was before. The pin driver is the supply times that
+# level, so the pins rise with the supply at power-up. The slot after a
+# change is left empty, so a new code settles for 13 us before its first
+# pulse. Where the gate of the next slot copied the level instead, the
+# change stopped the transient with a time step too small at that gate's
+# edge: slow_cold sample 1 at 27 C with a 10 ns copy, and samples 4 and 8 of
+# the first 16 with a 2 ns copy.
+LATCH_DELAY = 3e-6
+LATCH_EDGE = 1e-9
+LATCH_WIDTH = 20e-9
+HOLD_CAP = 1e-9
+HOLD_TAU = 0.2e-9
+SETTLE_SLOTS = 1
 
 # Every transient ramps the supply up from zero, so the channel powers up as
 # on a tester, and the first pulse comes after POWER_UP, twice the start-up
 # row. The sign-off's pseudo-transient operating point stopped with a time
 # step too small on 5 of 30 mismatch samples at slow_cold.
 #
-# A power-up stops too, on about one condition in thirty at slow_cold, when
-# a device evaluation turns every node to NaN (IN is named, being the first
-# node checked), mostly at an event of the start-up (the bias core's kick,
-# the CSA sinks turning on, START_N released). At that event the CSA's fold
-# nodes fall by about 2 V in 0.1 us, and a 500 ns step limit lets the solver
-# step over it, so a breakpoint source holds the step to PACE_STEP through the
-# power-up. Should a power-up still stop, the condition is powered up again
-# with the next ramp, and each restart is printed.
+# Without a shorter step the power-up stops too (tt sample 8 at 7.9 us,
+# slow_cold sample 5 at 12.8 us), when a device evaluation turns every node
+# to NaN as the CSA's sinks come up: the fold nodes fall by about 2 V in
+# 0.1 us, and the 500 ns step limit lets the solver step over it. A
+# breakpoint source holds the step to PACE_STEP through the power-up. Should
+# a run still stop, in the power-up or later, the condition is powered up
+# again with the next ramp at the code that it holds, the search goes on at
+# the same slot, and each restart is printed.
 SUPPLY_RAMPS = (10e-6, 30e-6, 3e-6)
-PACE_STEP = 20e-9
+PACE_STEP = 100e-9
 PACE_END = 45e-6
 POWER_UP = 200e-6
 FIRST_SLOT = POWER_UP + 5e-6
@@ -139,15 +151,25 @@ def choose_code(codes, thresholds, target=TARGET_UA):
 # Simulation
 # ----------------------------------------------------------------------------
 
-def pin_source(bit):
-    """A trim pin driver that rises with the supply and steps through the codes of PHASES phases, set by .param code0 .. code2."""
-    points = ["0 0"]
-    for phase in range(PHASES):
-        level = f"{{vdd*(floor(code{phase}/{1 << bit})-2*floor(code{phase}/{2 << bit}))}}"
-        start = POWER_UP + phase * PHASE_LENGTH
-        first = "{ramp}" if phase == 0 else f"{start + PIN_EDGE:.9g}"
-        points += [f"{first} {level}", f"{start + PHASE_LENGTH:.9g} {level}"]
-    return f"Vtrim{bit}    drive{bit} 0      PWL(" + " ".join(points) + ")"
+def code_bit(code, bit):
+    return (code >> bit) & 1
+
+
+def bit_expression(bit):
+    """Level of one pin, 0 or 1, from the deck parameter code."""
+    return f"{{floor(code/{1 << bit})-2*floor(code/{2 << bit})}}"
+
+
+def pin_lines(bit):
+    """A held pin level, set by the target source at each latch pulse, and its driver."""
+    return [
+        f"Vtarget{bit}  target{bit} 0     dc {bit_expression(bit)}",
+        f"Bhold{bit}    0 hold{bit}       I={HOLD_CAP / HOLD_TAU:.6g}*v(latch)*(v(target{bit})-v(hold{bit}))",
+        f"Chold{bit}    hold{bit} 0       {HOLD_CAP:g} IC={bit_expression(bit)}",
+        f"Rhold{bit}    hold{bit} 0       1T",
+        f"Bdrive{bit}   drive{bit} 0      V=v(vdd)*v(hold{bit})",
+        f"Rtrim{bit}    drive{bit} trim{bit}  1k",
+    ]
 
 
 def pace_source():
@@ -166,8 +188,8 @@ def stimulus_lines(channel, extra=()):
         channel,
         "Ceout     eout   0      5p",
         "Ctout     tout   0      0.5p",
-        *(pin_source(bit) for bit in range(3)),
-        *(f"Rtrim{bit}    drive{bit} trim{bit}  1k" for bit in range(3)),
+        f"Vlatch    latch  0      PULSE(0 1 {FIRST_SLOT + LATCH_DELAY:.9g} {LATCH_EDGE:.9g} {LATCH_EDGE:.9g} {LATCH_WIDTH:.9g} {TRIAL_SPACING:.9g})",
+        *(line for bit in range(3) for line in pin_lines(bit)),
         *extra,
         "* pulses enter at the sensor node of the fixture, behind its 20 Ohm",
         f"Vgate     gate   0      PULSE(0 1 {FIRST_SLOT:.9g} {edge} {edge} {flat} {TRIAL_SPACING:.9g})",
@@ -180,7 +202,7 @@ def deck_text(header, netlist, root):
     includes = [header, netlist, *(Path(root, name) for name in CIRCUIT_FILES)]
     pace = (pace_source(), "Rpace     pace   0      1meg")
     lines = ["* trim search"] + [f'.include "{path}"' for path in includes] + [
-        ".param " + " ".join(f"code{phase}={DEFAULT_CODE}" for phase in range(PHASES)) + f" ramp={SUPPLY_RAMPS[0]:g}",
+        f".param code={DEFAULT_CODE} ramp={SUPPLY_RAMPS[0]:g}",
         *stimulus_lines("Xchannel  in eout tout trim0 trim1 trim2 vdd 0 channel", pace),
         ".save v(tout)",
         ".end",
@@ -195,20 +217,18 @@ class Bench:
         self.session = session
         self.trials = 0
         self.restarts = []
-        self.codes = ()
+        self.code = None
 
-    def start(self, temperature, supply, codes):
-        """A new transient, with its own operating point, that steps through codes."""
-        if not 0 < len(codes) <= PHASES:
-            raise TrimError(f"a run takes 1 to {PHASES} codes, not {len(codes)}")
-        self.temperature, self.supply, self.codes = temperature, supply, tuple(codes)
+    def start(self, temperature, supply, code):
+        """A new transient, powered up from discharged nodes with the pins at code."""
+        if code not in CODES:
+            raise TrimError(f"code {code} is outside 0 to {CODES[-1]}")
+        self.temperature, self.supply, self.code = temperature, supply, code
         self.ramp = SUPPLY_RAMPS[0]
         self._prepare()
 
     def _prepare(self):
-        padded = self.codes + self.codes[-1:] * (PHASES - len(self.codes))
-        for phase, code in enumerate(padded):
-            self.session.command(f"alterparam code{phase}={code}")
+        self.session.command(f"alterparam code={self.code}")
         self.session.command(f"alterparam vdd={self.supply:g}")
         self.session.command(f"alterparam ramp={self.ramp:g}")
         self.session.command("reset")
@@ -216,55 +236,58 @@ class Bench:
         self.session.command(f"option temp={self.temperature:g}")
         self.session.command("alter vheight dc=0")
         self.started = False
-        self.phase = 0
         self.slot = 0
 
-    def advance(self):
-        """Move to the next phase of the schedule."""
-        if self.phase + 1 >= len(self.codes):
-            raise TrimError("the schedule has no phase left")
-        self.phase += 1
-        self.slot = max(self.slot, self.phase * SLOTS_PER_PHASE + 1)
-
-    def _enter(self, code):
-        if code not in self.codes[self.phase:]:
-            raise TrimError(f"code {code} is not ahead in this run's schedule {self.codes}")
-        while self.phase < self.codes.index(code, self.phase):
-            self.advance()
+    def set_code(self, code):
+        """Set the pins; a running transient takes the code at the next latch and leaves SETTLE_SLOTS empty."""
+        if code not in CODES:
+            raise TrimError(f"code {code} is outside 0 to {CODES[-1]}")
+        if code == self.code:
+            return
+        self.code = code
+        if not self.started:
+            self._prepare()
+            return
+        for bit in range(3):
+            self.session.command(f"alter vtarget{bit} dc={code_bit(code, bit)}")
+        self.slot += SETTLE_SLOTS
 
     def _run_until(self, moment, height):
         self.session.command("delete all")
         self.session.command(f"stop when time > {moment:.9g}")
-        if self.started:
-            self.session.command("resume")
-        else:
-            self._power_up(moment, height)
+        try:
+            self.session.command("resume" if self.started else f"tran 1n {RUN_LIMIT:g} 0 {MAX_STEP:g} uic")
+        except SimulationError as problem:
+            self._restart(moment, height, problem)
         self.started = True
         time = self.session.vector("time")
         if time[-1] < moment:
             raise SimulationError(f"the transient ended at {time[-1]:g} s, before {moment:g} s")
         return time, self.session.vector("v(tout)")
 
-    def _power_up(self, moment, height):
-        try:
-            self.session.command(f"tran 1n {RUN_LIMIT:g} 0 {MAX_STEP:g} uic")
-        except SimulationError as problem:
+    def _restart(self, moment, height, problem):
+        """Power the condition up again with the next ramp, at the code that it holds, up to moment."""
+        while True:
             attempt = SUPPLY_RAMPS.index(self.ramp) + 1
             if attempt == len(SUPPLY_RAMPS):
-                raise
+                raise problem
             self.restarts.append(f"{self.temperature:g} C, {self.supply:g} V, {self.ramp * 1e6:g} us ramp: {problem}")
-            phase, slot = self.phase, self.slot
+            slot = self.slot
             self.ramp = SUPPLY_RAMPS[attempt]
             self._prepare()
-            self.phase, self.slot = phase, slot
+            self.slot = slot
             self.session.command(f"alter vheight dc={height:.9g}")
             self.session.command(f"stop when time > {moment:.9g}")
-            self._power_up(moment, height)
+            try:
+                self.session.command(f"tran 1n {RUN_LIMIT:g} 0 {MAX_STEP:g} uic")
+                return
+            except SimulationError as again:
+                problem = again
 
     def fires(self, amplitude_ua):
-        if self.slot >= (self.phase + 1) * SLOTS_PER_PHASE:
-            raise TrimError(f"the search at code {self.codes[self.phase]} needs more than {SLOTS_PER_PHASE - 1} trials")
         onset = FIRST_SLOT + self.slot * TRIAL_SPACING
+        if onset + TRIAL_SPACING > RUN_LIMIT:
+            raise TrimError(f"the run has no slot left after {self.slot} slots")
         height = amplitude_ua * 1e-6
         self.session.command(f"alter vheight dc={height:.9g}")
         time, tout = self._run_until(onset + DECISION_TIME, height)
@@ -274,7 +297,7 @@ class Bench:
         return fired(time, tout, self.supply, onset)
 
     def threshold(self, code, low=SEARCH_UA[0], high=SEARCH_UA[1], resolution=RESOLUTION_UA):
-        self._enter(code)
+        self.set_code(code)
         return bisect(self.fires, low, high, resolution)
 
 
@@ -289,40 +312,32 @@ def fired(time, tout, supply, onset):
     return max(value for moment, value in window if moment >= onset) > 0.5 * supply
 
 
+def held_threshold(bench, code, guess):
+    """Threshold at code in a narrow bracket around guess, or over the whole range should it miss."""
+    try:
+        return bench.threshold(code, max(0.0, guess - NARROW_UA), guess + NARROW_UA)
+    except TrimError:
+        return bench.threshold(code)
+
+
 def search(bench, corner_temperature, corner_supply):
-    """Choose the code at the trim conditions, then measure it at the corner's own."""
-    bench.start(TRIM_TEMP, TRIM_VDD, (CODES[0],) + PROBE_CODES)
+    """Choose the code at the trim conditions and measure it there, then hold it at the corner's own."""
+    bench.start(TRIM_TEMP, TRIM_VDD, CODES[0])
     if bench.fires(0.0):
         raise TrimError("TOUT fires with no signal at the lowest code")
     probes = tuple(bench.threshold(code, resolution=PROBE_RESOLUTION_UA) for code in PROBE_CODES)
     offset, slope = line_through(PROBE_CODES, probes)
     code = choose_code(PROBE_CODES, probes)
+    reference = held_threshold(bench, code, offset + slope * code)
 
-    # a narrow bracket first, then the whole range in a phase of its own
-    bench.start(corner_temperature, corner_supply, (code, code))
-    guess = offset + slope * code
-    try:
-        threshold = bench.threshold(code, max(0.0, guess - NARROW_UA), guess + NARROW_UA)
-    except TrimError:
-        bench.advance()
-        threshold = bench.threshold(code)
-    untrimmed = threshold + slope * (DEFAULT_CODE - code)
-    return Result(code, threshold, probes, untrimmed)
-
-
-def measure_reference(bench, result, corner_temperature, corner_supply):
-    """Threshold of the held code at the trim conditions, so that the drift is measured, not interpolated."""
+    # the drift is measured at the held code, not interpolated
     if (corner_temperature, corner_supply) == (TRIM_TEMP, TRIM_VDD):
-        result.reference_ua = result.threshold_ua
-        return result
-    bench.start(TRIM_TEMP, TRIM_VDD, (result.code, result.code))
-    guess = result.threshold_ua
-    try:
-        result.reference_ua = bench.threshold(result.code, max(0.0, guess - NARROW_UA), guess + NARROW_UA)
-    except TrimError:
-        bench.advance()
-        result.reference_ua = bench.threshold(result.code)
-    return result
+        threshold = reference
+    else:
+        bench.start(corner_temperature, corner_supply, code)
+        threshold = held_threshold(bench, code, reference)
+    untrimmed = threshold + slope * (DEFAULT_CODE - code)
+    return Result(code, threshold, probes, untrimmed, reference)
 
 
 # ----------------------------------------------------------------------------
@@ -354,7 +369,7 @@ def main():
         session = Session(folder / "ngspice.log")
         session.command(f"source {deck}")
         bench = Bench(session)
-        result = measure_reference(bench, search(bench, temperature, supply), temperature, supply)
+        result = search(bench, temperature, supply)
     except (TrimError, SimulationError, OSError, ValueError) as problem:
         print_restarts(bench)
         print(f"trim: {problem}", file=sys.stderr)

@@ -40,7 +40,7 @@ FOLDER_NAME        = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 
 # pulse threshold against static threshold, one static value a code
 CALIBRATION_RANGE  = (0.05, 1.2)
-CALIBRATION_RUNS   = ((0, 1, 2), (3, 4, 5), (6, 7))
+CALIBRATION_CODES  = tuple(trim.CODES)
 CALIBRATION_BELOW  = 0.05
 CALIBRATION_ABOVE  = 0.25
 CALIBRATION_UA     = 0.001
@@ -259,8 +259,7 @@ def deck_text(root, parameters):
     card = [f".model {CARD} roastrip"] + [f"+ {name}={{{name}}}" if name in SAMPLE_PARAMETERS else f"+ {name}={value:.9g}"
                                           for name, value in parameters.items()]
     lines = ["* trim search on the channel model", f'.include "{Path(root, "benches/detector.spice")}"',
-             ".param " + " ".join(f"code{phase}={trim.DEFAULT_CODE}" for phase in range(trim.PHASES))
-             + f" ramp={trim.SUPPLY_RAMPS[0]:g} vdd={trim.TRIM_VDD:g}",
+             f".param code={trim.DEFAULT_CODE} ramp={trim.SUPPLY_RAMPS[0]:g} vdd={trim.TRIM_VDD:g}",
              ".param " + " ".join(f"{name}={parameters[name]:.9g}" for name in SAMPLE_PARAMETERS),
              *card,
              *trim.stimulus_lines(f"Nchannel  in eout tout trim0 trim1 trim2 vdd 0 {CARD}"),
@@ -288,19 +287,18 @@ def calibrate(bench, dac_offset_ua):
     offset, step = calibration_sample(dac_offset_ua)
     bench.load(offset, step)
     static, pulse = [], []
-    for codes in CALIBRATION_RUNS:
-        bench.start(trim.TRIM_TEMP, trim.TRIM_VDD, codes)
-        for code in codes:
-            centre = dac_offset_ua + offset + step * code
-            static.append(centre)
-            pulse.append(bench.threshold(code, max(0.0, centre - CALIBRATION_BELOW), centre + CALIBRATION_ABOVE, CALIBRATION_UA))
+    bench.start(trim.TRIM_TEMP, trim.TRIM_VDD, CALIBRATION_CODES[0])
+    for code in CALIBRATION_CODES:
+        centre = dac_offset_ua + offset + step * code
+        static.append(centre)
+        pulse.append(bench.threshold(code, max(0.0, centre - CALIBRATION_BELOW), centre + CALIBRATION_ABOVE, CALIBRATION_UA))
     return Calibration(tuple(static), tuple(pulse))
 
 
 def after_pulse(bench, code, earlier_ua):
     """Threshold at code of a pulse that comes one slot after a pulse of earlier_ua, each trial in a run of its own."""
     def fires(amplitude_ua):
-        bench.start(trim.TRIM_TEMP, trim.TRIM_VDD, (code,))
+        bench.start(trim.TRIM_TEMP, trim.TRIM_VDD, code)
         bench.fires(earlier_ua)
         return bench.fires(amplitude_ua)
     return trim.bisect(fires, *HISTORY_BRACKET_UA, HISTORY_UA)
@@ -330,7 +328,7 @@ def run_sample(bench, sample, calibration, dac_offset_ua, temperature, supply):
             bench.load(outcome.offset_ua, outcome.step_ua)
             outcome.mappings += 1
             start = time.perf_counter()
-            result = trim.measure_reference(bench, trim.search(bench, temperature, supply), temperature, supply)
+            result = trim.search(bench, temperature, supply)
             outcome.seconds = time.perf_counter() - start
             misses = probe_misses(result, sample)
             if all(abs(miss) <= PROBE_MATCH_UA for miss in misses):

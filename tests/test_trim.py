@@ -2,6 +2,8 @@
 # test_trim.py   trim search procedure
 # ============================================================================
 
+import math
+
 import pytest
 
 from roastrip import trim
@@ -105,13 +107,9 @@ class LinearChannel:
         self.offset, self.step, self.drift = offset, step, drift
         self.code, self.trials, self.started = trim.DEFAULT_CODE, 0, []
 
-    def start(self, temperature, supply, codes):
-        self.temperature, self.supply, self.codes = temperature, supply, codes
-        self.code = codes[0]
-        self.started.append((temperature, supply, codes))
-
-    def advance(self):
-        pass
+    def start(self, temperature, supply, code):
+        self.temperature, self.supply, self.code = temperature, supply, code
+        self.started.append((temperature, supply, code))
 
     def fires(self, amplitude):
         self.trials += 1
@@ -127,7 +125,7 @@ def test_search_holds_the_code_and_reports_drift():
     channel = LinearChannel(offset=0.18, step=0.12, drift=0.05)
     result = trim.search(channel, -40.0, 3.0)
     assert result.code == 3
-    assert channel.started == [(27.0, 3.3, (0, 1, 6)), (-40.0, 3.0, (3, 3))]
+    assert channel.started == [(27.0, 3.3, 0), (-40.0, 3.0, 3)]
     assert abs(result.error_ua - (0.18 + 0.36 + 0.05 - 0.5)) < 0.01
     assert abs(result.untrimmed_error_ua - (0.18 + 0.48 + 0.05 - 0.5)) < 0.02
 
@@ -146,22 +144,21 @@ def test_search_at_the_trim_conditions_has_no_drift():
 
 def test_reference_gives_the_drift_of_the_held_code():
     channel = LinearChannel(offset=0.18, step=0.12, drift=0.05)
-    result = trim.measure_reference(channel, trim.search(channel, -40.0, 3.0), -40.0, 3.0)
-    assert channel.started[-1] == (27.0, 3.3, (3, 3))
+    result = trim.search(channel, -40.0, 3.0)
     assert abs(result.reference_ua - 0.54) < 0.01
     assert abs(result.drift_ua - 0.05) < 0.01
 
 
 def test_reference_keeps_the_sign_of_a_falling_drift():
     channel = LinearChannel(offset=0.18, step=0.12, drift=-0.03)
-    result = trim.measure_reference(channel, trim.search(channel, 85.0, 3.6), 85.0, 3.6)
+    result = trim.search(channel, 85.0, 3.6)
     assert abs(result.drift_ua + 0.03) < 0.01
 
 
-def test_reference_at_the_trim_conditions_needs_no_run():
+def test_the_trim_conditions_take_one_power_up():
     channel = LinearChannel(offset=0.18, step=0.12, drift=0.05)
-    result = trim.measure_reference(channel, trim.search(channel, 27.0, 3.3), 27.0, 3.3)
-    assert len(channel.started) == 2
+    result = trim.search(channel, 27.0, 3.3)
+    assert len(channel.started) == 1
     assert result.drift_ua == 0.0
 
 
@@ -196,17 +193,36 @@ def test_session_fails_on_a_missing_deck(tmp_path, monkeypatch):
         session.command(f"source {tmp_path / 'missing.sp'}")
 
 
-def test_pin_sources_step_through_three_codes():
-    lines = [trim.pin_source(bit) for bit in range(3)]
-    assert all(line.count("floor(code2/") == 4 for line in lines)
-    assert f"{trim.POWER_UP + trim.PHASE_LENGTH + trim.PIN_EDGE:.9g}" in lines[0]
-    assert "{vdd*(floor(code1/2)-2*floor(code1/4))}" in lines[1]
-
-
-def test_pin_sources_rise_with_the_supply():
+def test_pins_start_at_the_code_parameter():
     for bit in range(3):
-        points = trim.pin_source(bit).split("PWL(")[1]
-        assert points.startswith("0 0 {ramp} {vdd*(floor(code0/")
+        lines = trim.pin_lines(bit)
+        expression = f"{{floor(code/{1 << bit})-2*floor(code/{2 << bit})}}"
+        assert lines[0].endswith(f"dc {expression}")
+        assert lines[2].endswith(f"IC={expression}")
+
+
+def test_bit_expressions_give_the_code_bits():
+    for code in trim.CODES:
+        for bit in range(3):
+            expression = trim.bit_expression(bit).strip("{}").replace("floor", "math.floor")
+            assert eval(expression, {"math": math, "code": code}) == trim.code_bit(code, bit)
+
+
+def test_pins_rise_with_the_supply_and_change_only_at_a_latch():
+    lines = trim.pin_lines(1)
+    assert "V=v(vdd)*v(hold1)" in lines[4]
+    assert "*v(latch)*(v(target1)-v(hold1))" in lines[1]
+    assert trim.HOLD_TAU * 50 <= trim.LATCH_WIDTH
+
+
+def test_the_latch_falls_between_the_decision_and_the_next_pulse():
+    deck = trim.deck_text("header.spice", "cells.spice", "/root")
+    latch = next(line for line in deck.splitlines() if line.startswith("Vlatch"))
+    values = [float(value) for value in latch.split("PULSE(")[1].rstrip(")").split()]
+    delay, rise, fall, width, period = values[2:]
+    assert delay - trim.FIRST_SLOT > trim.DECISION_TIME
+    assert delay + rise + width + fall < trim.FIRST_SLOT + trim.TRIAL_SPACING
+    assert period == pytest.approx(trim.TRIAL_SPACING)
 
 
 def test_deck_powers_up_before_the_first_pulse():
@@ -256,7 +272,7 @@ class RecordingSession:
 def test_each_condition_starts_from_discharged_nodes():
     session = RecordingSession()
     bench = trim.Bench(session)
-    bench.start(-40.0, 3.0, (4,))
+    bench.start(-40.0, 3.0, 4)
     assert not bench.fires(0.5)
     assert not bench.fires(0.25)
     runs = [text for text in session.commands if text.startswith("tran")]
@@ -283,24 +299,51 @@ class CollapsingSession(RecordingSession):
 def test_a_collapsed_power_up_runs_again_with_the_slower_ramp():
     session = CollapsingSession(1)
     bench = trim.Bench(session)
-    bench.start(-40.0, 3.0, (4, 4))
+    bench.start(-40.0, 3.0, 4)
     assert trim.SUPPLY_RAMPS[:2] == (10e-6, 30e-6)
-    bench.advance()
+    bench.set_code(5)
     assert bench.fires(0.5) is False
     resets = [index for index, text in enumerate(session.commands) if text == "reset"]
-    assert len(resets) == 2
-    assert session.commands[resets[1] - 1] == "alterparam ramp=3e-05"
-    after = session.commands[resets[1]:]
+    assert len(resets) == 3
+    assert session.commands[resets[2] - 1] == "alterparam ramp=3e-05"
+    assert session.commands[resets[2] - 3] == "alterparam code=5"
+    after = session.commands[resets[2]:]
     assert "alter vheight dc=5e-07" in after
-    onset = trim.FIRST_SLOT + (trim.SLOTS_PER_PHASE + 1) * trim.TRIAL_SPACING
-    assert f"stop when time > {onset + trim.DECISION_TIME:.9g}" in after
+    assert f"stop when time > {trim.FIRST_SLOT + trim.DECISION_TIME:.9g}" in after
     assert len(bench.restarts) == 1 and "-40 C, 3 V, 10 us ramp" in bench.restarts[0]
-    assert bench.slot == trim.SLOTS_PER_PHASE + 2
+    assert bench.slot == 1
+
+
+def changed_to_code_6(session):
+    """A bench at the trim conditions that has run one trial at code 0 and then set code 6."""
+    bench = trim.Bench(session)
+    bench.start(27.0, 3.3, 0)
+    bench.fires(0.0)
+    bench.set_code(6)
+    return bench
+
+
+def test_a_code_change_in_a_running_transient_leaves_slots_empty():
+    session = RecordingSession()
+    bench = changed_to_code_6(session)
+    assert session.commands[-3:] == ["alter vtarget0 dc=0", "alter vtarget1 dc=1", "alter vtarget2 dc=1"]
+    bench.set_code(6)
+    assert bench.slot == 1 + trim.SETTLE_SLOTS
+    bench.fires(0.3)
+    onset = trim.FIRST_SLOT + (1 + trim.SETTLE_SLOTS) * trim.TRIAL_SPACING
+    assert f"stop when time > {onset + trim.DECISION_TIME:.9g}" in session.commands
+    assert session.commands.count("reset") == 1
+
+
+def test_a_code_outside_the_pins_fails():
+    bench = trim.Bench(RecordingSession())
+    with pytest.raises(trim.TrimError, match="outside"):
+        bench.start(27.0, 3.3, 8)
 
 
 def test_a_collapse_at_every_ramp_fails_the_sample():
     bench = trim.Bench(CollapsingSession(len(trim.SUPPLY_RAMPS)))
-    bench.start(-40.0, 3.0, (4,))
+    bench.start(-40.0, 3.0, 4)
     with pytest.raises(SimulationError, match="too small"):
         bench.fires(0.5)
     assert len(bench.restarts) == len(trim.SUPPLY_RAMPS) - 1
@@ -309,7 +352,7 @@ def test_a_collapse_at_every_ramp_fails_the_sample():
 def test_the_last_ramp_still_gives_a_value():
     session = CollapsingSession(len(trim.SUPPLY_RAMPS) - 1)
     bench = trim.Bench(session)
-    bench.start(-40.0, 3.0, (4,))
+    bench.start(-40.0, 3.0, 4)
     assert bench.fires(0.5) is False
     assert f"alterparam ramp={trim.SUPPLY_RAMPS[-1]:g}" in session.commands
 
@@ -317,7 +360,36 @@ def test_the_last_ramp_still_gives_a_value():
 def test_each_condition_starts_with_the_faster_ramp():
     session = CollapsingSession(1)
     bench = trim.Bench(session)
-    bench.start(27.0, 3.3, (4,))
+    bench.start(27.0, 3.3, 4)
     bench.fires(0.5)
-    bench.start(-40.0, 3.0, (4,))
+    bench.start(-40.0, 3.0, 4)
     assert session.commands[-6:].count("alterparam ramp=1e-05") == 1
+
+
+class StallingSession(RecordingSession):
+    """Stops the first resume with a time step too small."""
+
+    def __init__(self):
+        super().__init__()
+        self.stalled = False
+
+    def command(self, text):
+        if text == "resume" and not self.stalled:
+            self.stalled = True
+            self.commands.append(text)
+            raise SimulationError("Timestep too small; trouble with node \"in\"")
+        return super().command(text)
+
+
+def test_a_run_that_stops_after_the_power_up_is_powered_up_again_at_its_code():
+    session = StallingSession()
+    bench = changed_to_code_6(session)
+    assert bench.fires(0.8) is False
+    after = session.commands[session.commands.index("resume") + 1:]
+    assert after[:3] == ["alterparam code=6", "alterparam vdd=3.3", "alterparam ramp=3e-05"]
+    onset = trim.FIRST_SLOT + (1 + trim.SETTLE_SLOTS) * trim.TRIAL_SPACING
+    assert "alter vheight dc=8e-07" in after
+    assert f"stop when time > {onset + trim.DECISION_TIME:.9g}" in after
+    assert after[-2] == f"tran 1n {trim.RUN_LIMIT:g} 0 {trim.MAX_STEP:g} uic"
+    assert bench.slot == 2 + trim.SETTLE_SLOTS
+    assert len(bench.restarts) == 1

@@ -140,6 +140,11 @@ class FakeSession:
             self.parameters[name] = float(value)
         elif text.startswith("alter vheight dc="):
             self.height = float(text.split("=")[1])
+        elif text.startswith("alter vtarget"):
+            # the pins take the new code at once, a simplification of the latch
+            bit, value = int(words[1][len("vtarget"):]), int(words[2].split("=")[1])
+            code = int(self.parameters["code"])
+            self.parameters["code"] = code & ~(1 << bit) | (value << bit)
         elif text.startswith("stop when time >"):
             self.stop = float(words[-1])
         return []
@@ -149,8 +154,7 @@ class FakeSession:
         if name == "time":
             return list(time)
         onset = self.stop - trim.DECISION_TIME
-        phase = int((onset - trim.POWER_UP) // trim.PHASE_LENGTH)
-        code = self.parameters[f"code{phase}"]
+        code = self.parameters["code"]
         threshold = self.DAC_OFFSET + self.parameters["dac_step"] * code + self.parameters["comparator_offset"]
         high = self.parameters["vdd"] if self.height >= threshold else 0.0
         return [high if moment > onset + 50e-9 else 0.0 for moment in time]
@@ -167,7 +171,7 @@ def test_the_model_bench_runs_the_search_on_its_sample():
     assert session.parameters["comparator_offset"] == pytest.approx(-0.01e-6)
     assert session.parameters["dac_step"] == pytest.approx(0.065e-6)
     resets = [index for index, text in enumerate(session.commands) if text == "reset"]
-    assert all(session.commands[index - 7].startswith("alterparam comparator_offset=") for index in resets)
+    assert all(session.commands[index - 5].startswith("alterparam comparator_offset=") for index in resets)
 
 
 def test_the_model_bench_follows_a_new_sample():
@@ -178,7 +182,7 @@ def test_the_model_bench_follows_a_new_sample():
 
 def test_the_model_bench_needs_a_sample():
     with pytest.raises(trim.TrimError, match="no model sample"):
-        trim_model.ModelBench(FakeSession()).start(27.0, 3.3, (1, 6))
+        trim_model.ModelBench(FakeSession()).start(27.0, 3.3, 1)
 
 
 def test_the_deck_leaves_offset_and_step_to_parameters():
