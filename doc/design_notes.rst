@@ -137,8 +137,19 @@ them. All runs are on the schematic.
   powered up again (trim bench at slow_cold, 30 samples, stopped after 16).
   A latch pulse 3 us after the onset now copies the level within its own
   1 ns edge, between two breakpoints, as the pin sources' edges were before.
-  The same run then gave the same figures for samples 1 to 8 with no
-  restart.
+  The trim bench at slow_cold then gave the same figures for samples 1 to 8
+  and 30 of 30 samples with no restart, and so did fast_hot (signoff sim,
+  30 samples each, commit 4142016).
+- At tt on the same commit sample 3 stopped at 7.9 us into its first
+  power-up, at code 0, and the sign-off counted it as giving no value,
+  since its log holds ngspice's error, although the restart with the 30 us
+  ramp gave a figure. With 100 ns breakpoints alone this power-up stops
+  every time, and with breakpoints every 20 ns from 3 to 16 us, where the
+  sinks come up, it does not. That window takes about 4800 time points to
+  50 us, against 2800 with 100 ns alone and 10668 with 20 ns throughout,
+  and 15 of 15 power-ups passed with it (tt samples 3 to 8 and 20,
+  slow_cold samples 3, 5, 11 and 20, fast_hot samples 1, 3 and 20, at
+  their own corner or at 27 C and 3.3 V, eight at once).
 
 2. Corners on the schematic
 ===========================

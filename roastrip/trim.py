@@ -66,12 +66,20 @@ SETTLE_SLOTS = 1
 # slow_cold sample 5 at 12.8 us), when a device evaluation turns every node
 # to NaN as the CSA's sinks come up: the fold nodes fall by about 2 V in
 # 0.1 us, and the 500 ns step limit lets the solver step over it. A
-# breakpoint source holds the step to PACE_STEP through the power-up. Should
-# a run still stop, in the power-up or later, the condition is powered up
-# again with the next ramp at the code that it holds, the search goes on at
-# the same slot, and each restart is printed.
+# breakpoint source holds the step to PACE_STEP through the power-up, and to
+# PACE_FINE_STEP from PACE_FINE_START to PACE_FINE_END, where the sinks come
+# up. With 100 ns alone tt sample 3 still stopped at 7.9 us; a breakpoint
+# after each step cuts the next to a tenth of the spacing, so the fine
+# spacing is kept to that window. Should a run still stop, in the power-up
+# or later, the condition is powered up again with the next ramp at the code
+# that it holds, the search goes on at the same slot, and each restart is
+# printed; the sign-off counts such a sample as giving no value, since its
+# log holds ngspice's error.
 SUPPLY_RAMPS = (10e-6, 30e-6, 3e-6)
 PACE_STEP = 100e-9
+PACE_FINE_STEP = 20e-9
+PACE_FINE_START = 3e-6
+PACE_FINE_END = 16e-6
 PACE_END = 45e-6
 POWER_UP = 200e-6
 FIRST_SLOT = POWER_UP + 5e-6
@@ -172,10 +180,18 @@ def pin_lines(bit):
     ]
 
 
+def pace_times():
+    """Breakpoints every PACE_STEP until PACE_END, and every PACE_FINE_STEP inside the fine window."""
+    coarse = [index * PACE_STEP for index in range(round(PACE_END / PACE_STEP) + 1)]
+    fine = [PACE_FINE_START + index * PACE_FINE_STEP
+            for index in range(round((PACE_FINE_END - PACE_FINE_START) / PACE_FINE_STEP) + 1)]
+    outside = [moment for moment in coarse if not PACE_FINE_START <= moment <= PACE_FINE_END]
+    return sorted(outside + fine)
+
+
 def pace_source():
-    """A source on its own node whose corners set a breakpoint every PACE_STEP until PACE_END."""
-    count = round(PACE_END / PACE_STEP)
-    points = " ".join(f"{index * PACE_STEP:.9g} 0" for index in range(count + 1))
+    """A source on its own node whose corners are the pace breakpoints."""
+    points = " ".join(f"{moment:.9g} 0" for moment in pace_times())
     return f"Vpace     pace   0      PWL({points})"
 
 

@@ -245,9 +245,17 @@ def test_power_up_is_paced_by_breakpoints():
     assert times[0] == 0.0 and times[-1] == pytest.approx(trim.PACE_END)
     steps = [later - earlier for earlier, later in zip(times, times[1:])]
     assert max(steps) == pytest.approx(trim.PACE_STEP, rel=1e-6)
-    assert min(steps) == pytest.approx(trim.PACE_STEP, rel=1e-6)
+    assert min(steps) == pytest.approx(trim.PACE_FINE_STEP, rel=1e-6)
     assert trim.PACE_END > 1.2 * max(trim.SUPPLY_RAMPS)
+    fine = [step for moment, step in zip(times, steps) if trim.PACE_FINE_START <= moment < trim.PACE_FINE_END]
+    assert max(fine) == pytest.approx(trim.PACE_FINE_STEP, rel=1e-6)
     assert "Rpace     pace   0      1meg" in deck
+
+
+def test_the_fine_window_holds_the_sinks_turning_on():
+    # tt samples 3 and 8 stopped at 7.9 us and slow_cold sample 5 at 12.8 us
+    for moment in (7.9e-6, 12.8e-6):
+        assert trim.PACE_FINE_START + 2e-6 <= moment <= trim.PACE_FINE_END - 2e-6
 
 
 class RecordingSession:
