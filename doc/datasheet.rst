@@ -289,7 +289,8 @@ procedure drives IN through the detector with 100 ns current pulses, one
 every 8 us, and reads whether TOUT passes half the supply within 400 ns. It
 checks that TOUT stays low with no signal at code 0, finds the firing
 current at codes 1 and 6 by bisection, and holds the code whose threshold on
-the line through them lies nearest 0.5 uA. It takes about 0.36 ms a part.
+the line through them lies nearest 0.5 uA, then measures the held code. It
+takes about 0.42 ms a part.
 The pulses, the steps, the printed figures and the runtimes are given in
 the trim procedure (roastrip trigger threshold and trim, sections 2 to 4).
 
@@ -297,17 +298,17 @@ The procedure also runs on the model (`make trim-model`), on samples whose
 comparator offset and DAC step reproduce each transistor sample's probe
 thresholds at codes 1 and 6. The model holds the transistor sample's code in
 every sample that it could map, and its error after trim at 27 C and 3.3 V
-is -0.027 to +0.028 uA at tt, -0.023 to +0.033 uA at slow_cold and -0.038 to
-+0.048 uA at fast_hot. Four slow_cold samples could not be mapped, because
-their code 6 probe stayed one bisection step off (roastrip trim on model
-samples, sections 3 and 7). The model leaves out the drift to the corner's
+is -0.027 to +0.025 uA at tt, -0.024 to +0.032 uA at slow_cold and -0.034 to
++0.034 uA at fast_hot. Two tt and eleven slow_cold samples could not be
+mapped, because a probe stayed one bisection step off after six mappings
+(roastrip trim on model samples, sections 3 and 7). The model leaves out the drift to the corner's
 temperature and supply.
 
 The threshold row asks for the error after trim within 0.1 uA over 30
 mismatch samples at each corner. The trim bench gives the figures in the
-following table (whole sign-off run on commit 7535985, extracted front end,
-with slow_cold samples 9 and 22 run again alone after their power-up
-stopped in that run).
+following table (`signoff sim signoff/roastrip.toml trim --samples 30`,
+extracted front end, tt on commit cf98d2d, slow_cold and fast_hot on
+commit 4142016, which differs only in the power-up's pacing).
 
 .. list-table::
    :header-rows: 1
@@ -321,24 +322,24 @@ stopped in that run).
      - 30 of 30
      - 30 of 30
    * - Error after trim (uA)
-     - -0.030 to +0.028
-     - -0.054 to +0.057
-     - -0.069 to +0.053
+     - -0.035 to +0.025
+     - -0.027 to +0.055
+     - -0.047 to +0.049
    * - Error at code 4, before trim (uA)
-     - -0.140 to +0.280
-     - -0.155 to +0.251
-     - -0.105 to +0.340
+     - -0.090 to +0.225
+     - -0.106 to +0.184
+     - -0.057 to +0.289
    * - Drift of the held code from 27 C, 3.3 V (uA)
      - 0
-     - -0.027 to +0.051
-     - -0.035 to +0.020
+     - -0.020 to +0.043
+     - -0.020 to +0.020
    * - Samples whose code sits at 0 or 7
+     - 0
+     - 0
      - 1
-     - 2
-     - 2
 
-The drift at slow_cold exceeds the plan's 0.04 uA on some samples, and a
-few samples need a code at an end of the range.
+The drift at slow_cold exceeds the plan's 0.04 uA on 3 of 30 samples, and
+one fast_hot sample needs a code at an end of the range.
 
 .. image:: plots/threshold.png
 

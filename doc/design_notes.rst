@@ -149,7 +149,9 @@ them. All runs are on the schematic.
   50 us, against 2800 with 100 ns alone and 10668 with 20 ns throughout,
   and 15 of 15 power-ups passed with it (tt samples 3 to 8 and 20,
   slow_cold samples 3, 5, 11 and 20, fast_hot samples 1, 3 and 20, at
-  their own corner or at 27 C and 3.3 V, eight at once).
+  their own corner or at 27 C and 3.3 V, eight at once). The trim bench at
+  tt then gave 30 of 30 samples with no restart, sample 3 with the same
+  figures as in its restarted run (signoff sim, commit cf98d2d).
 
 2. Corners on the schematic
 ===========================
@@ -353,3 +355,31 @@ Charge gain at the crossings (make crossings, extracted front end):
    share. The row therefore stays open with the figures of attempt 2, and
    the plan's one-bit C_f trim set by a pin is the fix, to be reviewed
    first.
+
+6. Waveforms looked at
+======================
+
+These transients were saved from copies of the sign-off's own decks of the
+run on commit f534849 (extracted front end, the circuits unchanged since),
+with a write added, and looked at node by node. Nothing drifts, rings or
+sits at a rail after the operating point, and each node settles well inside
+its run.
+
+- gain.sp at slow_cold (200 fC): OUT steps 90 mV and decays with R_f, IN
+  dips 1.9 mV for about 100 ns, SENSE dips from 0.337 to 0.298 V, VRF
+  kicks 5 mV and is back within 5 us, VTRI and VREF move under 2 mV.
+- inl.sp at slow_cold (10 fC to 1.5 pC): EOUT peaks at the same time,
+  about 1.25 us after the charge, for every charge, SENSE falls to 0.089 V
+  at 1.5 pC for under 100 ns and IN by 15 mV, and both recover before the
+  EOUT peak.
+- supply.sp at slow_cold (10 mV VDD step): VREF and IN follow VDD within
+  0.1 mV, the step reaches the CSA as about 200 fC through the detector
+  capacitance (OUT 100 mV, an EOUT pulse of 137 mV, review finding 37), and
+  EOUT settles 10 mV higher with VREF.
+- power.sp at tt: every node flat over the 20 us run.
+
+The channel at tt and slow_cold, the start-up at fast_hot, the tail and the
+rise at slow_cold were looked at in the same way before. A pin change of
+the trim bench was looked at only with the earlier 2 and 10 ns copies
+(slow_cold sample 1 at 27 C, code 1 to 6): the pins settle within 50 ns and
+IN moves 1.5 mV. The present 1 ns latch was judged by its figures alone.

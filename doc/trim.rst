@@ -86,8 +86,9 @@ resistance. The pulse and the decision are listed in the following table.
    * - Idle check
      - TOUT must be low during the 1 us before every onset
    * - Code change
-     - pins driven through 1 kOhm with 1 ns edges, and the next pulse slot
-       (8 us) left empty
+     - pins driven through 1 kOhm with 1 ns edges, 3 us after a pulse's
+       onset, and the next pulse slot left empty, so a new code settles for
+       13 us before its first pulse
 
 2.3 Steps
 ---------
@@ -104,20 +105,24 @@ The search takes the following steps.
 4. Draw the line through the two thresholds. The part is rejected if the
    threshold does not rise with the code. Choose the code whose threshold on
    that line lies nearest 0.5 uA, and hold it on the pins.
+5. Measure the held code: bisect its threshold to 0.01 uA within 0.25 uA
+   either side of the value that the line predicts, and over the whole
+   range if that bracket misses.
 
 A probe takes 8 pulses (the upper end, then seven halvings), so the
-choice takes 17 pulses in all.
+choice takes 17 pulses in all, and the measurement of the held code about
+six more.
 
 2.4 Verification of the held code
 ---------------------------------
 
-The testbench then measures the held code at the corner's own temperature
-and supply. The threshold is bisected to 0.01 uA within 0.25 uA either side
-of the value that the line predicts, and over the whole range if that
-bracket misses. At any corner other than 27 C and 3.3 V the held code is
-measured once more at 27 C and 3.3 V, so the drift is measured rather than
-interpolated. The untrimmed threshold is the measured one moved along the
-line to code 4.
+The testbench then powers the part up again at the corner's own
+temperature and supply, with the held code on the pins, and measures its
+threshold in the same way, within 0.25 uA either side of the value of step
+5. The drift is that threshold less the one of step 5, so it is measured
+rather than interpolated. At tt, whose conditions are the trim conditions,
+step 5 is the verification. The untrimmed threshold is the measured one
+moved along the line to code 4.
 
 3. Printed figures
 ==================
@@ -153,41 +158,46 @@ exits with status 1. The figures are listed in the following table.
 4. Runtime
 ==========
 
-On a tester the procedure takes about 0.36 ms a part. The part is powered
-for 200 us, and the 17 pulses of the choice take an 8 us slot each, with an
-empty slot at the start of each of the three codes (160 us). The
-verification of the held code adds 8 pulses at each further condition.
+On a tester the procedure takes about 0.42 ms a part. The part is powered
+for 200 us, and the 25 pulses of the choice and of the held code's
+measurement take an 8 us slot each, with one empty slot after each of the
+three code changes (224 us in all). The verification of the held code adds
+a power-up and about 8 pulses at each further condition.
 
 The simulation of one sample is slower, because the whole transient of each
 condition is computed. Its runtimes are listed in the following table
-(trim bench, extracted front end). A sample runs 25 trials at tt, where the
-corner is the trim condition, and 33 elsewhere.
+(trim bench, extracted front end, ``signoff sim signoff/roastrip.toml trim
+--corner CORNER --samples 30``, eight samples at once). A sample runs one
+transient and 25 trials at tt, where the corner is the trim condition, and
+two transients and 33 trials elsewhere. The slow_cold and fast_hot runs
+were made before the fine window of the power-up (section 6) was added,
+which adds about 2000 time points, some 20 s, to each transient. At tt four
+short bench runs shared the cores for part of the run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
+   * - Corner (commit)
      - Runtime a sample
-   * - slow_cold samples 9 and 22, each alone on one core
-     - 342 s and 367 s
-   * - whole sign-off run on commit 7535985, eight samples at once, tt
-     - 311 to 491 s, median 443 s
-   * - the same run, slow_cold
-     - 317 to 691 s, median 528 s
-   * - the same run, fast_hot
-     - 458 to 560 s, median 519 s
+     - 30 samples
+   * - tt (cf98d2d)
+     - 165 to 276 s, median 188 s
+     - 14.0 min
+   * - slow_cold (4142016)
+     - 222 to 307 s, median 265 s
+     - 17.8 min
+   * - fast_hot (4142016)
+     - 215 to 275 s, median 236 s
+     - 16.0 min
 
 5. Results
 ==========
 
 The figures of 30 mismatch samples at each corner are listed in the
-following table. They come from the whole sign-off run on commit 7535985
-(trim bench, extracted front end), except slow_cold samples 9 and 22. Those
-two stopped there during the power-up with a time step too small, before
-the restart with another ramp existed, and were run again alone with the
-restart in place. Both then ran without a restart at the first ramp (error
-+0.006 and -0.036 uA, code 4), which shows how little moves the stopping
-event.
+following table. They come from the runs of section 4 (trim bench,
+extracted front end): tt on commit cf98d2d, slow_cold and fast_hot on
+commit 4142016, which differs only in the power-up's pacing. No sample was
+powered up again.
 
 .. list-table::
    :header-rows: 1
@@ -201,35 +211,38 @@ event.
      - 30 of 30
      - 30 of 30
    * - Error after trim (uA), row within 0.1 uA
-     - -0.030 to +0.028
-     - -0.054 to +0.057
-     - -0.069 to +0.053
+     - -0.035 to +0.025
+     - -0.027 to +0.055
+     - -0.047 to +0.049
    * - Error at code 4, before trim (uA)
-     - -0.140 to +0.280
-     - -0.155 to +0.251
-     - -0.105 to +0.340
+     - -0.090 to +0.225
+     - -0.106 to +0.184
+     - -0.057 to +0.289
    * - Drift of the held code from 27 C and 3.3 V (uA)
      - 0
-     - -0.027 to +0.051
-     - -0.035 to +0.020
+     - -0.020 to +0.043
+     - -0.020 to +0.020
    * - Samples whose code sits at 0 or 7
+     - 0
+     - 0
      - 1
-     - 2
-     - 2
 
-The drift at slow_cold exceeds the plan's 0.04 uA on some samples, and the
-error after trim still keeps 0.043 uA of margin to the row there. A sample
-whose code sits at 0 or 7 has an untrimmed error beyond the range that the
-three bits can correct. Its error after trim is still within the row in
-this run.
+The drift at slow_cold exceeds the plan's 0.04 uA on 3 of the 30 samples,
+and the error after trim still keeps 0.045 uA of margin to the row there.
+A sample whose code sits at 0 or 7 has an untrimmed error beyond the range
+that the three bits can correct. Its error after trim is still within the
+row in this run.
 
 6. Simulation of the procedure
 ==============================
 
 The command bench ``python3 -m roastrip.trim`` runs every trial at one
 temperature and supply in one ngspice transient, paused before each pulse
-while the pulse height is set. The trim pins follow a schedule written into
-the deck, one phase of 13 pulse slots a code.
+while the pulse height is set. A code is set while the transient is paused
+too: each pin driver is the supply times a held level, which a latch pulse
+3 us after the next onset copies, within its 1 ns edge, from a level set
+during the pause. So the search at 27 C and 3.3 V takes one transient, and
+each further corner one more.
 
 Each transient starts from discharged nodes and ramps the supply in 10 us,
 so the channel powers up through its own start-up sequence, and the first
@@ -238,8 +251,11 @@ not used here, because it stopped with a time step too small on 5 of 30
 mismatch samples at slow_cold. The power-up itself stopped in the same way
 at the moment the CSA's sinks come up, when the fold nodes fall by about
 2 V in 0.1 us and the 500 ns step limit lets the solver step over it. A
-source on a node of its own therefore sets a breakpoint every 20 ns through
-the first 45 us, which holds the step small through the power-up only.
-Should a power-up still stop, the condition is powered up again with a
-30 us ramp and then a 3 us ramp, and each restart is printed. A sample that
-stops at all three ramps gives no value and fails.
+source on a node of its own therefore sets a breakpoint every 100 ns
+through the first 45 us, and every 20 ns from 3 to 16 us, where the sinks
+come up, which holds the step small through the power-up only. Should a
+run still stop, in the power-up or later, the condition is powered up again
+with a 30 us ramp and then a 3 us ramp, at the code that it holds, and the
+search goes on at the same pulse slot; each restart is printed. The sign-off counts a restarted sample as giving no value, because
+its log holds ngspice's error, and a sample that stops at all three ramps
+gives no value in any case.

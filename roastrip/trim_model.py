@@ -40,7 +40,7 @@ FOLDER_NAME        = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 
 # pulse threshold against static threshold, one static value a code
 CALIBRATION_RANGE  = (0.05, 1.2)
-CALIBRATION_CODES  = tuple(trim.CODES)
+CALIBRATION_RUNS   = ((0, 1, 2), (3, 4, 5), (6, 7))
 CALIBRATION_BELOW  = 0.05
 CALIBRATION_ABOVE  = 0.25
 CALIBRATION_UA     = 0.001
@@ -287,11 +287,12 @@ def calibrate(bench, dac_offset_ua):
     offset, step = calibration_sample(dac_offset_ua)
     bench.load(offset, step)
     static, pulse = [], []
-    bench.start(trim.TRIM_TEMP, trim.TRIM_VDD, CALIBRATION_CODES[0])
-    for code in CALIBRATION_CODES:
-        centre = dac_offset_ua + offset + step * code
-        static.append(centre)
-        pulse.append(bench.threshold(code, max(0.0, centre - CALIBRATION_BELOW), centre + CALIBRATION_ABOVE, CALIBRATION_UA))
+    for codes in CALIBRATION_RUNS:
+        bench.start(trim.TRIM_TEMP, trim.TRIM_VDD, codes[0])
+        for code in codes:
+            centre = dac_offset_ua + offset + step * code
+            static.append(centre)
+            pulse.append(bench.threshold(code, max(0.0, centre - CALIBRATION_BELOW), centre + CALIBRATION_ABOVE, CALIBRATION_UA))
     return Calibration(tuple(static), tuple(pulse))
 
 
@@ -476,9 +477,10 @@ def page(runs, command, table):
     lines += _numbered(1, "Model samples")
     lines += ["The trim procedure (roastrip trigger threshold and trim, section 2) is run",
               "here on the Verilog-A model of the channel (roastrip channel model) for every",
-              "sample of the sign-off's mismatch run of the trim bench. The transistor",
+              "mismatch sample of the trim bench, the sign-off's 30 fixed-seed samples at",
+              "each corner. The transistor",
               f"figures of those samples are held in {table}, which is generated",
-              "from the run's command logs. At each corner the model",
+              "from the runs' command logs, in the folder that its first line names. At each corner the model",
               "takes its parameters from the model bench",
               "(`signoff sim signoff/roastrip.toml model --corner CORNER`, with the csa and",
               "follower_bank cells extracted and the other blocks schematic). Every figure",

@@ -76,7 +76,7 @@ The figures below come from single bench runs with `signoff sim signoff/roastrip
 | Charge gain at OUT, 200 fC (gain) | 0.45 to 0.55 mV/fC | 0.4946 | 0.4514 | 0.5474 |
 | Shaper peak INL, 10 fC to 1.5 pC (inl) | 0.5%, stretch 0.2% | 0.096% | 0.148% | 0.073% |
 | ENC at 85 C, .noise estimate (enc) | 1000 e, stretch 600 e | 840 e | 862 e | 813 e |
-| Threshold error after trim, 30 samples (trim, whole sign-off run on commit 7535985, slow_cold samples 9 and 22 run again) | within 0.1 uA | -0.030 to +0.028 uA | -0.054 to +0.057 uA | -0.069 to +0.053 uA |
+| Threshold error after trim, 30 samples (trim, tt on commit cf98d2d, slow_cold and fast_hot on commit 4142016) | within 0.1 uA | -0.035 to +0.025 uA | -0.027 to +0.055 uA | -0.047 to +0.049 uA |
 | CSA 10-90% rise, 200 fC in 1 ns (rise) | 60 ns | 36.2 ns | 38.3 ns | 33.1 ns |
 | TOUT delay, 200 fC in 1 ns (rise) | 40 ns | 20.8 ns | 28.1 ns | 19.2 ns |
 | EOUT 10 us after 1.5 pC (tail) | within 1% | 0.092% | 0.101% | 0.082% |
@@ -108,7 +108,7 @@ The project also needs ngspice with its shared library, OpenVAF for the model, t
 | `make trim-model` | runs the trim procedure on model samples whose offsets come from the trim bench's mismatch run (doc/trim_samples.csv, collected again when a whole sign-off run is in build/), outside CI, and writes doc/trim_model.rst |
 | `make plots` | draws the datasheet plots in doc/plots from the records and from ENC runs on the transistors at each corner, outside CI |
 
-CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make` and then `make check`.
+CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make` and then `make check`. Most of the time of `make check` goes to the trim bench, whose 90 mismatch samples ran for 14 to 18 minutes a corner with eight samples at once (doc/trim.rst, section 4), so the whole run takes about an hour on eight cores and several times that on two.
 
 ## 5. Documents
 
