@@ -152,6 +152,12 @@ them. All runs are on the schematic.
   their own corner or at 27 C and 3.3 V, eight at once). The trim bench at
   tt then gave 30 of 30 samples with no restart, sample 3 with the same
   figures as in its restarted run (signoff sim, commit cf98d2d).
+- With the code set while paused, the model's calibration first ran all
+  eight codes in one transient. At slow_cold and fast_hot code 3 then fired
+  at 0.493 uA, below its bracket, so every sample of those corners gave no
+  value (make trim-model, tried before commit 1afafc0). The cause is not
+  found. Runs of three codes, as before, calibrate at every corner; 2 tt and
+  11 slow_cold model samples still cannot be mapped, against 4 before.
 
 2. Corners on the schematic
 ===========================
@@ -380,6 +386,7 @@ its run.
 
 The channel at tt and slow_cold, the start-up at fast_hot, the tail and the
 rise at slow_cold were looked at in the same way before. A pin change of
-the trim bench was looked at only with the earlier 2 and 10 ns copies
-(slow_cold sample 1 at 27 C, code 1 to 6): the pins settle within 50 ns and
-IN moves 1.5 mV. The present 1 ns latch was judged by its figures alone.
+the trim bench (slow_cold sample 1 at 27 C, code 1 to 6, trim deck of
+commit 1afafc0 with every node saved) reaches the new levels within 2 ns of
+the latch, IN moves 1.6 mV in the 13 us before the next pulse, and TOUT
+stays low.

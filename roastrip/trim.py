@@ -83,6 +83,7 @@ PACE_FINE_END = 16e-6
 PACE_END = 45e-6
 POWER_UP = 200e-6
 FIRST_SLOT = POWER_UP + 5e-6
+POWER_UP_COMMAND = f"tran 1n {RUN_LIMIT:g} 0 {MAX_STEP:g} uic"
 
 CIRCUIT_FILES = ("benches/detector.spice", "circuits/follower_bank.spice", "circuits/frontend.spice", "circuits/shaper.spice", "circuits/channel.spice")
 
@@ -158,6 +159,11 @@ def choose_code(codes, thresholds, target=TARGET_UA):
 # ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
+
+def check_code(code):
+    if code not in CODES:
+        raise TrimError(f"code {code} is outside 0 to {CODES[-1]}")
+
 
 def code_bit(code, bit):
     return (code >> bit) & 1
@@ -237,8 +243,7 @@ class Bench:
 
     def start(self, temperature, supply, code):
         """A new transient, powered up from discharged nodes with the pins at code."""
-        if code not in CODES:
-            raise TrimError(f"code {code} is outside 0 to {CODES[-1]}")
+        check_code(code)
         self.temperature, self.supply, self.code = temperature, supply, code
         self.ramp = SUPPLY_RAMPS[0]
         self._prepare()
@@ -256,8 +261,7 @@ class Bench:
 
     def set_code(self, code):
         """Set the pins; a running transient takes the code at the next latch and leaves SETTLE_SLOTS empty."""
-        if code not in CODES:
-            raise TrimError(f"code {code} is outside 0 to {CODES[-1]}")
+        check_code(code)
         if code == self.code:
             return
         self.code = code
@@ -272,7 +276,7 @@ class Bench:
         self.session.command("delete all")
         self.session.command(f"stop when time > {moment:.9g}")
         try:
-            self.session.command("resume" if self.started else f"tran 1n {RUN_LIMIT:g} 0 {MAX_STEP:g} uic")
+            self.session.command("resume" if self.started else POWER_UP_COMMAND)
         except SimulationError as problem:
             self._restart(moment, height, problem)
         self.started = True
@@ -295,7 +299,7 @@ class Bench:
             self.session.command(f"alter vheight dc={height:.9g}")
             self.session.command(f"stop when time > {moment:.9g}")
             try:
-                self.session.command(f"tran 1n {RUN_LIMIT:g} 0 {MAX_STEP:g} uic")
+                self.session.command(POWER_UP_COMMAND)
                 return
             except SimulationError as again:
                 problem = again

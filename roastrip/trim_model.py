@@ -38,7 +38,10 @@ FIELDS             = ("corner", "sample", "probe_code1_ua", "probe_code6_ua", "t
 FIGURES            = FIELDS[2:-1]
 FOLDER_NAME        = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 
-# pulse threshold against static threshold, one static value a code
+# pulse threshold against static threshold, one static value a code, in runs
+# of three codes: all eight codes in one run fired below code 3's bracket at
+# slow_cold and fast_hot (make trim-model, tried before commit 1afafc0), for
+# a cause not yet found
 CALIBRATION_RANGE  = (0.05, 1.2)
 CALIBRATION_RUNS   = ((0, 1, 2), (3, 4, 5), (6, 7))
 CALIBRATION_BELOW  = 0.05
