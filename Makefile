@@ -12,6 +12,8 @@ CROSSINGS      := ss_hot,ff_hot_low,ff_wcs,ss_bcs
 PACKAGES       := numpy pytest matplotlib
 MODEL_OSDI     := build/models/roastrip.osdi
 TRIM_RUNS      ?= build/signoff/roastrip/spec/trim
+DRAWN          := csa follower_bank
+MAGIC_NETLISTS := $(foreach cell,$(DRAWN),-D $(cell)_extracted=)
 
 .PHONY: all tools model channel plot layout layout-png check signoff test crossings records trim-model plots clean
 
@@ -35,9 +37,14 @@ channel: layout
 plot: tools
 	$(PYTHON) -m roastrip.plot $(RUN)/channel.raw build/channel_tt.png
 
-# drawn front end, csa and follower_bank
+# drawn front end, csa and follower_bank, and Magic's extraction of it with
+# the parallel fingers merged, which every bench simulates
 layout:
 	$(KLAYOUT_PYTHON) layout/frontend.py build/layout
+	$(SIGNOFF) extract signoff/frontend.toml $(MAGIC_NETLISTS) --to build/extracted
+	for cell in $(DRAWN); do \
+	  $(PYTHON) -m roastrip.fingers build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 layout-png:
 	$(KLAYOUT_PYTHON) layout/frontend.py build/layout --png layout
