@@ -116,9 +116,9 @@ The three sign-off corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V,
 
 The results at the three corners are listed in the following table. Each
 figure comes from one run of `signoff sim signoff/roastrip.toml BENCH
---corner CORNER`, with the csa and follower_bank cells simulated from their
-extracted layout and the other blocks from their schematics, unless a row
-names another source. The whole sign-off run (`signoff run
+--corner CORNER` on commit 25aa0ff, with the csa and follower_bank cells
+simulated from their extracted layout and the other blocks from their
+schematics, unless a row names another source. The whole sign-off run (`signoff run
 signoff/roastrip.toml`) judges the same rows, and signoff/pending lists what
 is not met.
 
@@ -138,8 +138,8 @@ is not met.
    * - Shaper peak INL, 10 fC to 1.5 pC, of full scale (inl)
      - 0.5%, stretch 0.2%
      - 0.096%
-     - 0.148%
-     - 0.073%
+     - 0.145%
+     - 0.072%
    * - EOUT gain, slope of the INL fit (inl)
      - none
      - 0.672 mV/fC
@@ -152,9 +152,9 @@ is not met.
      - 813 e
    * - Threshold error after trim, 30 samples (trim, whole sign-off run, section 6)
      - within 0.1 uA
-     - -0.030 to +0.028 uA
-     - -0.054 to +0.057 uA
-     - -0.069 to +0.053 uA
+     - -0.035 to +0.033 uA
+     - -0.027 to +0.058 uA
+     - -0.039 to +0.047 uA
    * - CSA 10-90% rise, 200 fC in 1 ns (rise)
      - 60 ns
      - 36.2 ns
@@ -197,12 +197,12 @@ is not met.
      - 89.7 deg
    * - Start-up after 1 us and 1 ms supply ramps (startup)
      - 100 us
-     - 31.4 us
+     - 31.5 us
      - 48.6 us
      - 50.0 us
-   * - EOUT baseline per volt of VDD (supply)
+   * - EOUT baseline against VREF per volt of VDD (supply)
      - within 50 mV/V
-     - 11.9 mV/V
+     - 12.0 mV/V
      - 12.1 mV/V
      - 11.8 mV/V
    * - Model EOUT peak against the transistors, 500 fC (model)
@@ -306,9 +306,8 @@ temperature and supply.
 
 The threshold row asks for the error after trim within 0.1 uA over 30
 mismatch samples at each corner. The trim bench gives the figures in the
-following table (`signoff sim signoff/roastrip.toml trim --samples 30`,
-extracted front end, tt on commit cf98d2d, slow_cold and fast_hot on
-commit 4142016, which differs only in the power-up's pacing).
+following table (whole sign-off run of CI on commit ef4c38a, extracted
+front end).
 
 .. list-table::
    :header-rows: 1
@@ -322,24 +321,24 @@ commit 4142016, which differs only in the power-up's pacing).
      - 30 of 30
      - 30 of 30
    * - Error after trim (uA)
-     - -0.035 to +0.025
-     - -0.027 to +0.055
-     - -0.047 to +0.049
+     - -0.035 to +0.033
+     - -0.027 to +0.058
+     - -0.039 to +0.047
    * - Error at code 4, before trim (uA)
-     - -0.090 to +0.225
-     - -0.106 to +0.184
-     - -0.057 to +0.289
+     - -0.075 to +0.200
+     - -0.089 to +0.172
+     - -0.051 to +0.257
    * - Drift of the held code from 27 C, 3.3 V (uA)
      - 0
-     - -0.020 to +0.043
-     - -0.020 to +0.020
+     - -0.012 to +0.043
+     - -0.027 to +0.012
    * - Samples whose code sits at 0 or 7
      - 0
      - 0
-     - 1
+     - 0
 
-The drift at slow_cold exceeds the plan's 0.04 uA on 3 of 30 samples, and
-one fast_hot sample needs a code at an end of the range.
+The drift at slow_cold exceeds 0.04 uA on 1 of 30 samples. Every sample
+holds a code from 1 to 5.
 
 .. image:: plots/threshold.png
 
@@ -390,8 +389,10 @@ by `make layout`. The input pair and the load mirrors are common-centroid
 with dummies, the F1 load is interleaved with its copy's load, and MS with
 MR. Both cells pass the kit's DRC deck with no error and match their
 schematics in LVS (`signoff run signoff/frontend.toml`), and every bench
-simulates them from their extraction, which holds 2.8 pF of wiring
-capacitance in csa and 1.8 pF in follower_bank. Their sizes are listed in
+simulates them from Magic's extraction, which holds 2.8 pF of wiring
+capacitance in csa and 1.8 pF in follower_bank. `make layout` merges the
+parallel fingers of each device in it into one instance of m copies, which
+the kit's model simulates exactly as separate fingers. Their sizes are listed in
 the following table.
 
 .. list-table::

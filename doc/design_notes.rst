@@ -7,7 +7,8 @@ roastrip channel design notes
 
 Each note below is a failure met while the first cut of the channel was built,
 with its cause and its fix. Figures name the bench and corner that showed
-them. All runs are on the schematic.
+them. Runs are on the schematic unless a note names the extracted front
+end.
 
 1.1 Charge amplifier and followers
 ----------------------------------
@@ -158,6 +159,25 @@ them. All runs are on the schematic.
   value (make trim-model, tried before commit 1afafc0). The cause is not
   found. Runs of three codes, as before, calibrate at every corner; 2 tt and
   11 slow_cold model samples still cannot be mapped, against 4 before.
+- Every bench on the drawn front end ran four to seven times slower than on
+  the schematic (gain at tt, one core: 92 s extracted, 15 s schematic),
+  because Magic writes one device for each gate finger, 677 MOS instances
+  in csa and follower_bank against 60 in their schematics. `make layout` now
+  merges each device's parallel fingers into one instance with m copies
+  (roastrip.fingers), and every configuration simulates that netlist (gain
+  at tt: 19 s, 0.49458 mV/fC as before). The single bench runs at tt give
+  the figures of the separate fingers within 0.3% (startup, 31.43 against
+  31.53 us) or the last printed digit, and equal in gain, ENC, tail, power
+  and the phase margins (signoff sim, commit 25aa0ff against 4fe96e8). The
+  whole CI then took 17.8 minutes and 126 CPU-minutes on eight cores, in
+  place of 107 minutes and 757 CPU-minutes (clean clone, commit ef4c38a).
+- The first merge wrote each device with ng fingers in place of m copies.
+  The ENC at tt and 85 C then read 869.5 e against 839.9 e, with the input
+  pair's share at 467 e against 411 e (enc, merged with ng), because the
+  kit's model gives one device of 120 fingers more channel, gate- and
+  bulk-resistance noise than 120 separate ones. A single 2400/0.5 um pMOS
+  at 1.27 mA gave 1.82 nV/rtHz at 10 MHz with ng=120 and 1.53 nV/rtHz as
+  120 instances or with m=120, so m was taken.
 
 2. Corners on the schematic
 ===========================
@@ -255,10 +275,15 @@ These are not mended yet. Each is listed in signoff/pending where it
 touches a row, and the review findings are in the design review record
 (section 3).
 
-- Every binding row is met at the three corners in single bench runs on
-  the extracted front end, and the threshold row over the 90 samples of the
-  whole sign-off run on commit 7535985 with slow_cold samples 9 and 22 run
-  again (section 5).
+- Every binding row is met at the three corners on the extracted front
+  end in the whole sign-off run of CI on commit ef4c38a, the threshold row
+  with all 90 samples and no power-up run again.
+- A trim sample takes 60 to 96 s at slow_cold and fast_hot in that run,
+  eight at once, above the plan's 60 s a sample, while the whole run keeps
+  within its 10,000 CPU-seconds (7,560). Each of the sample's two power-ups
+  spends about 16 s in the 20 ns pacing from 3 to 16 us (slow_cold
+  sample 1, run alone). A coarser pacing needs all 90 samples run again
+  before it can be trusted (section 1.5).
 - ENC meets 1000 e at 85 C at the three corners (enc, extracted front end,
   840 e at tt, 862 e at slow_cold, 813 e at fast_hot, integrated from
   100 Hz), within the plan's aim of 900 e. The 600 e stretch row is not
@@ -385,7 +410,12 @@ its run.
 - power.sp at tt: every node flat over the 20 us run.
 
 The channel at tt and slow_cold, the start-up at fast_hot, the tail and the
-rise at slow_cold were looked at in the same way before. A pin change of
+rise at slow_cold were looked at in the same way before. With the parallel
+fingers merged, channel.sp at slow_cold and fast_hot (commit 25aa0ff) was
+looked at for IN, OUT, EOUT, TOUT, SENSE, THR, VREF, VRF, VTRI and FB: every
+node sits at its level before the first event and after each one, THR
+returns to its level within about 3 us of each event, VRF within about
+10 us, and at fast_hot OUT peaks 0.45 V below VDD at 1.5 pC. A pin change of
 the trim bench (slow_cold sample 1 at 27 C, code 1 to 6, trim deck of
 commit 1afafc0 with every node saved) reaches the new levels within 2 ns of
 the latch, IN moves 1.6 mV in the 13 us before the next pulse, and TOUT

@@ -9,8 +9,7 @@ The plan was reviewed before design work began, with concrete cases worked
 through at the worst corner, and changed where a case failed. Cases 22 and
 23 were raised later against the same plan, and cases 10 to 21 come from the
 reviews of the shaper change and of the first cut (section 2). Each finding
-is listed with its fix and the bench or run that covers it. The runs named
-in this section are single benches on the schematic, each at one corner.
+is listed with its fix and the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -31,10 +30,10 @@ in this section are single benches on the schematic, each at one corner.
        the loop loss held under 0.1%. A one-bit C_f trim is the fallback after
        three recorded attempts.
      - gain.sp prints the gain with the effective C_f, tau_f and the pulse
-       droop. On the schematic it gives 0.487 mV/fC at tt, 0.537 at fast_hot
-       and 0.447 at slow_cold, so the case holds and the row is pending.
-       Still to run: the extracted front end and the ff/wcs and ss/bcs
-       crossings.
+       droop: 0.4946 mV/fC at tt, 0.4514 at slow_cold and 0.5474 at
+       fast_hot (extracted front end, commit 25aa0ff). At the ff/wcs and
+       ss/bcs crossings it reads 0.4497 and 0.5503 (make crossings), which
+       stays open in signoff/pending with three recorded attempts.
    * - 2
      - A trim DAC mirrored from the constant-gm current moves 0.6 to 1.6 times
        over corners, so the codes cannot reach 0.5 uA at slow_cold for one
@@ -42,10 +41,10 @@ in this section are single benches on the schematic, each at one corner.
      - high
      - The DAC, F1 and its copy run from the temperature-flat current. Step
        0.12 uA, codes centred near 0.575 uA.
-     - trim.py prints the chosen code and flags a code at either rail. The
-       trigger was found to fire near 1.22 times the DAC current, so the
-       codes were re-centred (0.08 uA a unit). 30 samples at fast_hot still
-       reach code 0, and three miss the row.
+     - trim.py prints the chosen code and flags a code at either rail. In
+       the whole sign-off run of CI on commit ef4c38a the 90 samples hold
+       codes 1 to 5, none at a rail, with errors after trim of -0.039 to
+       +0.058 uA (extracted front end).
    * - 3
      - A bias replica of F1 that drains into THR near 1.2 V, while F1 drains
        into FB near 2 V, shifts the threshold by 0.24 to 0.48 uA through the
@@ -53,36 +52,36 @@ in this section are single benches on the schematic, each at one corner.
      - high
      - THR comes from a full copy of the F1 branch (load, follower gated by X,
        MR), with the DAC draining its source node FBR.
-     - trim.py's untrimmed error at each corner (0.01 to 0.31 uA at
-       fast_hot). Still to run: SENSE less THR with the DAC off over 3.0 to
-       3.6 V.
+     - trim.py's untrimmed error: -0.089 to +0.257 uA over the 90 samples
+       of the three corners (whole sign-off run, commit ef4c38a). SENSE less
+       THR with the DAC off over 3.0 to 3.6 V has no bench of its own.
    * - 4
      - F1 biased from the constant-gm core carries up to 47 uA at fast_hot, so
        the triode MS pulls SENSE up into FB and F1 leaves saturation.
      - high
      - F1 runs from the temperature-flat current, and VTRI comes from a servo
        that holds a replica MS at 0.80 V, clamped at 3.3 V.
-     - rise.sp prints FB less SENSE (1.20 V at tt). At slow_cold the case
-       came back in another form: MS sits near saturation at 0.80 V, and
-       after 1.5 pC SENSE drifts up into FB (tail.sp, channel.sp). Still to
-       run: the ff, 85 C, 3.0 V crossing.
+     - rise.sp prints FB less SENSE: 1.69 V at tt, 1.36 V at slow_cold and
+       1.99 V at fast_hot (whole sign-off run, commit ef4c38a). The case
+       that came back at slow_cold, MS near saturation, is finding 15. The
+       ff, 85 C, 3.0 V crossing runs rise.sp in make crossings.
    * - 5
      - The noise budget did not close (1030 to 1070 e at 85 C) with a fold
        without degeneration, a 2 kHz VREF filter and a stage-1 ratio of 5.
      - high
      - C_d/C_f and F2/F1 raised to 10, degenerated fold sinks, 500 uA tail,
        VREF filtered near 20 Hz on at least 20 pF.
-     - enc.sp prints the ENC with each group's share, at 85 C: 1094 e at
-       tt, 1134 e at slow_cold, 1054 e at fast_hot. The shaper's later stages
-       (583 e at tt) were missing from the budget, so the row is pending.
+     - enc.sp prints the ENC with each group's share, at 85 C: 840 e at
+       tt, 862 e at slow_cold and 813 e at fast_hot (extracted front end,
+       commit 25aa0ff), after findings 10, 11 and 25.
    * - 6
      - FB's own capacitance besides C_f draws signal current through F1, so
        the comparator fires at the DAC current over 1.15.
      - medium
      - FB's extra capacitance kept under 5% of C_f, and the DAC codes centred
        on the remaining factor.
-     - rise.sp prints the ratio of F1's current change to the detector
-       current: 1.04 at tt.
+     - sense_margins.sp prints the ratio of F1's current change to the
+       detector current: 1.040 at tt (schematic, commit 25aa0ff).
    * - 7
      - A 2 kHz VREF filter needs about 370 us to settle after a 1 us supply
        ramp, and a start-up bench that watched only the reference currents
@@ -91,18 +90,18 @@ in this section are single benches on the schematic, each at one corner.
      - The start-up circuit holds a bypass switch across the filter until the
        core has settled. VREF, VRF and VTRI are among the settled nodes.
      - startup.sp with 1 us and 1 ms ramps, settling VREF at the front end's
-       pin: 183 us at tt, 160 us at slow_cold, 165 us at fast_hot, with VRF
-       last, so the row is pending.
+       pin: 31.5 us at tt, 48.6 us at slow_cold and 50.0 us at fast_hot
+       (extracted front end, commit 25aa0ff), after finding 18. Each node is
+       still judged against its own final value (finding 42).
    * - 8
      - Bisecting all eight codes takes about 58 transients a sample, 3.6 CPU
        hours for 90 samples, which fills CI.
      - medium
      - Bisect at two codes, interpolate, bisect once more at the chosen code.
-     - trim.py prints the trials it ran (25 a sample). Every trial at
-       one temperature and supply shares one transient, which takes a sample
-       to about 70 s of CPU at tt. The whole sign-off run took 20 minutes
-       on 8 cores. Still to run: one sample timed at slow_cold, where 13 of
-       30 samples give no value.
+     - trim.py prints the trials it ran, 25 a sample at tt and 33
+       elsewhere. A sample takes 34 to 44 s at tt and 60 to 96 s at the
+       other corners, and all 90 give a value (whole sign-off run of CI on
+       commit ef4c38a, eight at once).
    * - 9
      - At 3.6 V the comparator's output stage and the trim switches see the
        full supply on their gate oxide, above the 3.3 V rating, and no row
@@ -111,8 +110,9 @@ in this section are single benches on the schematic, each at one corner.
      - Analog devices stay at or below 3.3 V. The full-supply devices are the
        kit's 3.3 V class at +9%, stated in the datasheet.
      - channel.sp prints the largest gate-source voltage of each class. At
-       fast_hot the logic class reaches 3.60 V as intended, and so does the
-       bias generator's start-up pull-up, an analog device, which is open.
+       fast_hot the logic class reaches 3.607 V as intended and the analog
+       class 2.727 V, after finding 21 (whole sign-off run, commit
+       ef4c38a).
    * - 22
      - The trim code is set once by pins, but a search that chooses a new code
        at each corner's own temperature and supply reports only the
@@ -122,8 +122,9 @@ in this section are single benches on the schematic, each at one corner.
      - Each sample's code is chosen at its own process corner, 27 C and
        3.3 V, and held while the threshold is measured at the corner's own
        temperature and supply.
-     - trim.py, in its search. At fast_hot the held code leaves errors
-       down to -0.165 uA, so the case holds. The row is pending.
+     - trim.py, in its search. The held code drifts -0.027 to +0.043 uA
+       and the error after trim stays within -0.039 to +0.058 uA over the
+       90 samples (whole sign-off run of CI on commit ef4c38a).
    * - 23
      - The C_f current rings with the CSA loop, so after a 1.5 pC event it can
        come back above a low threshold and fire TOUT a second time, while a
@@ -205,8 +206,9 @@ bench runs while the corners were closed, not from the whole sign-off run.
      - high
      - Comparator preamp for a fast decision, DAC re-centred on the
        measured mean, drift printed per sample.
-     - trim at tt on 3 samples: 0.003 to 0.038 uA after trim. Not yet run
-       over 30 samples at the three corners, so the row is pending.
+     - trim at the three corners, 30 samples each: -0.039 to +0.058 uA
+       after trim, and the held code drifts -0.027 to +0.043 uA (whole
+       sign-off run of CI on commit ef4c38a).
    * - 17
      - VRF rises 0.27 V at 1.5 pC and rings for microseconds, and no row
        shows the servos' stability.
@@ -429,3 +431,99 @@ from the change. The review did not run A2's loop stability with XRBS, the
 INL over the whole charge sweep, the threshold and trim, or any extracted
 netlist. Those are covered by the project's stability, inl and trim
 benches on the extracted front end.
+
+5. Review of the drawn channel and of the supply and readout plan
+=================================================================
+
+The channel with every binding row met on the extracted front end (commit
+4fe96e8) was read as netlists and waveforms, with the whole CI in a clean
+clone and an .ac run with its source on VDD (findings 38 to 41). The plan's
+changes that followed, references above VSS and the peak-and-hold and
+multiplexer, went to a reviewer who had only the specification, the plan
+and the netlists, and who worked by hand calculation and two runs of the
+bias block alone with a VSS-referred vref_raw (findings 42 to 46). The
+findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 38
+     - VREF follows VDD while the detector returns to VSS, so IN moves
+       0.99 V a volt of supply and each millivolt is 20 fC of signal. EOUT
+       moves 20.8 V/V near 100 to 200 kHz, and a 10 mV step in 100 ns
+       throws EOUT up by 149 mV and fires TOUT at tt.
+     - high
+     - VREF, VREFS and EOUT's baseline referred to VSS.
+     - Not built yet (signoff/pending, supply_rejection). psrr.sp and
+       supply.sp against VSS are to be rows of the project's own.
+   * - 39
+     - The row eout_baseline_supply judges EOUT against VREF, an internal
+       node, and reads 11.9 mV/V at tt, while EOUT against VSS moves
+       999 mV/V.
+     - high
+     - Rows judge outputs at their pins against VSS.
+     - Not built yet (signoff/pending, supply_rejection).
+   * - 40
+     - The whole CI used 757 CPU-minutes and took 107 minutes on 8 cores,
+       against an aim of 30, and a 2-core machine stopped at 120 minutes
+       cannot pass it.
+     - high
+     - Each bench within 10 minutes on one core at its slowest corner, and
+       the whole run near 10,000 CPU-seconds. The drawn cells are
+       simulated with their parallel fingers merged (design notes,
+       section 1.5).
+     - .ci/run in a clean clone with an empty HOME on 8 cores: 17.8
+       minutes and 126 CPU-minutes (commit ef4c38a). The slowest bench is
+       stability, 115 s at slow_cold, and a trim sample takes up to 96 s.
+       A 2-core run was not made; its CPU time gives about 65 minutes.
+   * - 41
+     - Rows 1 to 9 and 16 of this record said "pending" or "still to run"
+       while the README showed them met.
+     - low
+     - Each row's last column names the run that covers it now.
+     - Rows 1 to 9, 16 and 22 of sections 1 and 2, read again.
+   * - 42
+     - Referred to VSS, vref_raw passes the power-up timer's trip level at
+       a supply of 1.22 to 1.42 V, and the filters then hold VREF hundreds
+       of millivolts low for hundreds of milliseconds, which a start-up
+       bench that judges each node against its own final value passes.
+     - high
+     - START_N released only above a VSS-referred supply near 2.8 V with
+       vref_raw settled, and VREF, VREFS and IN judged against vref_raw.
+     - Not built yet (signoff/pending, supply_rejection).
+   * - 43
+     - The R_f replicas need about 1.61 V of gate drive at tt, so with
+       vref_raw near 1.6 V above VSS VRF falls to 0.14 to 0.16 V, the VRF
+       servo's mirror reaches triode and R_f sits 13 to 27% high.
+     - high
+     - R_f, R_pz and the replicas shortened near 50 um before VREF moves,
+       and the VTRI clamp's gate on a VDD-referred node.
+     - Not built yet (signoff/pending, supply_rejection).
+   * - 44
+     - One channel's channel.sp takes 133 s at tt, so a 16-channel chip run
+       the same way costs at least 35 minutes a corner.
+     - high
+     - The chip bench starts from one channel's operating point copied to
+       all 16 and runs about 20 us; scans and rates on the model.
+     - Not built yet (signoff/pending, readout). channel.sp now takes
+       27 s at tt (commit 25aa0ff).
+   * - 45
+     - A reset landing on an event's falling tail charges C_H to the tail
+       and reads a false event, about a third of resets at 100 kHz.
+     - high
+     - After a reset the peak-and-hold arms only near EOUT's baseline, and
+       PEAK counts only after EOUT has risen through that level.
+     - Not built yet (signoff/pending, peak_hold).
+   * - 46
+     - A MOS baseline current adds about 150 e, and a 10 pF C_H about
+       208 e, so the total at AOUT nears 900 e.
+     - medium
+     - A2's own reference 0.11 V below VREFS from the same rppd, and C_H of
+       20 to 25 pF.
+     - Not built yet (signoff/pending, supply_rejection and peak_hold).

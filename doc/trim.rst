@@ -166,37 +166,36 @@ a power-up and about 8 pulses at each further condition.
 
 The simulation of one sample is slower, because the whole transient of each
 condition is computed. Its runtimes are listed in the following table
-(trim bench, extracted front end, ``signoff sim signoff/roastrip.toml trim
---corner CORNER --samples 30``, eight samples at once). A sample runs one
-transient and 25 trials at tt, where the corner is the trim condition, and
-two transients and 33 trials elsewhere. The slow_cold and fast_hot runs
-were made before the fine window of the power-up (section 6) was added,
-which adds about 2000 time points, some 20 s, to each transient. At tt four
-short bench runs shared the cores for part of the run.
+(trim bench in the whole sign-off run of CI on commit ef4c38a, extracted
+front end with its parallel fingers merged, eight samples at once). A sample
+runs one transient and 25 trials at tt, where the corner is the trim
+condition, and two transients and 33 trials elsewhere. Each power-up takes
+about 19 s of a sample at slow_cold, 16 s of it in the 20 ns pacing from
+3 to 16 us (section 6), and each trial about 0.7 s (slow_cold sample 1,
+run alone).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner (commit)
+   * - Corner
      - Runtime a sample
      - 30 samples
-   * - tt (cf98d2d)
-     - 165 to 276 s, median 188 s
-     - 14.0 min
-   * - slow_cold (4142016)
-     - 222 to 307 s, median 265 s
-     - 17.8 min
-   * - fast_hot (4142016)
-     - 215 to 275 s, median 236 s
-     - 16.0 min
+   * - tt
+     - 34 to 44 s, median 39 s
+     - 20 CPU-minutes
+   * - slow_cold
+     - 66 to 92 s, median 80 s
+     - 40 CPU-minutes
+   * - fast_hot
+     - 60 to 96 s, median 76 s
+     - 38 CPU-minutes
 
 5. Results
 ==========
 
 The figures of 30 mismatch samples at each corner are listed in the
-following table. They come from the runs of section 4 (trim bench,
-extracted front end): tt on commit cf98d2d, slow_cold and fast_hot on
-commit 4142016, which differs only in the power-up's pacing. No sample was
+following table. They come from the run of section 4 (trim bench, whole
+sign-off run of CI on commit ef4c38a, extracted front end). No sample was
 powered up again.
 
 .. list-table::
@@ -211,27 +210,28 @@ powered up again.
      - 30 of 30
      - 30 of 30
    * - Error after trim (uA), row within 0.1 uA
-     - -0.035 to +0.025
-     - -0.027 to +0.055
-     - -0.047 to +0.049
+     - -0.035 to +0.033
+     - -0.027 to +0.058
+     - -0.039 to +0.047
    * - Error at code 4, before trim (uA)
-     - -0.090 to +0.225
-     - -0.106 to +0.184
-     - -0.057 to +0.289
+     - -0.075 to +0.200
+     - -0.089 to +0.172
+     - -0.051 to +0.257
    * - Drift of the held code from 27 C and 3.3 V (uA)
      - 0
-     - -0.020 to +0.043
-     - -0.020 to +0.020
+     - -0.012 to +0.043
+     - -0.027 to +0.012
    * - Samples whose code sits at 0 or 7
      - 0
      - 0
-     - 1
+     - 0
 
-The drift at slow_cold exceeds the plan's 0.04 uA on 3 of the 30 samples,
-and the error after trim still keeps 0.045 uA of margin to the row there.
-A sample whose code sits at 0 or 7 has an untrimmed error beyond the range
-that the three bits can correct. Its error after trim is still within the
-row in this run.
+The drift at slow_cold exceeds the plan's 0.04 uA on 1 of the 30 samples,
+and the error after trim still keeps 0.042 uA of margin to the row there.
+Every sample holds a code from 1 to 5. Each merged device of the
+extraction draws one mismatch for all its fingers, so these samples are not
+the draws of the runs made before the merge, and the kit's 3 nm width and
+length terms move all fingers of a device together.
 
 6. Simulation of the procedure
 ==============================

@@ -62,29 +62,29 @@ The bias generator sinks every reference current out of a pMOS diode in the bloc
 
 ## 3. Results
 
-The csa and follower_bank cells are drawn by layout/frontend.py and simulated from their extracted netlists in every bench of signoff/roastrip.toml, while the other blocks are schematic. The drawn cells are DRC- and LVS-clean, with the areas in the following table (`signoff run signoff/frontend.toml`).
+The csa and follower_bank cells are drawn by layout/frontend.py, while the other blocks are schematic. Every bench simulates the drawn cells from Magic's extraction, in which `make layout` merges the parallel fingers of each device into one instance of m copies (roastrip/fingers.py), because Magic writes one device for each finger and the 677 separate fingers made each bench four to seven times slower. The kit's model simulates m copies exactly as that many fingers, and the merged netlist keeps every extracted capacitance. The drawn cells are DRC- and LVS-clean, with the areas in the following table (`signoff run signoff/frontend.toml`).
 
 | Cell | Size | Area |
 |---|---|---|
 | csa | 163.2 x 535.3 um | 87,357 um2 |
 | follower_bank | 226.8 x 219.4 um | 49,771 um2 |
 
-The figures below come from single bench runs with `signoff sim signoff/roastrip.toml BENCH --corner CORNER`, with the csa and follower_bank cells simulated from their extracted netlists and the other blocks from their schematics. The whole sign-off run judges the same rows at the three corners, and signoff/pending lists what is not met. doc/datasheet.rst gives the full tables, the noise shares and the plots.
+The figures below come from single bench runs with `signoff sim signoff/roastrip.toml BENCH --corner CORNER` on commit 25aa0ff, with the csa and follower_bank cells simulated from their merged extraction and the other blocks from their schematics. The whole sign-off run judges the same rows at the three corners, and signoff/pending lists what is not met. doc/datasheet.rst gives the full tables, the noise shares and the plots.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Charge gain at OUT, 200 fC (gain) | 0.45 to 0.55 mV/fC | 0.4946 | 0.4514 | 0.5474 |
-| Shaper peak INL, 10 fC to 1.5 pC (inl) | 0.5%, stretch 0.2% | 0.096% | 0.148% | 0.073% |
+| Shaper peak INL, 10 fC to 1.5 pC (inl) | 0.5%, stretch 0.2% | 0.096% | 0.145% | 0.072% |
 | ENC at 85 C, .noise estimate (enc) | 1000 e, stretch 600 e | 840 e | 862 e | 813 e |
-| Threshold error after trim, 30 samples (trim, tt on commit cf98d2d, slow_cold and fast_hot on commit 4142016) | within 0.1 uA | -0.035 to +0.025 uA | -0.027 to +0.055 uA | -0.047 to +0.049 uA |
+| Threshold error after trim, 30 samples (trim, whole sign-off run on commit ef4c38a) | within 0.1 uA | -0.035 to +0.033 uA | -0.027 to +0.058 uA | -0.039 to +0.047 uA |
 | CSA 10-90% rise, 200 fC in 1 ns (rise) | 60 ns | 36.2 ns | 38.3 ns | 33.1 ns |
 | TOUT delay, 200 fC in 1 ns (rise) | 40 ns | 20.8 ns | 28.1 ns | 19.2 ns |
 | EOUT 10 us after 1.5 pC (tail) | within 1% | 0.092% | 0.101% | 0.082% |
 | Supply power (power) | 6 mW at tt | 5.14 mW | 3.70 mW | 7.14 mW |
 | Whole channel, errors (channel) | 0 | 0 | 0 | 0 |
 | Phase margins, CSA, shaper, servos (stability) | 45 deg | 71.8, 71.1, 88.4 deg | 72.2, 71.3, 86.4 deg | 71.4, 70.0, 89.7 deg |
-| Start-up after 1 us and 1 ms ramps (startup) | 100 us | 31.4 us | 48.6 us | 50.0 us |
-| EOUT baseline per volt of VDD (supply) | within 50 mV/V | 11.9 mV/V | 12.1 mV/V | 11.8 mV/V |
+| Start-up after 1 us and 1 ms ramps (startup) | 100 us | 31.5 us | 48.6 us | 50.0 us |
+| EOUT baseline against VREF per volt of VDD (supply) | within 50 mV/V | 12.0 mV/V | 12.1 mV/V | 11.8 mV/V |
 | Model EOUT peak against the transistors, 500 fC (model) | within 3% | -0.12% | -0.05% | -0.18% |
 | Front end alone, charge gain (frontend_gain, signoff/frontend.toml) | 0.45 to 0.55 mV/fC | 0.4958 | 0.4530 | 0.5478 |
 
@@ -100,7 +100,7 @@ The project also needs ngspice with its shared library, OpenVAF for the model, t
 
 | Command | What it does |
 |---|---|
-| `make` | compiles the model, draws the front end, runs the whole channel at tt (channel.sp), prints its figures (gain, EOUT peaks, TOUT delay) and writes build/channel_tt.png |
+| `make` | compiles the model, draws the front end and merges the fingers of its extraction (`make layout`), runs the whole channel at tt (channel.sp), prints its figures (gain, EOUT peaks, TOUT delay) and writes build/channel_tt.png |
 | `make check` | runs `signoff run` on signoff/roastrip.toml and signoff/frontend.toml and then the project's tests (`python3 -m pytest tests`) |
 | `make model` | compiles the Verilog-A channel model into build/models/roastrip.osdi with OpenVAF |
 | `make crossings` | runs the shortest bench of each block at the crossing corners, outside CI, and writes doc/crossings.rst |
@@ -108,7 +108,24 @@ The project also needs ngspice with its shared library, OpenVAF for the model, t
 | `make trim-model` | runs the trim procedure on model samples whose offsets come from the trim bench's mismatch run (doc/trim_samples.csv, collected again when a whole sign-off run is in build/), outside CI, and writes doc/trim_model.rst |
 | `make plots` | draws the datasheet plots in doc/plots from the records and from ENC runs on the transistors at each corner, outside CI |
 
-CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make` and then `make check`. Most of the time of `make check` goes to the trim bench, whose 90 mismatch samples ran for 14 to 18 minutes a corner with eight samples at once (doc/trim.rst, section 4), so the whole run takes about an hour on eight cores and several times that on two.
+CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make` and then `make check`. In a clean clone with an empty HOME on eight cores it took 17.8 minutes and 126 CPU-minutes (commit ef4c38a), and nearly four fifths of the CPU time went to the trim bench's 90 mismatch samples. On two cores it should take about 65 minutes, an estimate from the CPU time, since that run was not made. Each bench's time on one core at each corner, from the runs of that CI, is listed in the following table, where the trim bench's time is that of one mismatch sample.
+
+| Bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| gain | 17 s | 19 s | 18 s |
+| inl | 89 s | 94 s | 85 s |
+| enc (85 C) | 28 s | 27 s | 24 s |
+| rise | 45 s | 47 s | 43 s |
+| tail | 16 s | 16 s | 13 s |
+| power | 16 s | | |
+| channel | 31 s | 25 s | 28 s |
+| stability | 107 s | 115 s | 109 s |
+| startup | 40 s | 47 s | 38 s |
+| supply | 13 s | 14 s | 13 s |
+| model | 35 s | 39 s | 29 s |
+| trim, one sample (median of 30, longest) | 39 s, 44 s | 80 s, 92 s | 76 s, 96 s |
+
+The figures are wall times of each run with eight runs at once, so a run alone takes less. A trim sample at slow_cold and fast_hot powers the channel up twice, once at 27 C and 3.3 V and once at the corner's own conditions, and most of each power-up goes to the 20 ns pacing from 3 to 16 us (doc/trim.rst, section 6).
 
 ## 5. Documents
 
