@@ -392,7 +392,8 @@ schematics in LVS (`signoff run signoff/frontend.toml`), and every bench
 simulates them from Magic's extraction, which holds 2.8 pF of wiring
 capacitance in csa and 1.8 pF in follower_bank. `make layout` merges the
 parallel fingers of each device in it into one instance of m copies, which
-the kit's model simulates exactly as separate fingers. Their sizes are listed in
+the kit's model simulates exactly as separate fingers, except that they
+draw one mismatch together. Their sizes are listed in
 the following table.
 
 .. list-table::

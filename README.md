@@ -62,7 +62,7 @@ The bias generator sinks every reference current out of a pMOS diode in the bloc
 
 ## 3. Results
 
-The csa and follower_bank cells are drawn by layout/frontend.py, while the other blocks are schematic. Every bench simulates the drawn cells from Magic's extraction, in which `make layout` merges the parallel fingers of each device into one instance of m copies (roastrip/fingers.py), because Magic writes one device for each finger and the 677 separate fingers made each bench four to seven times slower. The kit's model simulates m copies exactly as that many fingers, and the merged netlist keeps every extracted capacitance. The drawn cells are DRC- and LVS-clean, with the areas in the following table (`signoff run signoff/frontend.toml`).
+The csa and follower_bank cells are drawn by layout/frontend.py, while the other blocks are schematic. Every bench simulates the drawn cells from Magic's extraction, in which `make layout` merges the parallel fingers of each device into one instance of m copies (roastrip/fingers.py), because Magic writes one device for each finger and the 677 separate fingers made each bench four to seven times slower. The kit's model simulates m copies exactly as that many fingers, except that they draw one mismatch together, and the merged netlist keeps every extracted capacitance. The drawn cells are DRC- and LVS-clean, with the areas in the following table (`signoff run signoff/frontend.toml`).
 
 | Cell | Size | Area |
 |---|---|---|
