@@ -178,6 +178,17 @@ end.
   bulk-resistance noise than 120 separate ones. A single 2400/0.5 um pMOS
   at 1.27 mA gave 1.82 nV/rtHz at 10 MHz with ng=120 and 1.53 nV/rtHz as
   120 instances or with m=120, so m was taken.
+- A trim sample at slow_cold still took 75 s alone (slow_cold sample 1, one
+  core), of which 26 s and 24 s were its two power-ups and about 20 s its
+  33 trials. With the first pulse at 105 us in place of 205 us, which is
+  twice the longest start-up that the startup bench measures, the
+  power-ups took 21 and 22 s and the sample 69 s, with the same figures in
+  every digit on slow_cold samples 1 and 15 and fast_hot samples 1 and 2.
+  Nearly all of a power-up is the pacing of its first 45 us, which the
+  stops recorded above need. The operating points' pseudo-transient went
+  from 200 to 100 us for the same reason, and gain at fast_hot read
+  0.54741 mV/fC with either, tau_f 8.117 against 8.112 us (signoff sim,
+  commit 32a6000 with the change).
 
 2. Corners on the schematic
 ===========================

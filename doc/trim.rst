@@ -246,7 +246,10 @@ each further corner one more.
 
 Each transient starts from discharged nodes and ramps the supply in 10 us,
 so the channel powers up through its own start-up sequence, and the first
-pulse comes 205 us later. The sign-off's pseudo-transient operating point is
+pulse comes 105 us later, once the channel has been powered for twice the
+longest start-up that the startup bench measures (50 us at fast_hot). The
+tester keeps 200 us, twice the start-up that the specification allows a
+part. The sign-off's pseudo-transient operating point is
 not used here, because it stopped with a time step too small on 5 of 30
 mismatch samples at slow_cold. The power-up itself stopped in the same way
 at the moment the CSA's sinks come up, when the fold nodes fall by about
@@ -256,6 +259,7 @@ through the first 45 us, and every 20 ns from 3 to 16 us, where the sinks
 come up, which holds the step small through the power-up only. Should a
 run still stop, in the power-up or later, the condition is powered up again
 with a 30 us ramp and then a 3 us ramp, at the code that it holds, and the
-search goes on at the same pulse slot; each restart is printed. The sign-off counts a restarted sample as giving no value, because
-its log holds ngspice's error, and a sample that stops at all three ramps
-gives no value in any case.
+search goes on at the same pulse slot, and each restart is printed. The
+sign-off counts a restarted sample as giving no value, because its log
+holds ngspice's error, and a sample that stops at all three ramps gives no
+value in any case.

@@ -58,9 +58,10 @@ HOLD_TAU = 0.2e-9
 SETTLE_SLOTS = 1
 
 # Every transient ramps the supply up from zero, so the channel powers up as
-# on a tester, and the first pulse comes after POWER_UP, twice the start-up
-# row. The sign-off's pseudo-transient operating point stopped with a time
-# step too small on 5 of 30 mismatch samples at slow_cold.
+# on a tester, and the first pulse comes after POWER_UP, twice the longest
+# start-up that the startup bench measures (50 us at fast_hot). The
+# sign-off's pseudo-transient operating point stopped with a time step too
+# small on 5 of 30 mismatch samples at slow_cold.
 #
 # Without a shorter step the power-up stops too (tt sample 8 at 7.9 us,
 # slow_cold sample 5 at 12.8 us), when a device evaluation turns every node
@@ -81,7 +82,7 @@ PACE_FINE_STEP = 20e-9
 PACE_FINE_START = 3e-6
 PACE_FINE_END = 16e-6
 PACE_END = 45e-6
-POWER_UP = 200e-6
+POWER_UP = 100e-6
 FIRST_SLOT = POWER_UP + 5e-6
 POWER_UP_COMMAND = f"tran 1n {RUN_LIMIT:g} 0 {MAX_STEP:g} uic"
 

@@ -233,7 +233,8 @@ def test_deck_powers_up_before_the_first_pulse():
     gate = next(line for line in deck.splitlines() if line.startswith("Vgate"))
     onset = float(gate.split("PULSE(")[1].split()[2])
     assert onset == pytest.approx(trim.FIRST_SLOT, abs=1e-12)
-    assert onset >= 2 * 100e-6
+    # twice the longest start-up that the startup bench measures (fast_hot)
+    assert onset >= 2 * 50e-6
 
 
 def test_power_up_is_paced_by_breakpoints():
