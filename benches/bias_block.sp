@@ -16,7 +16,7 @@ bias_block: references, output compliance and start-up of the bias generator
 
 Vdd     vdd  0 pwl(0 0 {tramp} {vdd})
 Vbias   vdd  vddb 0
-Xbias   vddb 0 ibcsa ibf ibsh ibcmp ibdac vref vrefs vrf vtri start_n bias
+Xbias   vddb 0 ibcsa ibf ibsh ibcmp ibdac vref vrefs vrefb vrf vtri start_n bias
 
 * ----------------------------------------------------------------------------
 * Loads standing in for the channel
@@ -73,14 +73,14 @@ Vlo2    vdd lo2 1.2
 Vlo3    vdd lo3 1.2
 Vlo4    vdd lo4 1.2
 Vlo9    vdd lo9 1.2
-Xlow    vdd 0 lo1 lo2 lo3 lo9 lo4 lo5 lo11 lo6 lo7 lo8 lo10 bias
+Xlow    vdd 0 lo1 lo2 lo3 lo9 lo4 lo5 lo11 lo12 lo6 lo7 lo8 lo10 bias
 Vlo5    lo5 0 0.8
 Vhi1    vdd hi1 0.6
 Vhi2    vdd hi2 0.6
 Vhi3    vdd hi3 0.6
 Vhi4    vdd hi4 0.6
 Vhi9    vdd hi9 0.6
-Xhigh   vdd 0 hi1 hi2 hi3 hi9 hi4 hi5 hi11 hi6 hi7 hi8 hi10 bias
+Xhigh   vdd 0 hi1 hi2 hi3 hi9 hi4 hi5 hi11 hi12 hi6 hi7 hi8 hi10 bias
 Vhi5    hi5 0 0.8
 
 .control

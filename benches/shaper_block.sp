@@ -15,6 +15,7 @@ shaper_block: shaper driven by an ideal charge amplifier
 
 Vdd   vdd  0 {vdd}
 Vref  vref 0 {vref}
+Vrefb vrefb 0 {vref-0.11}
 Vrf   vrf  0 0.41
 Ibsh  ibsh 0 10u
 
@@ -35,14 +36,14 @@ XRF   out  in  vrf rf_unit
 * Shaper and load
 * ----------------------------------------------------------------------------
 
-Xsh   out  eout vref vrf ibsh vdd 0 shaper
+Xsh   out  eout vref vrefb vrf ibsh vdd 0 shaper
 Cload eout 0 5p
 
 * second copy on a noiseless OUT, for the noise of the shaper alone
 Vdd2  vdd2 0 {vdd}
 Ibsh2 ibsh2 0 10u
 Vout2 out2 0 {vref+0.1}
-Xsh2  out2 eout2 vref vrf ibsh2 vdd2 0 shaper
+Xsh2  out2 eout2 vref vrefb vrf ibsh2 vdd2 0 shaper
 Cl2   eout2 0 5p
 
 .control

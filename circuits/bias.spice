@@ -2,7 +2,7 @@
 * bias.spice   self-biased references with start-up
 * ============================================================================
 
-.subckt bias VDD VSS IBCSA IBF IBSH IBCMP IBDAC VREF VREFS VRF VTRI START_N
+.subckt bias VDD VSS IBCSA IBF IBSH IBCMP IBDAC VREF VREFS VREFB VRF VTRI START_N
 
 * ----------------------------------------------------------------------------
 * Constant-gm core
@@ -88,7 +88,8 @@ XMOCD  IBDAC pcasc  pmidd VDD sg13_hv_pmos w=2u   l=2u      $ cascode
 * returns into vref_raw.
 XRD    VDD vref_raw VSS rppd w=1u l=531u                     $ 137 kOhm, 1.4 V
 XMND   dmid flat_n VSS  VSS sg13_hv_nmos w=44.8u l=4u ng=8   $ 11.2 uA
-XMNCD  vref_raw ncasc dmid VSS sg13_hv_nmos w=22.4u l=2u ng=4 $ cascode
+XRDB   vref_raw vrefb_raw VSS rppd w=1u l=37.9u             $ 9.8 kOhm, 0.11 V for EOUT's baseline
+XMNCD  vrefb_raw ncasc dmid VSS sg13_hv_nmos w=22.4u l=2u ng=4 $ cascode
 
 * The replica units' gate charge would move vref_raw, and with it
 * rf_target, when VRF moves. The capacitor holds vref_raw still.
@@ -124,6 +125,17 @@ XCS1   VDD VREFS cap_cmim w=58u l=58u
 XCS2   VDD VREFS cap_cmim w=58u l=58u
 XCS3   VDD VREFS cap_cmim w=58u l=58u
 XCS4   VDD VREFS cap_cmim w=58u l=58u
+
+* A2's reference, 0.11 V below VREFS, with a pseudo-resistor biased from its
+* own tap so that the filter keeps its 5 Hz
+XMNR2  pseudo_gate_b flat_n VSS VSS sg13_hv_nmos w=0.5u l=100u $ 10 nA
+XMPR0B pseudo_gate_b pseudo_gate_b vrefb_raw vrefb_raw sg13_hv_pmos w=9u l=1u ng=2 $ as XMPR0
+XMPR3  VREFB pseudo_gate_b vrefb_raw vrefb_raw sg13_hv_pmos w=1u l=40u $ as XMPR1
+XMBY3  VREFB START_N vrefb_raw vrefb_raw sg13_hv_pmos w=2u l=1u $ as XMBY
+XCB1   VDD VREFB cap_cmim w=58u l=58u
+XCB2   VDD VREFB cap_cmim w=58u l=58u
+XCB3   VDD VREFB cap_cmim w=58u l=58u
+XCB4   VDD VREFB cap_cmim w=58u l=58u
 
 * ----------------------------------------------------------------------------
 * VRF servo
@@ -220,6 +232,7 @@ XCW4   IBF      VSS cparasitic c=20f
 XCW5   IBDAC    VSS cparasitic c=20f
 XCW6   VREF     VSS cparasitic c=30f
 XCW18  VREFS    VSS cparasitic c=30f
+XCW19  VREFB    VSS cparasitic c=30f
 XCW7   VRF      VSS cparasitic c=30f
 XCW8   VTRI     VSS cparasitic c=30f
 XCW9   pgate    VSS cparasitic c=10f

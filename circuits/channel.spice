@@ -5,13 +5,13 @@
 .subckt channel IN EOUT TOUT TRIM0 TRIM1 TRIM2 VDD VSS
 
 * references
-Xbias       VDD VSS IBCSA IBF IBSH IBCMP IBDAC VREF VREFS VRF VTRI START_N bias
+Xbias       VDD VSS IBCSA IBF IBSH IBCMP IBDAC VREF VREFS VREFB VRF VTRI START_N bias
 
 * charge amplifier, followers and sense triodes
 Xfrontend   IN VREF OUT SENSE THR FBR IBCSA IBF VRF VTRI START_N VDD VSS frontend
 
 * energy path
-Xshaper     OUT EOUT VREFS VRF IBSH VDD VSS shaper
+Xshaper     OUT EOUT VREFS VREFB VRF IBSH VDD VSS shaper
 
 * timing path
 Xcomparator THR SENSE TOUT IBCMP VDD VSS comparator
@@ -20,6 +20,7 @@ Xtrim       TRIM0 TRIM1 TRIM2 FBR IBDAC VDD VSS trim_dac
 * wires between blocks, estimates
 XCW1  VREF  VSS cparasitic c=60f
 XCW15 VREFS VSS cparasitic c=60f
+XCW16 VREFB VSS cparasitic c=60f
 XCW2  VRF   VSS cparasitic c=60f
 XCW3  VTRI  VSS cparasitic c=30f
 XCW4  IBCSA VSS cparasitic c=20f

@@ -2,7 +2,7 @@
 * shaper.spice   CR-RC2 shaper with pole-zero cancellation
 * ============================================================================
 
-.subckt shaper OUT EOUT VREF VRF IBSH VDD VSS
+.subckt shaper OUT EOUT VREF VREFB VRF IBSH VDD VSS
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -54,17 +54,14 @@ XC1   SUM1 V1   cap_cmim w=81.6u l=81.6u                 $ 10 pF, 0.5 us with R1
 * Stage 2, inverting integrator with gain
 * ----------------------------------------------------------------------------
 
-XA2   VREF SUM2 V2 IB2 VDD VSS opamp_ab
+XA2   VREFB SUM2 V2 IB2 VDD VSS opamp_ab
 XR2   V1   SUM2 VSS rppd w=1u l=30.86u                   $ 8 kOhm, kT/C of stage 2
 XR2F  SUM2 V2   VSS rppd w=1u l=72.45u                   $ 18.7 kOhm, gain 2.34 for 1.0 V at 1.5 pC
 XC2   SUM2 V2   cap_cmim w=126.7u l=126.7u               $ 24.1 pF, 0.45 us
 XCS   VSS  SUM2 cap_cmim w=126.7u l=126.7u               $ halves the loop gain of A2 above 1 MHz
 
-* baseline current into SUM2, holds V2 0.31 to 0.37 V below VREF
-* VREF sits a flat current times an rppd below VDD and follows VDD through
-* its capacitors, so this resistor to VDD sets a flat current without the
-* bias's 1/f noise, and supply ripple does not cross it.
-XRBS  VDD  SUM2 VSS  rppd w=1u l=272u                     $ 70 kOhm, 20 uA from the 1.4 V of VDD less VREF
+* A2 works about VREFB, 0.11 V below VREF, which holds V2 about 0.37 V
+* below VREF with the gain of stage 2, and no baseline current enters SUM2
 
 * ----------------------------------------------------------------------------
 * Stage 3, passive output pole
