@@ -189,6 +189,13 @@ end.
   from 200 to 100 us for the same reason, and gain at fast_hot read
   0.54741 mV/fC with either, tau_f 8.117 against 8.112 us (signoff sim,
   commit 32a6000 with the change).
+- The front end alone (signoff/frontend.toml: csa and follower_bank with
+  their references from sources and no start-up sequence) does not settle
+  in a 100 us pseudo-transient: OUT stays at 3.298 V, at VDD, and
+  frontend_gain at tt stopped with ngspice's "argument out of range for
+  divide" (whole CI on eight cores, commit 1373968, and signoff sim alone).
+  Its pseudo-transient is back at 200 us, where frontend_gain at tt reads
+  0.49576 mV/fC; the channel's configurations keep 100 us.
 
 2. Corners on the schematic
 ===========================

@@ -224,7 +224,7 @@ bench runs while the corners were closed, not from the whole sign-off run.
      - START_N holds IN at VREF and shunts R_f and the CSA's gate filters
        while the references come up.
      - startup.sp: 31 us at tt, 49 us at slow_cold, 50 us at fast_hot
-       (schematic), against a 200 us pseudo-transient.
+       (schematic), against the channel's 100 us pseudo-transient.
    * - 19
      - channel.sp does not judge EOUT's amplitude.
      - medium
