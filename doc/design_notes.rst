@@ -196,6 +196,20 @@ end.
   divide" (whole CI on eight cores, commit 1373968, and signoff sim alone).
   Its pseudo-transient is back at 200 us, where frontend_gain at tt reads
   0.49576 mV/fC; the channel's configurations keep 100 us.
+- In the same run slow_cold trim sample 28 stopped at 193 us, in a trial at
+  27 C and 3.3 V, with a time step too small at IN, and its restart with the
+  30 us ramp stopped at 121 us in the same way. The sample gave its figures
+  but counted as giving none. Run alone with signoff's start-up file it
+  stopped the same way, and without that file it did not. ngspice ran the
+  sign-off's pseudo-transient before every uic transient and discarded its
+  result, yet the transient then took a different path. The trim session
+  now switches the pseudo-transient off (optran 1 1 1 0 0 0), and sample 28
+  gives the same figures with no restart in 70 s. tt samples 1 and 15 give
+  the same figures in every digit as in the whole run (roastrip.trim alone,
+  commit fa85a49 with the change).
+- The shaper_gate_pin fault's patch no longer applied once the shaper took
+  its VREFB pin (commit b65945b), and the fault check failed. The patch now
+  carries the new instance line.
 
 2. Corners on the schematic
 ===========================

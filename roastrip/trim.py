@@ -86,6 +86,11 @@ POWER_UP = 100e-6
 FIRST_SLOT = POWER_UP + 5e-6
 POWER_UP_COMMAND = f"tran 1n {RUN_LIMIT:g} 0 {MAX_STEP:g} uic"
 
+# The sign-off's pseudo-transient still ran before each uic transient and
+# changed its numerical path, so slow_cold sample 28 stopped at 193 us with a
+# time step too small at IN, and did not without it. It is switched off here.
+OPERATING_POINT_OFF = "optran 1 1 1 0 0 0"
+
 CIRCUIT_FILES = ("benches/detector.spice", "circuits/follower_bank.spice", "circuits/frontend.spice", "circuits/shaper.spice", "circuits/channel.spice")
 
 
@@ -388,6 +393,7 @@ def main():
         deck = folder / "trim.sp"
         deck.write_text(deck_text(header, netlist, Path.cwd()))
         session = Session(folder / "ngspice.log")
+        session.command(OPERATING_POINT_OFF)
         session.command(f"source {deck}")
         bench = Bench(session)
         result = search(bench, temperature, supply)
