@@ -22,7 +22,7 @@ following table.
      - Model
    * - IN
      - input
-     - virtual ground at VDD less vref_drop, through 10 Ohm
+     - virtual ground at vref above VSS, through 10 Ohm
    * - EOUT
      - output
      - shaper output, driven through 10 Ohm
@@ -62,8 +62,8 @@ then peaks 2.5% low on its own input. The shaper is
    (1 + s\tau_2)(1 + s\tau_{a2}) V_2 = -g_2 V_1, \qquad
    (1 + s\tau_3) E = g_3 V_2,
 
-with EOUT = VDD - vref_drop - eout_drop + E. Before the output pole, A2's
-output VDD - vref_drop - eout_drop + V_2 is clipped at VDD less
+with EOUT = vref - eout_drop + E. Before the output pole, A2's
+output vref - eout_drop + V_2 is clipped at VDD less
 swing_headroom, and the stages before the clip stay linear. EOUT only rises
 with the detector's charge, so the model has no lower limit. The trim code c is the sum of
 2^k times the level of TRIMk over VDD, each clipped to 0 and 1. The
@@ -116,8 +116,8 @@ following table.
      - closed-loop pole of the CSA
      - channel at 100 fC, one-pole fit of OUT over the first 0.55 us against
        the charge on C_f, whose gain must agree with charge_gain within 3%
-   * - vref_drop
-     - VDD less VREF
+   * - vref
+     - VREF above VSS
      - channel at 100 fC, VREF before the charge
    * - gain1, tau1, tau_amplifier1, tau_pz
      - C_d/C_1, R_1 C_1, A1's pole, R_pz C_d
@@ -283,5 +283,5 @@ judges the model's timing.
 The ramp trips up and down differ by 0.042 to 0.045 uA at the three corners
 (comparator_hysteresis_ua). The model takes their mean and has no
 hysteresis. The comparator's width is read from a slow ramp and is a static
-figure. The baselines of EOUT and OUT follow from vref_drop and eout_drop
+figure. The baselines of EOUT and OUT follow from vref and eout_drop
 and are not compared. The model draws no supply current and has no noise.

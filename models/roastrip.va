@@ -21,7 +21,7 @@ module roastrip(IN, EOUT, TOUT, TRIM0, TRIM1, TRIM2, VDD, VSS);
     // ------------------------------------------------------------------------
 
     // references and ports
-    parameter real vref_drop         = 1.4     from (0:inf);   // V, VDD less VREF
+    parameter real vref              = 1.6     from (0:inf);   // V, VREF above VSS
     parameter real eout_drop         = 0.36;                   // V, VREF less EOUT with OUT at VREF
     parameter real input_ohms        = 10.0    from (0:inf);   // virtual ground at IN
     parameter real output_ohms       = 10.0    from (0:inf);   // EOUT and TOUT drive
@@ -50,7 +50,7 @@ module roastrip(IN, EOUT, TOUT, TRIM0, TRIM1, TRIM2, VDD, VSS);
     parameter real comparator_width  = 5e-9    from (0:inf);   // A, tanh scale
     parameter real tau_comparator    = 10e-9   from (0:inf);   // s, delay pole
 
-    real vdd, vref, input_current, sense_current, rest, swing, code, threshold;
+    real vdd, input_current, sense_current, rest, swing, code, threshold;
 
     analog begin
 
@@ -58,8 +58,7 @@ module roastrip(IN, EOUT, TOUT, TRIM0, TRIM1, TRIM2, VDD, VSS);
         // References
         // --------------------------------------------------------------------
 
-        vdd  = V(VDD, VSS);
-        vref = vdd - vref_drop;
+        vdd = V(VDD, VSS);
 
         // --------------------------------------------------------------------
         // Charge amplifier

@@ -442,7 +442,7 @@ def compile_model(root, folder):
 # Extraction
 # ----------------------------------------------------------------------------
 
-def csa_parameters(plot, supply):
+def csa_parameters(plot):
     """Charge gain and R_f decay from OUT's tail, and the loop pole from its rise."""
     time, out = plot["time"], plot["v(xchannel.out)"]
     base = baseline(time, out)
@@ -455,7 +455,7 @@ def csa_parameters(plot, supply):
     if abs(loop.gain / gain - 1) > GAIN_AGREEMENT:
         raise ModelError(f"the rise gives {loop.gain * 1e-12:.4f} mV/fC and the tail {gain * 1e-12:.4f} mV/fC")
     return {"charge_gain": gain, "tau_loop": loop.tau, "tau_f": tau_f,
-            "vref_drop": supply - baseline(time, plot["v(xchannel.vref)"])}
+            "vref": baseline(time, plot["v(xchannel.vref)"])}
 
 
 def shaper_parameters(plot):
@@ -537,7 +537,7 @@ def environment_value(name):
 
 
 UNITS = {"charge_gain": ("charge_gain_mv_per_fc", 1e-12), "tau_loop": ("tau_loop_ns", 1e9), "tau_f": ("tau_f_us", 1e6),
-         "vref_drop": ("vref_drop_v", 1), "eout_drop": ("eout_drop_v", 1),
+         "vref": ("vref_v", 1), "eout_drop": ("eout_drop_v", 1),
          "gain1": ("gain1", 1), "tau1": ("tau1_us", 1e6), "tau_amplifier1": ("tau_amplifier1_ns", 1e9), "tau_pz": ("tau_pz_us", 1e6),
          "gain2": ("gain2", 1), "tau2": ("tau2_us", 1e6), "tau_amplifier2": ("tau_amplifier2_ns", 1e9),
          "gain3": ("gain3", 1), "tau3": ("tau3_us", 1e6),
@@ -560,7 +560,7 @@ def main():
             blocks_run = pool.submit(simulate, folder, "blocks", blocks_deck(header, netlist, root, "blocks.raw"))
             reference_run = pool.submit(simulate, folder, "reference", channel_deck(header, netlist, root, REFERENCE_CHARGE, PULSE_WIDTH, PULSE_EDGE, PEAK_WINDOW[1], "reference.raw"))
 
-            parameters = csa_parameters(csa_run.result(), supply)
+            parameters = csa_parameters(csa_run.result())
             blocks = blocks_run.result()
             parameters.update(shaper_parameters(blocks))
             parameters.update(swing_parameters(blocks, supply, parameters))

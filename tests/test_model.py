@@ -121,15 +121,15 @@ def csa_plot(gain=0.5e12, tau_f=9.8e-6, tau_loop=20e-9):
 
 
 def test_csa_parameters_of_a_known_amplifier():
-    found = model.csa_parameters(csa_plot(), 3.3)
+    found = model.csa_parameters(csa_plot())
     assert found["charge_gain"] == pytest.approx(0.5e12, rel=2e-3)
     assert found["tau_f"] == pytest.approx(9.8e-6, rel=2e-3)
     assert found["tau_loop"] == pytest.approx(20e-9, rel=0.02)
-    assert found["vref_drop"] == pytest.approx(1.4)
+    assert found["vref"] == pytest.approx(1.9)
 
 
 def test_csa_parameters_follow_a_halved_gain():
-    found = model.csa_parameters(csa_plot(gain=0.25e12), 3.3)
+    found = model.csa_parameters(csa_plot(gain=0.25e12))
     assert found["charge_gain"] == pytest.approx(0.25e12, rel=2e-3)
 
 
@@ -137,7 +137,7 @@ def test_csa_parameters_of_an_inverted_output_fail():
     plot = csa_plot()
     plot.vectors["v(xchannel.out)"] = 4.0 - plot.vectors["v(xchannel.out)"]
     with pytest.raises(model.ModelError):
-        model.csa_parameters(plot, 3.3)
+        model.csa_parameters(plot)
 
 
 # ----------------------------------------------------------------------------
