@@ -21,6 +21,13 @@ GROUPS = (
     ("other", r""),
 )
 
+# Parts printed on a line of their own beside the group that holds them, and
+# not added to the total again. VREFB's filter sits on A2's non-inverting
+# input, which carries it to EOUT with the noise gain of stage 2.
+PARTS = (
+    ("vrefb", "references", r"\.xbias\.(xmpr3|xmnr2|xmpr0b|xmby3|xcb[1-4])\."),
+)
+
 _LINE = re.compile(r"^onoise_total_(.+?)\s*=\s*(\S+)\s*$")
 
 
@@ -126,6 +133,21 @@ def grouped(devices, groups=GROUPS):
     return {name: math.sqrt(shares[name]) for name, _ in GROUPS}
 
 
+def part_shares(devices, groups=GROUPS, parts=PARTS):
+    """{part: V rms} of the devices that match each part, all of which must fall in its group."""
+    shares = {}
+    for name, group, pattern in parts:
+        members = {device: volts for device, volts in devices.items() if re.search(pattern, "." + device)}
+        if not members:
+            raise NoiseTableError(f"no device of the {name} share is in the noise table")
+        for device in members:
+            placed = next(label for label, rule in groups if re.search(rule, "." + device))
+            if placed != group:
+                raise NoiseTableError(f"{device} of the {name} share falls in {placed}, not in {group}")
+        shares[name] = math.sqrt(sum(volts ** 2 for volts in members.values()))
+    return shares
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -134,11 +156,16 @@ def main():
         if not scale > 0:
             raise NoiseTableError(f"the EOUT peak per electron is {scale:g} V")
         roles = extracted_roles((folder / "cells.spice").read_text())
-        shares = grouped(device_noise(totals), groups_for(roles))
+        groups = groups_for(roles)
+        devices = device_noise(totals)
+        shares = grouped(devices, groups)
+        parts = part_shares(devices, groups)
     except (OSError, ValueError, IndexError) as problem:
         print(f"enc: {problem}", file=sys.stderr)
         return 1
     for name, volts in shares.items():
+        print(f"enc_{name}_e = {volts / scale:.1f}")
+    for name, volts in parts.items():
         print(f"enc_{name}_e = {volts / scale:.1f}")
     return 0
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# plots.py   datasheet plots from the records and the ENC runs
+# plots.py   datasheet plots from the records and transistor runs
 # ============================================================================
 
 import json
@@ -19,7 +19,8 @@ SIZE        = (6.0, 4.0)
 DPI         = 100
 PULSES      = (0.1e-12, 0.5e-12, 1.0e-12, 1.5e-12, 2.5e-12)
 TARGET_UA   = 0.5
-ENC_NETLIST = "csa and follower_bank extracted, other blocks schematic"
+NETLIST     = "csa and follower_bank extracted, other blocks schematic"
+PSRR_LIMIT  = 0.1
 
 # The extracted csa keeps no instance names, so its input pair and R_f fall
 # into the rest of the CSA; the three are drawn as one bar.
@@ -84,6 +85,37 @@ def enc_run(root, corner):
     total = figure_from((runs[0].parent / "run.log").read_text(errors="replace"), "enc_e")
     shares = enc_shares(total, records.read_figures(runs[0].read_text(errors="replace")))
     return total, shares
+
+
+# ----------------------------------------------------------------------------
+# Supply rejection runs
+# ----------------------------------------------------------------------------
+
+def psrr_curve(folder):
+    """(frequency in Hz, EOUT per volt of VDD) of one psrr.sp run, checked against its printed peak."""
+    plot = rawfile.read(Path(folder, "psrr.raw"))[-1]
+    frequency = numpy.real(plot["frequency"])
+    gain = numpy.abs(plot["v(eout)"])
+    if frequency.size < 2 or not numpy.all(numpy.isfinite(gain)) or not numpy.all(numpy.diff(frequency) > 0):
+        raise PlotsError(f"{folder}: the sweep is not a rising run of finite points")
+    peak = figure_from(Path(folder, "run.log").read_text(errors="replace"), "eout_supply_v_per_v")
+    if abs(gain.max() / peak - 1) > 1e-3:
+        raise PlotsError(f"{folder}: the sweep peaks at {gain.max():.4g} V/V, and the run printed {peak:.4g} V/V")
+    return frequency, gain
+
+
+def psrr_run(root, corner):
+    """EOUT per volt of VDD against frequency from a transistor run at the corner."""
+    folder = RUNS / "psrr" / corner
+    command = ["signoff", "sim", "signoff/roastrip.toml", "psrr", "--corner", corner, "--out", str(folder)]
+    for old in Path(root, folder).glob("spec/psrr/*/psrr.raw"):
+        old.unlink()
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    runs = sorted(Path(root, folder).glob("spec/psrr/*/psrr.raw"))
+    if len(runs) != 1:
+        raise PlotsError(f"`{' '.join(command)}` left {len(runs)} psrr.raw files (exit {result.returncode}): "
+                         f"{(result.stderr or result.stdout).strip()[-300:]}")
+    return psrr_curve(runs[0].parent)
 
 
 # ----------------------------------------------------------------------------
@@ -198,10 +230,25 @@ def draw_enc(results, failed, target, command):
     axis.set_xticklabels(labels, rotation=30, ha="right", fontsize=7)
     axis.set_ylabel("ENC (e rms)")
     axis.set_title("ENC at 85 C, .noise estimate, extracted front end", fontsize=10)
-    note = ENC_NETLIST + "".join(f"\n{corner}: run failed" for corner in failed)
+    note = NETLIST + "".join(f"\n{corner}: run failed" for corner in failed)
     axis.text(0.99, 0.97, note, transform=axis.transAxes, ha="right", va="top", fontsize=7)
     axis.grid(True, axis="y", linewidth=0.3)
     axis.legend(fontsize=8, loc="center right")
+    _save(figure, target, command)
+
+
+def draw_psrr(curves, failed, target, command):
+    figure, axis = _figure()
+    for corner, (frequency, gain) in curves.items():
+        axis.loglog(frequency, gain, linewidth=1, label=corner)
+    axis.axhline(PSRR_LIMIT, color="grey", linewidth=0.6, linestyle="--", label=f"limit, {PSRR_LIMIT:g} V/V")
+    axis.set_ylim(top=max(axis.get_ylim()[1], 3 * PSRR_LIMIT))
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("EOUT per volt of VDD (V/V)")
+    failures = "".join(f", {corner} run failed" for corner in failed)
+    axis.set_title(f"Supply to EOUT, .ac\n{NETLIST}{failures}", fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
     _save(figure, target, command)
 
 
@@ -267,6 +314,16 @@ def main(arguments):
     if results:
         failed = [corner for corner in CORNERS if corner not in results]
         attempt("enc", lambda: draw_enc(results, failed, target / "enc.png", command))
+
+    curves = {}
+    for corner in CORNERS:
+        print(f"plots: psrr at {corner}", flush=True)
+        found = attempt(f"psrr at {corner}", lambda corner=corner: psrr_run(root, corner))
+        if found is not None:
+            curves[corner] = found
+    if curves:
+        failed = [corner for corner in CORNERS if corner not in curves]
+        attempt("psrr", lambda: draw_psrr(curves, failed, target / "psrr.png", command))
 
     for failure in failures:
         print(f"plots: {failure}", file=sys.stderr)

@@ -92,3 +92,55 @@ def test_an_extracted_csa_without_its_resistor_fails():
 def test_a_netlist_without_the_csa_fails():
     with pytest.raises(enc.NoiseTableError, match="no subcircuit"):
         enc.extracted_roles(".subckt shaper OUT\n.ends shaper\n")
+
+
+# ----------------------------------------------------------------------------
+# VREFB share
+# ----------------------------------------------------------------------------
+
+VREFB_TABLE = TABLE + """\
+onoise_total_n.xchannel.xbias.xmpr3.nsg13_hv_pmos = 9.9e-05
+onoise_total_n.xchannel.xbias.xmpr3.nsg13_hv_pmos_idid = 3.0e-05
+onoise_total_n.xchannel.xbias.xmpr3.nsg13_hv_pmos_flicker = 0.0e+00
+onoise_total_r.xchannel.xbias.xcb1.r1 = 4.0e-05
+onoise_total_r.xchannel.xbias.xcb1.r1_thermal = 4.0e-05
+onoise_total_n.xchannel.xbias.xmpr1.nsg13_hv_pmos = 1.2e-05
+onoise_total_n.xchannel.xbias.xmpr1.nsg13_hv_pmos_idid = 1.2e-05
+"""
+
+
+def test_vrefb_devices_stay_in_the_references_and_get_their_own_share():
+    devices = enc.device_noise(enc.read_totals(VREFB_TABLE))
+    shares = enc.grouped(devices)
+    assert shares["references"] == pytest.approx(math.hypot(5.0e-05, 1.2e-05))
+    assert enc.part_shares(devices) == {"vrefb": pytest.approx(5.0e-05)}
+
+
+def test_every_named_vrefb_device_falls_in_the_references():
+    for device in ("xmpr3", "xmnr2", "xmpr0b", "xmby3", "xcb1", "xcb2", "xcb3", "xcb4"):
+        name = f"n.xchannel.xbias.{device}.nsg13_hv_pmos"
+        assert enc.part_shares({name: 1.0e-05, "n.xchannel.xbias.xmpr1.nsg13_hv_pmos": 2.0e-05}) == {"vrefb": pytest.approx(1.0e-05)}
+        assert enc.grouped({name: 1.0e-05})["references"] == pytest.approx(1.0e-05)
+
+
+def test_a_table_without_the_vrefb_filter_fails():
+    with pytest.raises(enc.NoiseTableError, match="vrefb"):
+        enc.part_shares(enc.device_noise(enc.read_totals(TABLE)))
+
+
+def test_a_part_outside_its_group_fails():
+    parts = (("output", "references", r"\.xshaper\.xro\."),)
+    with pytest.raises(enc.NoiseTableError, match="shaper_later"):
+        enc.part_shares(enc.device_noise(enc.read_totals(TABLE)), parts=parts)
+
+
+def test_the_vrefb_share_is_printed_beside_the_groups(tmp_path, monkeypatch, capsys):
+    (tmp_path / "noise_totals.txt").write_text(VREFB_TABLE)
+    (tmp_path / "enc_scale.txt").write_text("1e-07\n")
+    (tmp_path / "cells.spice").write_text(".subckt csa IN VREF\nXM1 fold1 IN tail tail sg13_hv_pmos w=1u l=1u\n.ends csa\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert enc.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "enc_vrefb_e = 500.0" in lines
+    assert "enc_references_e = 514.2" in lines
+    assert lines[-1] == "enc_vrefb_e = 500.0"
