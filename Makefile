@@ -77,7 +77,7 @@ trim-model: tools layout model
 	fi
 	$(PYTHON) -m roastrip.trim_model run doc/trim_samples.csv doc/trim_model.rst "make trim-model"
 
-# datasheet plots from the records and from transistor ENC runs, outside CI
+# datasheet plots from the records and from transistor ENC and supply-rejection (psrr) runs, outside CI
 plots: tools
 	$(PYTHON) -m roastrip.plots doc/plots "make plots"
 

@@ -84,7 +84,7 @@ The figures below come from single bench runs with `signoff sim signoff/roastrip
 | Whole channel, errors (channel) | 0 | 0 | 0 | 0 |
 | Phase margins, CSA, shaper, servos (stability) | 45 deg | 71.8, 71.1, 88.4 deg | 72.2, 71.3, 86.4 deg | 71.4, 70.0, 89.7 deg |
 | Start-up after 1 us and 1 ms ramps (startup) | 100 us | 31.5 us | 48.6 us | 50.0 us |
-| EOUT baseline against VREF per volt of VDD (supply) | within 50 mV/V | 12.0 mV/V | 12.1 mV/V | 11.8 mV/V |
+| EOUT baseline against VSS per volt of VDD (supply) | within 50 mV/V | about 970 mV/V, not met (signoff/pending) | | |
 | Model EOUT peak against the transistors, 500 fC (model) | within 3% | -0.12% | -0.05% | -0.18% |
 | Front end alone, charge gain (frontend_gain, signoff/frontend.toml) | 0.45 to 0.55 mV/fC | 0.4958 | 0.4530 | 0.5478 |
 
