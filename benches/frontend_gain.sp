@@ -18,7 +18,7 @@ Xdetector in      detector charge1=200f onset1=1u
 Xfrontend in vref out sense thr fbr ibcsa ibf vrf vtri vdd vdd 0 frontend
 
 * references
-Vref      vref    0      {vdd-vref_drop}
+Vref      vref    0      {vref}
 Vrf       vrf     0      {vrf}
 Vtri      vtri    0      {vtri}
 Icsa      ibcsa   0      {icsa}
@@ -28,7 +28,7 @@ Ibf       ibf     0      {ibf}
 Cd        out     sum1   20p
 Rpz       out     sum1   {rpz}
 Rsum      sum1    ground 1.2k
-Vsum      ground  0      {vdd-vref_drop}
+Vsum      ground  0      {vref}
 Cwire     out     0      40f
 Cfbr      fbr     0      50f
 

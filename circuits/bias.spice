@@ -8,15 +8,17 @@
 * Constant-gm core
 * ----------------------------------------------------------------------------
 
-* Long devices keep the current within 1.5 %/V of supply, which the VREF drop
-* inherits when the bypass opens part way up a slow ramp.
+* Long devices and a cascode on XM2 keep the current within 0.4 %/V of
+* supply, which vref_raw inherits and VREF holds once the bypass opens part
+* way up a slow ramp.
 XMP1   ngate pgate VDD VDD sg13_hv_pmos w=24u l=12u ng=2    $ 5 uA a branch
 XMP2   pgate pgate VDD VDD sg13_hv_pmos w=24u l=12u ng=2    $ as XMP1
 
 * K = 4 in moderate inversion, so I*R1 is close to PTAT
 XM1    ngate ngate VSS     VSS sg13_hv_nmos w=30u  l=6u ng=2 $ unit
-XM2    pgate ngate nsource VSS sg13_hv_nmos w=120u l=6u ng=8 $ four units
-XR1    nsource VSS VSS rppd w=1u l=60.2u                    $ 15.6 kOhm, 5 uA
+XM2    n2mid ngate nsource VSS sg13_hv_nmos w=120u l=6u ng=8 $ four units
+XMC2   pgate ncasc n2mid   VSS sg13_hv_nmos w=120u l=2u ng=8 $ cascode
+XR1    nsource VSS VSS rppd w=1u l=58.8u                    $ 15.2 kOhm, 5 uA
 
 * cascode gate bias
 XMPN   ncasc pgate VDD VDD sg13_hv_pmos w=4.8u l=12u         $ 1 uA
@@ -81,20 +83,21 @@ XMOD   pmidd flat_p VDD   VDD sg13_hv_pmos w=2.34u l=2u     $ 1.2 uA
 XMOCD  IBDAC pcasc  pmidd VDD sg13_hv_pmos w=2u   l=2u      $ cascode
 
 * ----------------------------------------------------------------------------
-* VREF, a fixed drop below VDD with its filter
+* VREF, VREFS and VREFB above VSS
 * ----------------------------------------------------------------------------
 
-* The sink carries the 10 uA of the drop plus the 1.2 uA that the VRF replica
-* returns into vref_raw.
-XRD    VDD vref_raw VSS rppd w=1u l=531u                     $ 137 kOhm, 1.4 V
-XMND   dmid flat_n VSS  VSS sg13_hv_nmos w=44.8u l=4u ng=8   $ 11.2 uA
-XRDB   vref_raw vrefb_raw VSS rppd w=1u l=37.9u             $ 9.8 kOhm, 0.11 V for EOUT's baseline
-XMNCD  vrefb_raw ncasc dmid VSS sg13_hv_nmos w=22.4u l=2u ng=4 $ cascode
+* The string carries the 38.8 uA of the source and the 1.2 uA that the VRF
+* replicas return into vref_raw. Its 39 kOhm charge the 75 pF of the
+* filters and the CSA's input pair with 3 us while the bypass is on.
+XMPS   pmids flat_p VDD   VDD sg13_hv_pmos w=77.6u l=2u ng=16 $ 38.8 uA
+XMPCS  vref_raw pcasc pmids VDD sg13_hv_pmos w=64u l=2u ng=16 $ cascode
+XRDB   vref_raw vrefb_raw VSS rppd w=1u l=10.66u             $ 2.75 kOhm, 0.11 V for EOUT's baseline
+XRS    vrefb_raw VSS VSS rppd w=1u l=140.5u                  $ 36.3 kOhm, vref_raw near 1.56 V
 
 * The replica units' gate charge would move vref_raw, and with it
 * rf_target, when VRF moves. The capacitor holds vref_raw still.
-XCRAW  VDD vref_raw cap_cmim w=58u l=58u                     $ 5 pF
-XCRAW2 VDD vref_raw cap_cmim w=58u l=58u                     $ 5 pF
+XCRAW  VSS vref_raw cap_cmim w=58u l=58u                     $ 5 pF
+XCRAW2 VSS vref_raw cap_cmim w=58u l=58u                     $ 5 pF
 
 * Pseudo-resistor of about 1.6 GOhm, 5 Hz with 20 pF. Its gate is biased by
 * a 10 nA replica. At zero bias the device spans several decades over the
@@ -107,13 +110,12 @@ XMPR1  VREF pseudo_gate vref_raw vref_raw sg13_hv_pmos w=1u l=40u $ about 1.6 GO
 * bypass, held on by the start-up timer
 XMBY   VREF START_N vref_raw vref_raw sg13_hv_pmos w=2u l=1u $ 0.2 us with 20 pF
 
-* 20 pF to VDD, so VREF keeps its drop through supply steps. The top plate
-* goes on VDD, because the kit's 55 mOhm plate resistor on a high-impedance
-* node stops the operating point from converging.
-XCF1   VDD VREF cap_cmim w=58u l=58u
-XCF2   VDD VREF cap_cmim w=58u l=58u
-XCF3   VDD VREF cap_cmim w=58u l=58u
-XCF4   VDD VREF cap_cmim w=58u l=58u
+* The top plates go on VSS, because the kit's 55 mOhm plate resistor on a
+* high-impedance node stops the operating point from converging.
+XCF1   VSS VREF cap_cmim w=58u l=58u                         $ 20 pF in four units
+XCF2   VSS VREF cap_cmim w=58u l=58u
+XCF3   VSS VREF cap_cmim w=58u l=58u
+XCF4   VSS VREF cap_cmim w=58u l=58u
 
 * shaper's own copy
 * The shaper's amplifiers kick their VREF input through the gate capacitance
@@ -121,10 +123,10 @@ XCF4   VDD VREF cap_cmim w=58u l=58u
 * moves IN and adds 4% to the charge gain, so the shaper gets a copy.
 XMPR2  VREFS pseudo_gate vref_raw vref_raw sg13_hv_pmos w=1u l=40u $ as XMPR1
 XMBY2  VREFS START_N vref_raw vref_raw sg13_hv_pmos w=2u l=1u $ as XMBY
-XCS1   VDD VREFS cap_cmim w=58u l=58u
-XCS2   VDD VREFS cap_cmim w=58u l=58u
-XCS3   VDD VREFS cap_cmim w=58u l=58u
-XCS4   VDD VREFS cap_cmim w=58u l=58u
+XCS1   VSS VREFS cap_cmim w=58u l=58u
+XCS2   VSS VREFS cap_cmim w=58u l=58u
+XCS3   VSS VREFS cap_cmim w=58u l=58u
+XCS4   VSS VREFS cap_cmim w=58u l=58u
 
 * A2's reference, 0.11 V below VREFS, with a pseudo-resistor biased from its
 * own tap so that the filter keeps its 5 Hz
@@ -132,10 +134,10 @@ XMNR2  pseudo_gate_b flat_n VSS VSS sg13_hv_nmos w=0.5u l=100u $ 10 nA
 XMPR0B pseudo_gate_b pseudo_gate_b vrefb_raw vrefb_raw sg13_hv_pmos w=9u l=1u ng=2 $ as XMPR0
 XMPR3  VREFB pseudo_gate_b vrefb_raw vrefb_raw sg13_hv_pmos w=1u l=40u $ as XMPR1
 XMBY3  VREFB START_N vrefb_raw vrefb_raw sg13_hv_pmos w=2u l=1u $ as XMBY
-XCB1   VDD VREFB cap_cmim w=58u l=58u
-XCB2   VDD VREFB cap_cmim w=58u l=58u
-XCB3   VDD VREFB cap_cmim w=58u l=58u
-XCB4   VDD VREFB cap_cmim w=58u l=58u
+XCB1   VSS VREFB cap_cmim w=58u l=58u
+XCB2   VSS VREFB cap_cmim w=58u l=58u
+XCB3   VSS VREFB cap_cmim w=58u l=58u
+XCB4   VSS VREFB cap_cmim w=58u l=58u
 
 * ----------------------------------------------------------------------------
 * VRF servo
@@ -202,17 +204,32 @@ XMPO2  VTRI tri_mirror VDD VDD sg13_hv_pmos w=8u l=2u ng=2  $ 1:1
 XMND3  VTRI tri_down VSS VSS sg13_hv_nmos w=8u l=4u ng=2    $ 0.5 uA
 XCVT   VSS VTRI cap_cmim w=37u l=37u                         $ 2 pF, dominant pole
 
-* clamp, conducts above vref_raw + |Vth|, about VDD - 0.7 V
-XMCL   VSS vref_raw VTRI VTRI sg13_hv_pmos w=1u l=4u         $ sinks the OTA's output current
+* clamp, conducts above VDD - 0.7 V
+XMCL   VSS clamp_gate VTRI VTRI sg13_hv_pmos w=1u l=4u       $ sinks the OTA's output current
 
 * ----------------------------------------------------------------------------
-* Bypass timer
+* Supply monitor and bypass timer
 * ----------------------------------------------------------------------------
 
-* The timer is held reset until vref_raw passes about 1.1 V, that is until
-* VDD is near 2.5 V and the drop is final, and then runs for about 40 us.
+* supply_ref hangs a fixed drop below VDD, so it passes vref_raw once VDD
+* is near 2.75 V. clamp_gate lies lower, near VDD - 1.36 V.
+XRT1   VDD supply_ref VSS rppd w=1u l=898u                   $ 232 kOhm, 1.16 V at 5 uA
+XRT2   supply_ref clamp_gate VSS rppd w=1u l=156u            $ 40 kOhm, 0.2 V
+XMNT   tmid flat_n VSS    VSS sg13_hv_nmos w=20u l=4u ng=4   $ 5 uA
+XMNCT  clamp_gate ncasc tmid VSS sg13_hv_nmos w=10u l=2u ng=2 $ cascode
+
+* comparator, supply_ref against vref_raw
+XMQT   qtail flat_n VSS VSS sg13_hv_nmos w=4u l=4u           $ 1 uA
+XMQA   VDD    supply_ref qtail VSS sg13_hv_nmos w=20u l=4u ng=2 $ pair
+XMQB   qdiode vref_raw   qtail VSS sg13_hv_nmos w=20u l=4u ng=2 $ pair
+XMQP   qdiode qdiode VDD VDD sg13_hv_pmos w=2u l=4u           $ mirror
+XMQP2  ready_n qdiode VDD VDD sg13_hv_pmos w=2u l=4u          $ 1:1, up to 1 uA while VDD is low
+
+* The timer is held reset while the comparator sources into ready_n, or
+* while vref_raw is below about 1 V, when the currents are not yet up.
 XMRP   ready_n flat_p VDD VDD sg13_hv_pmos w=2u l=10u        $ 0.2 uA
-XMRD   ready_n vref_raw VSS VSS sg13_hv_nmos w=1u l=40u       $ trips near 1.1 V
+XMRD   ready_n vref_raw rmid VSS sg13_hv_nmos w=1u l=10u      $ on above about 1 V
+XMRS   rmid flat_n VSS VSS sg13_hv_nmos w=2u l=4u            $ 0.5 uA, beats XMRP alone
 XMTR   timer ready_n VSS VSS sg13_hv_nmos w=1u l=1u          $ reset
 XMTC   timer flat_p VDD VDD sg13_hv_pmos w=2u l=20u          $ 0.1 uA
 XCT    VSS timer cap_cmim w=45u l=45u                        $ 3 pF, 40 us
@@ -243,5 +260,7 @@ XCW13  vref_raw VSS cparasitic c=15f
 XCW14  rf_source VSS cparasitic c=10f
 XCW15  ms_drain VSS cparasitic c=10f
 XCW17  START_N  VSS cparasitic c=10f
+XCW20  supply_ref VSS cparasitic c=10f
+XCW21  ready_n  VSS cparasitic c=10f
 
 .ends bias
