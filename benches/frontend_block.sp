@@ -1,6 +1,6 @@
 frontend_block: front end on the detector with ideal neighbours
 * ============================================================================
-* frontend_block.sp   front-end block testbench
+* frontend_block.sp   front-end block testbench, schematic only (--schematic)
 * ============================================================================
 
 .include detector.spice
@@ -8,23 +8,27 @@ frontend_block: front end on the detector with ideal neighbours
 .include ../circuits/frontend.spice
 
 .param qin=200f tpulse=100n tedge=1n
-.param vrf=0.41 vtri=2.11 servo=1000
+.param vrf=0.48332 vtri=2.1123
+* VREF above VSS, as the bias block gives it at tt
+.param vrefv=1.557
 
 * ----------------------------------------------------------------------------
 * Front end
 * ----------------------------------------------------------------------------
 
 Xdet  IN detector charge1={qin} width={tpulse} edge={tedge}
-XFE   IN VREF OUT SENSE THR FBR IBCSA IBF VRF VTRI VDD 0 frontend
+XFE   IN VREF OUT SENSE THR FBR IBCSA IBF VRF VTRI START_N VDD 0 frontend
 
 * supply and reference currents
 Vdd   VDD   0 {vdd}
-Vref  VREF  0 {vdd-1.4}
+Vref  VREF  0 {vrefv}
+* start-up released, as once the bias block has settled
+Vstart START_N 0 {vdd}
 Ibcsa IBCSA 0 10u
 Ibf   IBF   0 5u
 
 * shaper input around the virtual ground of A1
-Vvirtual VIRTUAL 0 {vdd-1.4}
+Vvirtual VIRTUAL 0 {vrefv}
 XCD   OUT VIRTUAL cap_cmim w=115.4u l=115.4u
 XPZ1  OUT VIRTUAL VRF rf_unit
 XPZ2  OUT VIRTUAL VRF rf_unit
@@ -47,24 +51,11 @@ XCTHR THR   0 cparasitic c=50f
 * VRF and VTRI
 * ----------------------------------------------------------------------------
 
-* Both come from servoed replicas in an operating point and are then held as
-* plain sources with the servos opened, because a live servo stalls the
-* transient.
+* Both are held at the levels that the bias block's servos give at tt
+* (bias_block bench, tt). With the servos live, this deck's operating point
+* did not converge at tt.
 Vrf   VRF  0 {vrf}
 Vtri  VTRI 0 {vtri}
-
-* rf_unit at 5 MOhm with 50 mV across it
-Vrfsource RFSOURCE 0 {vdd-1.3}
-Vrfset    RFSET    0 {vdd-1.35}
-XRFREP    RFSOURCE RFDRAIN RFGATE rf_unit
-Irf       RFDRAIN  0 10n
-Brf       RFGATE   0 V=min(max(0.41 + {servo}*(V(RFDRAIN) - V(RFSET)), 0), 1.5)
-
-* MS replica at 0.35 V with 25 uA
-Vtriset   TRISET   0 0.35
-Itri      0 TRIDRAIN 25u
-XMTRI     TRIDRAIN TRIGATE 0 0 sg13_hv_nmos w=6u l=15u
-Btri      TRIGATE  0 V=min(max(2.11 + {servo}*(V(TRIDRAIN) - V(TRISET)), 0), 3.3)
 
 * ----------------------------------------------------------------------------
 * Loop copy, broken at X
@@ -77,7 +68,7 @@ Ibcsa_loop IBCSA_loop 0 10u
 Ibf_loop   IBF_loop   0 5u
 
 Xdet_loop  IN_loop detector
-XCSA_loop  IN_loop VREF X_loop FB_loop OUT_loop IBCSA_loop VRF VDD_loop 0 csa
+XCSA_loop  IN_loop VREF X_loop FB_loop OUT_loop IBCSA_loop VRF START_N VDD_loop 0 csa
 Vprobe     X_loop GATE_loop dc 0 ac 0
 Iprobe     0 X_loop dc 0 ac 0
 
@@ -108,15 +99,6 @@ XCTHR_loop THR_loop   0 cparasitic c=50f
 .control
 set num_threads=1
 
-* bias from the replicas
-op
-let vrf_v = v(RFGATE)
-let vtri_v = v(TRIGATE)
-print vrf_v vtri_v
-alterparam vrf = $&vrf_v
-alterparam vtri = $&vtri_v
-alterparam servo = 0
-reset
 save v(OUT) v(SENSE) v(xfe.fb) v(xfe.x) i(Vdd)
 
 * idle levels and gain, 200 fC in 100 ns

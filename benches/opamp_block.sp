@@ -1,12 +1,15 @@
-opamp_block: shaper amplifier, loop gain, offset, swing and current
+opamp_block: shaper amplifiers, loop gain, offset, swing and current
 * ============================================================================
 * opamp_block.sp   shaper amplifier testbench
 * ============================================================================
 
 .include ../circuits/opamp.spice
+.include ../circuits/opamp_ab.spice
 
-.param vref={vdd-1.4}
-.param ib=12u
+* references above VSS, as the bias block gives them at tt
+.param vref=1.557
+.param vrefb=1.445
+.param ib=6u
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -16,10 +19,11 @@ Vdd   vdd   0 {vdd}
 Vdd1  vdd1  0 {vdd}
 Vdd2  vdd2  0 {vdd}
 Vref  vref  0 {vref}
+Vrefb vrefb 0 {vrefb}
 Vout  out   0 {vref+0.1}
-Vrf   vrf   0 0.41
-Vv1   v1    0 {vref}
+Vrf   vrf   0 0.48
 
+* The shaper's sinks draw 6 uA from each amplifier's IB pin.
 Ib1   ib1   0 {ib}
 Ib2   ib2   0 {ib}
 Ib1s  ib1s  0 {ib}
@@ -31,12 +35,13 @@ Ib3   ib3   0 {ib}
 * ----------------------------------------------------------------------------
 
 * The probe sits between INM (f) and the output (r): Vi for the voltage
-* run, Ii for the current run.
+* run, Ii for the current run. A1 drives R_1 and C_1 into the summing node
+* and R_2 into A2's virtual ground at VREFB.
 XA1   vref f1 o1 ib1 vdd1 0 opamp
 Vi1   f1 o1 dc 0 ac 0
 Ii1   0  f1 dc 0 ac 0
-XC1a  o1 s1 cap_cmim w=91.23u l=91.23u
-XR1a  o1 s1 0 rppd w=1u l=155.4u
+XC1a  o1 s1 cap_cmim w=81.6u l=81.6u
+XR1a  o1 s1 0 rppd w=1u l=194.3u
 XCda  s1 out cap_cmim w=115.42u l=115.42u
 XPa1   out s1 vrf rf_unit
 XPa2   out s1 vrf rf_unit
@@ -48,23 +53,24 @@ XPa7   out s1 vrf rf_unit
 XPa8   out s1 vrf rf_unit
 XPa9   out s1 vrf rf_unit
 XPa10  out s1 vrf rf_unit
-XR2a  o1 vref 0 rppd w=1u l=77.55u
+XR2a  o1 vrefb 0 rppd w=1u l=30.86u
 
 * ----------------------------------------------------------------------------
 * A2 as a unity-gain buffer with its stage load
 * ----------------------------------------------------------------------------
 
-XA2   vref f2 o2 ib2 vdd2 0 opamp
-Ipu2  vdd o2 50u
+XA2   vrefb f2 o2 ib2 vdd2 0 opamp_ab
 Vi2   f2 o2 dc 0 ac 0
 Ii2   0  f2 dc 0 ac 0
-XR2fb o2 s2 0 rppd w=1u l=226.96u
-XC2b  o2 s2 cap_cmim w=71.63u l=71.63u
-XR2b  s2 v1 0 rppd w=1u l=77.55u
-XRLb  vdd s2 0 rppd w=1u l=288.8u
-XCsb  s2 0 cap_cmim w=71.6u l=71.6u
-XRob  o2 e2 0 rppd w=1u l=87.3u
-XCob  e2 0 cap_cmim w=99.95u l=99.95u
+XR2fb o2 s2 0 rppd w=1u l=72.45u
+XC2b  o2 s2 cap_cmim w=126.7u l=126.7u
+XR2b  s2 vref 0 rppd w=1u l=30.86u
+XCsb  0 s2 cap_cmim w=126.7u l=126.7u
+XRob  o2 e2 0 rppd w=1u l=21.52u
+XCob1  0 e2 cap_cmim w=111.8u l=111.8u
+XCob2  0 e2 cap_cmim w=111.8u l=111.8u
+XCob3  0 e2 cap_cmim w=111.8u l=111.8u
+XCob4  0 e2 cap_cmim w=111.8u l=111.8u
 Cl2   e2 0 5p
 
 * ----------------------------------------------------------------------------
@@ -75,8 +81,8 @@ Cl2   e2 0 5p
 XA1s  vref f3 o3 ib1s vdd 0 opamp
 Vi3   f3 s3 dc 0 ac 0
 Ii3   0  f3 dc 0 ac 0
-XC1s  o3 s3 cap_cmim w=91.23u l=91.23u
-XR1s  o3 s3 0 rppd w=1u l=155.4u
+XC1s  o3 s3 cap_cmim w=81.6u l=81.6u
+XR1s  o3 s3 0 rppd w=1u l=194.3u
 XCds  s3 out cap_cmim w=115.42u l=115.42u
 XPs1   out s3 vrf rf_unit
 XPs2   out s3 vrf rf_unit
@@ -88,19 +94,20 @@ XPs7   out s3 vrf rf_unit
 XPs8   out s3 vrf rf_unit
 XPs9   out s3 vrf rf_unit
 XPs10  out s3 vrf rf_unit
-XR2s  o3 vref 0 rppd w=1u l=77.55u
+XR2s  o3 vrefb 0 rppd w=1u l=30.86u
 
-XA2s  vref f4 o4 ib2s vdd 0 opamp
-Ipu4  vdd o4 50u
+XA2s  vrefb f4 o4 ib2s vdd 0 opamp_ab
 Vi4   f4 s4 dc 0 ac 0
 Ii4   0  f4 dc 0 ac 0
-XR2fs o4 s4 0 rppd w=1u l=226.96u
-XC2s  o4 s4 cap_cmim w=71.63u l=71.63u
-XR2s2 s4 v1 0 rppd w=1u l=77.55u
-XRLs  vdd s4 0 rppd w=1u l=288.8u
-XCss  s4 0 cap_cmim w=71.6u l=71.6u
-XRos  o4 e4 0 rppd w=1u l=87.3u
-XCos  e4 0 cap_cmim w=99.95u l=99.95u
+XR2fs o4 s4 0 rppd w=1u l=72.45u
+XC2s  o4 s4 cap_cmim w=126.7u l=126.7u
+XR2s2 s4 vref 0 rppd w=1u l=30.86u
+XCss  0 s4 cap_cmim w=126.7u l=126.7u
+XRos  o4 e4 0 rppd w=1u l=21.52u
+XCos1  0 e4 cap_cmim w=111.8u l=111.8u
+XCos2  0 e4 cap_cmim w=111.8u l=111.8u
+XCos3  0 e4 cap_cmim w=111.8u l=111.8u
+XCos4  0 e4 cap_cmim w=111.8u l=111.8u
 Cl4   e4 0 5p
 
 * ----------------------------------------------------------------------------
@@ -125,7 +132,7 @@ op
 let a1_supply_ua = -1e6*i(vdd1)
 let a2_supply_ua = -1e6*i(vdd2)
 let a1_offset_mv = 1e3*(v(o1)-v(vref))
-let a2_offset_mv = 1e3*(v(o2)-v(vref))
+let a2_offset_mv = 1e3*(v(o2)-v(vrefb))
 print a1_supply_ua a2_supply_ua a1_offset_mv a2_offset_mv
 
 * ----------------------------------------------------------------------------
@@ -201,13 +208,20 @@ print noise_nv_per_rthz
 * Output swing
 * ----------------------------------------------------------------------------
 
-* The input runs 0.5 V past either rail so that the ideal output leaves both.
+* The output's limits into 100 kOhm, with the input at either rail, where
+* the ideal output would sit on the other. A dc sweep stops in the
+* operating point's pseudo-transient, so each end is its own operating point.
 let vddv = op1.v(vdd)
-let vswhi = vddv+0.5
-dc vsw -0.5 $&vswhi 0.01
-let err5 = v(o5)-(op1.v(vdd)-v(in5))
-meas dc swing_hi_v find v(o5) when err5=-0.01 cross=1
-meas dc swing_lo_v find v(o5) when err5=0.01 cross=last
+set vddset = $&vddv
+alter vsw = 0
+op
+let swing_hi = v(o5)
+set swing_hi_v = $&swing_hi
+alter vsw = $vddset
+op
+let swing_lo_v = v(o5)
+echo swing_hi_v = $swing_hi_v
+print swing_lo_v
 
 .endc
 

@@ -86,7 +86,7 @@ XCC   X          VSS                              cap_cmim      w=72u    l=72u  
 
 * The bottom plate (second pin) of C_f is on IN, which keeps its substrate
 * capacitance off FB.
-XCF   FB         IN                               cap_cmim      w=36.15u l=36.15u         $ 1.966 pF, centred in the gain window
+XCF   FB         IN                               cap_cmim      w=36.195u l=36.195u       $ 1.971 pF, centred in the gain window
 XRF   OUT        IN         VRF                   rf_unit
 
 * power-up charge of IN

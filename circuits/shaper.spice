@@ -22,16 +22,16 @@ XMN2  IB2  NB   VSS  VSS  sg13_hv_nmos w=12u l=4u ng=6    $ 6 uA from A2
 * ----------------------------------------------------------------------------
 
 * C_d, ten 2 pF units like C_f
-XCD1  OUT  SUM1 cap_cmim w=36.15u l=36.15u
-XCD2  OUT  SUM1 cap_cmim w=36.15u l=36.15u
-XCD3  OUT  SUM1 cap_cmim w=36.15u l=36.15u
-XCD4  OUT  SUM1 cap_cmim w=36.15u l=36.15u
-XCD5  OUT  SUM1 cap_cmim w=36.15u l=36.15u
-XCD6  OUT  SUM1 cap_cmim w=36.15u l=36.15u
-XCD7  OUT  SUM1 cap_cmim w=36.15u l=36.15u
-XCD8  OUT  SUM1 cap_cmim w=36.15u l=36.15u
-XCD9  OUT  SUM1 cap_cmim w=36.15u l=36.15u
-XCD10 OUT  SUM1 cap_cmim w=36.15u l=36.15u
+XCD1  OUT  SUM1 cap_cmim w=36.195u l=36.195u
+XCD2  OUT  SUM1 cap_cmim w=36.195u l=36.195u
+XCD3  OUT  SUM1 cap_cmim w=36.195u l=36.195u
+XCD4  OUT  SUM1 cap_cmim w=36.195u l=36.195u
+XCD5  OUT  SUM1 cap_cmim w=36.195u l=36.195u
+XCD6  OUT  SUM1 cap_cmim w=36.195u l=36.195u
+XCD7  OUT  SUM1 cap_cmim w=36.195u l=36.195u
+XCD8  OUT  SUM1 cap_cmim w=36.195u l=36.195u
+XCD9  OUT  SUM1 cap_cmim w=36.195u l=36.195u
+XCD10 OUT  SUM1 cap_cmim w=36.195u l=36.195u
 
 * R_pz, ten copies of R_f
 XRPZ1  OUT SUM1 VRF rf_unit

@@ -18,7 +18,7 @@ import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev PCells
 # ----------------------------------------------------------------------------
 
 # C_f is square, and its side is the one number to retune.
-CF_SIDE = 36.15
+CF_SIDE = 36.195
 
 # name          kind     w        l       ng  units
 SIZES = {

@@ -58,12 +58,13 @@ STEP_ONSET        = 36e-6
 STEP_LENGTH       = 0.4e-6
 STEP_CURRENT      = REFERENCE_CHARGE / PULSE_WIDTH
 
-# A2's output swing, with the shaper input ramped past full scale. Only the
+# A2's output swing, with the shaper input ramped past full scale until A1 stops
+# at its bottom or A2 at its top, whichever comes first. Only the
 # top is taken, because the detector's events drive EOUT upwards, and A1's
 # output stops about 0.3 V above VREF long before A2 reaches its bottom.
 SWING_UP          = 38e-6
 SWING_RAMP        = 0.5e-6
-SWING_STEP        = 1.0
+SWING_STEP        = 1.3
 SWING_SHORTFALL   = 0.05
 BLOCKS_STOP       = 41e-6
 
@@ -479,8 +480,22 @@ def shaper_parameters(plot):
             "eout_drop": levels["v(vrefs)"] - levels["v(eout)"] + carried}
 
 
+def stage1_response(time, drive, shaper):
+    """Stage 1's linear output change for a change of its input, from its fitted section."""
+    slow = lowpass(time, drive, shaper["tau1"])
+    wide = shaper["gain1"] * (drive - slow + shaper["tau1"] / shaper["tau_pz"] * slow)
+    if shaper["tau_amplifier1"] > 0:
+        wide = lowpass(time, wide, shaper["tau_amplifier1"])
+    return -wide
+
+
 def swing_parameters(plot, supply, shaper):
-    """Headroom below VDD of A2's output, which must stop short of stage 2's linear response."""
+    """Headroom below VDD of the highest level that A2's output reaches with the shaper driven past full scale.
+
+    Either A2's output stops short of stage 2's linear response, or A1's
+    output stops short of stage 1's, so that A2 follows a V1 held at A1's
+    bottom. A shaper in which neither amplifier saturates gives no value.
+    """
     time = plot["time"]
     selected = window(time, SWING_UP - SWING_RAMP, BLOCKS_STOP)
     moments, first, output = time[selected], plot["v(xshaper.v1)"][selected], plot["v(xshaper.v2)"][selected]
@@ -492,7 +507,12 @@ def swing_parameters(plot, supply, shaper):
     if not output[0] < highest <= supply:
         raise ModelError(f"A2's output tops out at {highest:.3f} V, outside its rest at {output[0]:.3f} V and the {supply:g} V supply")
     if numpy.max(linear) - highest < SWING_SHORTFALL:
-        raise ModelError(f"A2's output reaches {highest:.3f} V and its linear response {numpy.max(linear):.3f} V, so it does not saturate")
+        drive = plot["v(shin)"][selected]
+        first_linear = first[0] + stage1_response(moments, drive - drive[0], shaper)
+        if numpy.min(first) - numpy.min(first_linear) < SWING_SHORTFALL:
+            raise ModelError(f"A2's output reaches {highest:.3f} V against its linear response {numpy.max(linear):.3f} V, "
+                             f"and A1's output {numpy.min(first):.3f} V against {numpy.min(first_linear):.3f} V, "
+                             "so the shaper does not saturate")
     return {"swing_headroom": supply - highest}
 
 

@@ -223,17 +223,22 @@ def test_shaper_with_a_non_inverting_first_stage_fails():
         model.shaper_parameters(plot)
 
 
-SWING_SHAPER = {"gain2": 2.34, "tau2": 0.46e-6, "tau_amplifier2": 20e-9}
+SWING_SHAPER = {"gain1": 2.0, "tau1": 0.5e-6, "tau_amplifier1": 40e-9, "tau_pz": 10e-6,
+                "gain2": 2.34, "tau2": 0.46e-6, "tau_amplifier2": 20e-9}
 
 
-def swing_plot(top=3.25, dip=1.2, clip=True):
-    """V1 dipping after SWING_UP and A2's output following stage 2, clipped at top."""
+def swing_plot(top=3.25, drive=1.0, clip=True, floor=None):
+    """The shaper's input stepped at SWING_UP, V1 following stage 1 down to an
+    optional floor, and A2's output following stage 2, clipped at top."""
     time = numpy.linspace(model.SWING_UP - 2e-6, model.BLOCKS_STOP, 20001)
-    first = -dip * shaped(time, height=1.0, onset=model.SWING_UP, tau=0.3e-6)
+    step = drive * numpy.clip((time - model.SWING_UP) / model.SWING_RAMP, 0, 1)
+    first = -pole_zero_stage(time, step, 2.0, 0.5e-6, 40e-9, 10e-6)
+    if floor is not None:
+        first = numpy.maximum(first, floor - 1.88)
     output = 1.64 - 2.34 * model.lowpass(time, model.lowpass(time, first, 0.46e-6), 20e-9)
     if clip:
         output = numpy.minimum(output, top)
-    return Plot("tran", {"time": time, "v(xshaper.v1)": 1.88 + first, "v(xshaper.v2)": output})
+    return Plot("tran", {"time": time, "v(shin)": 1.9 + step, "v(xshaper.v1)": 1.88 + first, "v(xshaper.v2)": output})
 
 
 def test_swing_headroom_of_a_clipped_output():
@@ -241,14 +246,31 @@ def test_swing_headroom_of_a_clipped_output():
     assert model.swing_parameters(swing_plot(top=3.2), 3.3, SWING_SHAPER)["swing_headroom"] == pytest.approx(0.10, abs=1e-6)
 
 
+def test_swing_headroom_with_a1_at_its_bottom_first():
+    plot = swing_plot(clip=False, floor=1.3)
+    highest = float(numpy.max(plot["v(xshaper.v2)"]))
+    assert 2.5 < highest < 3.2
+    assert model.swing_parameters(plot, 3.3, SWING_SHAPER)["swing_headroom"] == pytest.approx(3.3 - highest, abs=1e-9)
+
+
 def test_swing_of_an_output_that_never_clips_fails():
     with pytest.raises(model.ModelError, match="does not saturate"):
-        model.swing_parameters(swing_plot(dip=0.6, clip=False), 3.3, SWING_SHAPER)
+        model.swing_parameters(swing_plot(drive=0.3, clip=False), 3.3, SWING_SHAPER)
 
 
 def test_swing_read_with_half_the_stage_gain_fails():
     with pytest.raises(model.ModelError, match="does not saturate"):
         model.swing_parameters(swing_plot(), 3.3, dict(SWING_SHAPER, gain2=1.17))
+
+
+# Listed miss: with stage 1's gain read twice too high, stage 1's linear
+# response runs past V1's dip, so an A1 that never stopped looks stopped and
+# the headroom is taken from an unsaturated A2. The guard rests on the stage
+# 1 section that shaper_parameters fits, whose residual is checked there.
+@pytest.mark.xfail(strict=True, reason="listed miss: a stage-1 gain read too high hides an unsaturated shaper")
+def test_swing_read_with_twice_the_first_stage_gain_fails():
+    with pytest.raises(model.ModelError, match="does not saturate"):
+        model.swing_parameters(swing_plot(clip=False, drive=0.3), 3.3, dict(SWING_SHAPER, gain1=4.0))
 
 
 def test_swing_above_the_supply_or_the_wrong_way_fails():
