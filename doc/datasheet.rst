@@ -39,12 +39,16 @@ sense path. The channel's block diagram is shown below.
                     SENSE, THR --> [comparator] --o TOUT
 
     [bias generator with start-up] -> constant-gm and temperature-flat currents,
-                                      VREF, VREFS, VRF, VTRI, START_N
+                                      VREF, VREFS, VREFB, VRF, VTRI, START_N
 
-The bias generator holds START_N low for about 40 us after power-up. While
-it is low the CSA ties IN to VREF, shunts R_f and bypasses its gate
-filters, and the references are bypassed to their raw levels, so the
-channel settles within the start-up row. The trim code comes straight from
+VREF, the shaper's VREFS and A2's VREFB stand above VSS, to which the
+detector returns: vref_raw is the temperature-flat current in an rppd
+string to VSS, and each reference is filtered near 5 Hz on VSS. The bias
+generator holds START_N low until VDD has passed a level near 2.75 V,
+compared with vref_raw, and then for about 40 us more. While it is low the
+CSA ties IN to VREF, shunts R_f and bypasses its gate filters, and the
+references are bypassed to their raw levels, so the channel settles within
+the start-up row. The trim code comes straight from
 the pins, so the channel holds no synthesised logic and has no digital
 flow.
 
@@ -61,11 +65,13 @@ The channel's pins are listed in the following table.
      - Function
    * - IN
      - input
-     - detector, DC-coupled, held at VREF (VDD less about 1.4 V)
+     - detector, DC-coupled, held at VREF, 1.54 to 1.59 V above VSS over
+       the corners (1.557 V at tt), whatever the supply
    * - EOUT
      - output
-     - energy output, baseline about 0.37 V below VREF, 0.67 mV/fC, rising
-       for collected electrons, 5.6 kOhm source impedance
+     - energy output against VSS, baseline 1.20 to 1.24 V over the corners
+       (1.21 V at tt), 0.67 mV/fC, rising for collected electrons, 5.6 kOhm
+       source impedance
    * - TOUT
      - output
      - timing output, CMOS levels, high while the detector current exceeds

@@ -210,6 +210,93 @@ end.
 - The shaper_gate_pin fault's patch no longer applied once the shaper took
   its VREFB pin (commit b65945b), and the fault check failed. The patch now
   carries the new instance line.
+- The whole CI on commit beefe51 (clean clone, empty HOME, eight cores)
+  took 42.3 minutes and about 17,850 CPU-seconds, against the 10,000 that
+  fit 30 minutes on eight cores and 100 on two, and the trim bench took
+  about 12,300 of them: a sample took 109 s at tt, 175 s at slow_cold and
+  128 s at fast_hot with eight runs at once, and tt sample 1 alone 66 s,
+  33 s of it in the power-up, whose 5199 time points to 105 us lie 3266 in
+  the 20 ns pacing from 3 to 16 us and about 1320 from 16 to 45 us. The
+  attempts on it follow, each on the extracted front end and at commit
+  beefe51 with the change.
+- A reltol of 1e-3 in the trim session moved the threshold of some samples
+  by more than the resolution, and KLU in place of the sparse solver made
+  the sample slower. Neither was kept.
+- Each condition started warm from the nominal sample's node levels at that
+  condition, written as .ic lines, with the power-up timer discharged so
+  that START_N bypassed the references to the sample's own levels again.
+  With uic the transient stopped at 5e-18 s with a time step too small at
+  IN, because the devices' internal nodes start at zero. Without uic the
+  operating point with every node held converged, and tt sample 1 ran to
+  160 us in 8.4 s and gave its CI figures, but later resumes stopped with
+  a time step too small at IN (tt sample 2 at 145 us, slow_cold sample 1
+  at 193 us, fast_hot sample 1 at 225 us). With the same .ic lines set to
+  zero, so that the start was the discharged one with uic, tt sample 2
+  stopped in the same way at every ramp, while without them tt samples 1
+  and 2 ran clean: the held nodes' own matrix entries change the solver's
+  path. Nodesets of the same levels in place of .ic lines gave no
+  operating point on tt samples 1 and 2. None was kept.
+- Each condition started from the sign-off's pseudo-transient operating
+  point (200 ns steps for 100 us) with the supply flat and the pacing moved
+  beyond the run. tt sample 1 alone then took 28 s against 39 s, 8.4 s of
+  it to the first pulse against 19.1 s, and 6 of 6 samples gave their CI
+  figures in every digit. Over 90 samples (3030 CPU-seconds, eight at once)
+  the operating point stopped with a time step too small at IN on tt
+  sample 10 and fast_hot sample 22 at 27 C and 3.3 V, with a 10 us source
+  ramp in it on 4 other samples, and with 100 ns steps on all 30 fast_hot
+  samples at 85 C and 3.6 V, while tt and slow_cold ran clean. Each such
+  sample is powered up again and gives no value. EOUT at the first pulse
+  also moved by 21 mV between the ramped and the unramped operating point
+  (fast_hot sample 22 at 27 C: 1.186 against 1.207 V), since its baseline
+  has not settled in 100 us in either. The power-up from discharged nodes
+  stays.
+- The search now bisects each threshold inside a bracket predicted from
+  what the sample has shown, without trying the bracket's ends, and over
+  the whole range only where the bracket misses (doc/trim.rst, section
+  2.3). A sample takes 12 trials at tt and 16 elsewhere, against 25 and
+  33. The trim bench at tt, slow_cold and fast_hot over 30 samples each
+  gave 90 values with no restart and no bracket missed, errors from -0.050
+  to +0.060 uA after trim, and 3961 CPU-seconds in 536 s (signoff sim,
+  eight at once), a sample taking a median of 30, 51 and 52 s.
+
+1.6 References above VSS
+------------------------
+
+- With VREF a fixed drop below VDD, IN followed VDD while the detector
+  returns to VSS, so each millivolt of supply was 20 fC of input: EOUT
+  moved 20.9 V/V at 237 kHz (psrr, tt, commit e74bb37), about 970 mV/V of
+  VDD once settled, and a 10 mV step fired TOUT once (supply, tt). vref_raw
+  is now the temperature-flat current in an rppd string to VSS, every
+  reference filter and bypass sits on VSS, and START_N waits for a
+  VSS-referred VDD level and a settled vref_raw. The same benches read
+  0.033, 0.029 and 0.039 V/V at 237, 200 and 282 kHz, 2.8, 2.3 and
+  6.6 mV/V, and no TOUT pulse at tt, slow_cold and fast_hot (psrr and
+  supply, commit 4ecacb1, extracted front end).
+- The model bench then stopped at tt: "A2's output reaches
+  3.096 V and its linear response 3.096 V, so it does not saturate" (model,
+  tt, commit 4ecacb1). Its swing run stepped the shaper's input 1 V above
+  its rest, and with A2's output resting 0.36 V lower than before, A1's
+  output reached its own lowest level (0.249 V against a linear 0.258 V)
+  while A2 stayed linear. The step is now 1.3 V, A2's output stops at
+  3.297 V at tt (2.7 mV below VDD), and the fit accepts a stop of either
+  amplifier, taking the highest level that A2's output reaches. A stage-1
+  gain read too high would hide a shaper that never stops, a case kept in
+  the tests as a listed miss.
+- The block benches frontend_block and opamp_block, which CI does not run,
+  had not run since the CSA took START_N (commit 1f25aef) and since A2
+  took VREFB in place of the baseline resistor (commit b65945b):
+  "Too few parameters for subcircuit type csa", and a swing sweep that
+  stopped in the operating point's pseudo-transient from -0.5 V. Both now
+  carry the current pins and sizes with references above VSS, and
+  frontend_block holds VRF and VTRI at the bias block's tt levels, since
+  its ideal servos did not converge (signoff sim, tt). It and sense_margins
+  read device currents by name and run with --schematic.
+- C_f moved the charge gain to 0.45266 mV/fC at slow_cold and 0.54947 at
+  fast_hot once the references moved (gain, commit 4ecacb1, extracted front
+  end), 0.1% under the row's top. C_f and the C_d units went from 36.15 to
+  36.195 um, and gain reads 0.45155, 0.49515 and 0.54814 mV/fC at
+  slow_cold, tt and fast_hot, 0.34% inside either end (gain, commit
+  beefe51).
 
 2. Corners on the schematic
 ===========================
@@ -440,6 +527,26 @@ its run.
   capacitance (OUT 100 mV, an EOUT pulse of 137 mV, review finding 37), and
   EOUT settles 10 mV higher with VREF.
 - power.sp at tt: every node flat over the 20 us run.
+
+With the references above VSS (commit 4ecacb1, extracted front end) these
+were looked at in the same way:
+
+- startup.sp at slow_cold, both ramps, every saved node: after the 1 us
+  ramp VREF, VREFS, VREFB, VRF and VTRI settle within the bench's 47 us,
+  VRF overshooting to 0.54 V in the first microseconds, START_N rises at
+  48 us and nothing moves after it. On the 1 ms ramp the bias starts near 1.5 V of VDD at
+  about 490 us and START_N rises at 979 us with VDD at 2.937 V. Before the
+  bias starts, the detector's 20 nA discharge its 20 pF and IN falls to
+  -0.53 V, since nothing holds IN while the channel is off; it is back at
+  VREF by about 750 us. A pad's own diodes would hold IN nearer VSS.
+- supply.sp at fast_hot, the 10 mV step in 100 ns, run again from the
+  sign-off's deck with a write added and its start-up file: EOUT rises
+  0.27 mV within 0.7 us and is back within 4 us, IN steps 0.17 mV, OUT
+  0.14 mV and both fall back slowly over the 12 us after the step, and
+  TOUT stays at VSS.
+  Without the sign-off's start-up file, the same deck's operating point is
+  another one, in which TOUT is high, so the pseudo-transient is needed
+  there too.
 
 The channel at tt and slow_cold, the start-up at fast_hot, the tail and the
 rise at slow_cold were looked at in the same way before. With the parallel

@@ -134,8 +134,10 @@ following table.
        0.1 V lift
    * - swing_headroom
      - VDD less A2's highest output
-     - shaper input ramped by a further 1.0 V in 0.5 us, highest V2, which
-       must fall at least 50 mV short of stage 2's linear response to V1
+     - shaper input ramped by a further 1.3 V in 0.5 us, highest V2, where
+       either V2 falls at least 50 mV short of stage 2's linear response to
+       V1 (A2 stops) or V1 stops at least 50 mV short of stage 1's linear
+       response to the input (A1 stops first)
    * - dac_offset, dac_step
      - I_0, the DAC current at code 0, and I_step, a code
      - trim DAC through an ammeter into FBR, codes 0 to 7 for 1 us each,

@@ -98,29 +98,37 @@ The search takes the following steps.
 1. Set code 0 and apply a pulse of zero height. TOUT must stay low, or the
    part is rejected, because it fires without signal at the lowest
    threshold.
-2. Set code 1 and find its threshold by bisection between 0 and 1.6 uA to
-   within 0.02 uA. If 1.6 uA does not fire, the upper end is doubled up to
-   3.2 uA, and the part is rejected if that does not fire either.
-3. Repeat step 2 at code 6.
+2. Set code 1 and find its threshold to within 0.02 uA by bisection
+   between 0.10 and 0.74 uA.
+3. Set code 6 and find its threshold in the same way within 0.08 uA either
+   side of code 1's threshold plus 0.33 uA.
 4. Draw the line through the two thresholds. The part is rejected if the
    threshold does not rise with the code. Choose the code whose threshold on
    that line lies nearest 0.5 uA, and hold it on the pins.
-5. Measure the held code: bisect its threshold to 0.01 uA within 0.25 uA
-   either side of the value that the line predicts, and over the whole
-   range if that bracket misses.
+5. Measure the held code: bisect its threshold to 0.01 uA within 0.04 uA
+   either side of the value that the line predicts.
 
-A probe takes 8 pulses (the upper end, then seven halvings), so the
-choice takes 17 pulses in all, and the measurement of the held code about
-six more.
+Each bracket is bisected without trying its ends. Where every pulse in it
+fired, or none did, the threshold may lie outside it, and that step is
+done again over the whole range: bisection between 0 and 1.6 uA, the upper
+end tried first and doubled up to 3.2 uA, and the part rejected if that
+does not fire either. The brackets cover with margin the spread of an
+earlier sign-off run over 90 mismatch samples: code 1 from 0.21 to
+0.56 uA, code 6 from 0.29 to 0.38 uA above code 1, and the held code from
+0.012 uA below to 0.004 uA above the line. A bracket of width W at
+resolution r takes log2(W / r) pulses, so the choice takes 1 + 5 + 3
+pulses and the measurement of the held code 3 more, 12 in all, where the
+whole ranges took 17 and about 8.
 
 2.4 Verification of the held code
 ---------------------------------
 
 The testbench then powers the part up again at the corner's own
 temperature and supply, with the held code on the pins, and measures its
-threshold in the same way, within 0.25 uA either side of the value of step
-5. The drift is that threshold less the one of step 5, so it is measured
-rather than interpolated. At tt, whose conditions are the trim conditions,
+threshold in the same way, within 0.08 uA either side of the value of step
+5, in 4 pulses (the drift spread from -0.020 to +0.043 uA in the same
+earlier run). The drift is that threshold less the one of step 5, so it is
+measured rather than interpolated. At tt, whose conditions are the trim conditions,
 step 5 is the verification. The untrimmed threshold is the measured one
 moved along the line to code 4.
 
@@ -158,21 +166,23 @@ exits with status 1. The figures are listed in the following table.
 4. Runtime
 ==========
 
-On a tester the procedure takes about 0.42 ms a part. The part is powered
-for 200 us, and the 25 pulses of the choice and of the held code's
+On a tester the procedure takes about 0.32 ms a part. The part is powered
+for 200 us, and the 12 pulses of the choice and of the held code's
 measurement take an 8 us slot each, with one empty slot after each of the
-three code changes (224 us in all). The verification of the held code adds
-a power-up and about 8 pulses at each further condition.
+three code changes (120 us in all). The verification of the held code adds
+a power-up and 4 pulses at each further condition.
 
 The simulation of one sample is slower, because the whole transient of each
 condition is computed. Its runtimes are listed in the following table
-(trim bench in the whole sign-off run of CI on commit ef4c38a, extracted
-front end with its parallel fingers merged, eight samples at once). A sample
-runs one transient and 25 trials at tt, where the corner is the trim
-condition, and two transients and 33 trials elsewhere. Each power-up takes
-about 19 s of a sample at slow_cold, 16 s of it in the 20 ns pacing from
-3 to 16 us (section 6), and each trial about 0.7 s (slow_cold sample 1,
-run alone).
+(trim bench, signoff sim at the three corners with 30 samples each, eight
+samples at once, extracted front end with its parallel fingers merged, on
+the commit that brought the brackets). A sample runs one transient and 12
+trials at tt, where the corner is the trim condition, and two transients
+and 16 trials elsewhere. Each power-up takes about 19 s of a sample alone,
+most of it in the 20 ns pacing from 3 to 16 us (section 6), and each trial
+about 0.75 s (tt sample 1, run alone). The earlier search took 25 and 33
+trials, and 39, 80 and 76 s a sample (medians, whole CI run on commit
+ef4c38a).
 
 .. list-table::
    :header-rows: 1
@@ -181,22 +191,23 @@ run alone).
      - Runtime a sample
      - 30 samples
    * - tt
-     - 34 to 44 s, median 39 s
-     - 20 CPU-minutes
+     - 26 to 36 s, median 30 s
+     - 15 CPU-minutes
    * - slow_cold
-     - 66 to 92 s, median 80 s
-     - 40 CPU-minutes
+     - 46 to 58 s, median 51 s
+     - 25 CPU-minutes
    * - fast_hot
-     - 60 to 96 s, median 76 s
-     - 38 CPU-minutes
+     - 43 to 63 s, median 52 s
+     - 27 CPU-minutes
 
 5. Results
 ==========
 
 The figures of 30 mismatch samples at each corner are listed in the
-following table. They come from the run of section 4 (trim bench, whole
-sign-off run of CI on commit ef4c38a, extracted front end). No sample was
-powered up again.
+following table. They come from the run of section 4 (trim bench, signoff
+sim at tt, slow_cold and fast_hot, 30 samples each, extracted front end).
+No sample was powered up again, and every probe and held code fell inside
+its bracket.
 
 .. list-table::
    :header-rows: 1
@@ -210,24 +221,24 @@ powered up again.
      - 30 of 30
      - 30 of 30
    * - Error after trim (uA), row within 0.1 uA
-     - -0.035 to +0.033
-     - -0.027 to +0.058
-     - -0.039 to +0.047
+     - -0.035 to +0.039
+     - -0.020 to +0.060
+     - -0.050 to +0.034
    * - Error at code 4, before trim (uA)
-     - -0.075 to +0.200
-     - -0.089 to +0.172
-     - -0.051 to +0.257
+     - -0.083 to +0.199
+     - -0.080 to +0.192
+     - -0.064 to +0.236
    * - Drift of the held code from 27 C and 3.3 V (uA)
      - 0
-     - -0.012 to +0.043
-     - -0.027 to +0.012
+     - -0.015 to +0.045
+     - -0.025 to +0.015
    * - Samples whose code sits at 0 or 7
      - 0
      - 0
      - 0
 
-The drift at slow_cold exceeds the plan's 0.04 uA on 1 of the 30 samples,
-and the error after trim still keeps 0.042 uA of margin to the row there.
+The drift at slow_cold exceeds the plan's 0.04 uA on 3 of the 30 samples,
+and the error after trim still keeps 0.040 uA of margin to the row there.
 Every sample holds a code from 1 to 5. Each merged device of the
 extraction draws one mismatch for all its fingers, so these samples are not
 the draws of the runs made before the merge, and the kit's 3 nm width and
@@ -251,7 +262,9 @@ longest start-up that the startup bench measures (50 us at fast_hot). The
 tester keeps 200 us, twice the start-up that the specification allows a
 part. The sign-off's pseudo-transient operating point is
 not used here, because it stopped with a time step too small on 5 of 30
-mismatch samples at slow_cold. The power-up itself stopped in the same way
+mismatch samples at slow_cold, and started from it with the supply flat, 2
+to 30 of the 90 samples still stopped there, with the settings tried
+(doc/design_notes.rst, section 1.5). The power-up itself stopped in the same way
 at the moment the CSA's sinks come up, when the fold nodes fall by about
 2 V in 0.1 us and the 500 ns step limit lets the solver step over it. A
 source on a node of its own therefore sets a breakpoint every 100 ns

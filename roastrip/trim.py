@@ -23,8 +23,23 @@ DEFAULT_CODE = 4
 CODES = range(8)
 SEARCH_UA = (0.0, 1.6)
 WIDEST_UA = 3.2
-NARROW_UA = 0.25
 PROBE_RESOLUTION_UA = 0.02
+
+# Each threshold after the first trial is sought by bisection inside a
+# bracket predicted from what the sample has already shown, and over the
+# whole range, with both ends checked, only where the bracket misses (every
+# trial in it fired, or none did). The spans cover with margin what the 90
+# mismatch samples of an earlier sign-off run gave (doc/trim_samples.csv):
+# code 1's threshold from 0.21 to 0.56 uA, code 6's from 0.29 to 0.38 uA
+# above code 1's, the chosen code's from 0.012 uA below to 0.004 uA above
+# the line through the probes, and its drift to the corner's own conditions
+# from -0.020 to +0.043 uA. A bracket of width W at resolution r takes
+# log2(W / r) trials, and each checked end one more.
+FIRST_PROBE_BRACKET_UA = (0.10, 0.74)
+PROBE_STEP_UA = 0.33 / (PROBE_CODES[1] - PROBE_CODES[0])
+PROBE_SPAN_UA = 0.08
+CHOSEN_SPAN_UA = 0.04
+HELD_SPAN_UA = 0.08
 
 # One transient carries every trial at a condition. A gate source opens a
 # 100 ns pulse every TRIAL_SPACING, and its height is a DC source that is set
@@ -61,7 +76,11 @@ SETTLE_SLOTS = 1
 # on a tester, and the first pulse comes after POWER_UP, twice the longest
 # start-up that the startup bench measures (50 us at fast_hot). The
 # sign-off's pseudo-transient operating point stopped with a time step too
-# small on 5 of 30 mismatch samples at slow_cold.
+# small on 5 of 30 mismatch samples at slow_cold. Started from it with the
+# supply flat, a condition took 8 s in place of a 19 s power-up (tt sample
+# 1 alone), but 2 of 90 samples still stopped there with its 200 ns step,
+# 4 of 90 with a 10 us source ramp and all 30 at fast_hot with a 100 ns
+# step, and each such sample gives no value (doc/design_notes.rst).
 #
 # Without a shorter step the power-up stops too (tt sample 8 at 7.9 us,
 # slow_cold sample 5 at 12.8 us), when a device evaluation turns every node
@@ -142,6 +161,22 @@ def bisect(fires, low, high, resolution=RESOLUTION_UA, widest=WIDEST_UA):
         else:
             low = middle
     return 0.5 * (low + high)
+
+
+def bracketed(fires, low, high, resolution=RESOLUTION_UA):
+    """Threshold of a monotonic trigger inside (low, high], by bisection alone.
+
+    Neither end is checked, so where every trial fired, or none did, the
+    threshold may lie outside the bracket, and None is returned.
+    """
+    quiet = loud = False
+    while high - low > resolution * (1 + 1e-9):
+        middle = 0.5 * (low + high)
+        if fires(middle):
+            high, loud = middle, True
+        else:
+            low, quiet = middle, True
+    return 0.5 * (low + high) if quiet and loud else None
 
 
 def line_through(codes, thresholds):
@@ -326,6 +361,10 @@ class Bench:
         self.set_code(code)
         return bisect(self.fires, low, high, resolution)
 
+    def threshold_within(self, code, low, high, resolution=RESOLUTION_UA):
+        self.set_code(code)
+        return bracketed(self.fires, low, high, resolution)
+
 
 def fired(time, tout, supply, onset):
     """Whether TOUT crossed half the supply after onset; a TOUT high just before it is an error."""
@@ -338,12 +377,12 @@ def fired(time, tout, supply, onset):
     return max(value for moment, value in window if moment >= onset) > 0.5 * supply
 
 
-def held_threshold(bench, code, guess):
-    """Threshold at code in a narrow bracket around guess, or over the whole range should it miss."""
-    try:
-        return bench.threshold(code, max(0.0, guess - NARROW_UA), guess + NARROW_UA)
-    except TrimError:
-        return bench.threshold(code)
+def threshold_near(bench, code, low, high, resolution=RESOLUTION_UA):
+    """Threshold at code inside a predicted bracket, or over the whole range should it miss."""
+    value = bench.threshold_within(code, max(0.0, low), high, resolution)
+    if value is None:
+        value = bench.threshold(code, resolution=resolution)
+    return value
 
 
 def search(bench, corner_temperature, corner_supply):
@@ -351,17 +390,21 @@ def search(bench, corner_temperature, corner_supply):
     bench.start(TRIM_TEMP, TRIM_VDD, CODES[0])
     if bench.fires(0.0):
         raise TrimError("TOUT fires with no signal at the lowest code")
-    probes = tuple(bench.threshold(code, resolution=PROBE_RESOLUTION_UA) for code in PROBE_CODES)
+    first = threshold_near(bench, PROBE_CODES[0], *FIRST_PROBE_BRACKET_UA, PROBE_RESOLUTION_UA)
+    guess = first + PROBE_STEP_UA * (PROBE_CODES[1] - PROBE_CODES[0])
+    second = threshold_near(bench, PROBE_CODES[1], guess - PROBE_SPAN_UA, guess + PROBE_SPAN_UA, PROBE_RESOLUTION_UA)
+    probes = (first, second)
     offset, slope = line_through(PROBE_CODES, probes)
     code = choose_code(PROBE_CODES, probes)
-    reference = held_threshold(bench, code, offset + slope * code)
+    guess = offset + slope * code
+    reference = threshold_near(bench, code, guess - CHOSEN_SPAN_UA, guess + CHOSEN_SPAN_UA)
 
     # the drift is measured at the held code, not interpolated
     if (corner_temperature, corner_supply) == (TRIM_TEMP, TRIM_VDD):
         threshold = reference
     else:
         bench.start(corner_temperature, corner_supply, code)
-        threshold = held_threshold(bench, code, reference)
+        threshold = threshold_near(bench, code, reference - HELD_SPAN_UA, reference + HELD_SPAN_UA)
     untrimmed = threshold + slope * (DEFAULT_CODE - code)
     return Result(code, threshold, probes, untrimmed, reference)
 

@@ -53,6 +53,34 @@ def test_bisect_fails_when_the_lower_end_fires():
         trim.bisect(fires, 0.3, 0.8)
 
 
+# bisection inside a predicted bracket
+
+def test_bracketed_finds_a_known_threshold_in_fewer_trials():
+    fires, calls = threshold_at(0.537)
+    found = trim.bracketed(fires, 0.497, 0.577)
+    assert abs(found - 0.537) <= trim.RESOLUTION_UA / 2 + 1e-12
+    assert len(calls) == 3
+
+
+def test_bracketed_misses_a_threshold_below_the_bracket():
+    fires, calls = threshold_at(0.45)
+    assert trim.bracketed(fires, 0.497, 0.577) is None
+    assert all(amplitude > 0.497 for amplitude in calls)
+
+
+def test_bracketed_misses_a_threshold_above_the_bracket():
+    fires, _ = threshold_at(0.6)
+    assert trim.bracketed(fires, 0.497, 0.577) is None
+
+
+def test_bracketed_keeps_a_threshold_one_resolution_inside_either_edge():
+    # a quiet and a firing trial bound it
+    for value in (0.510, 0.565):
+        fires, _ = threshold_at(value)
+        found = trim.bracketed(fires, 0.497, 0.577)
+        assert found is not None and abs(found - value) <= trim.RESOLUTION_UA
+
+
 # code choice
 
 def test_choose_code_on_a_known_line():
@@ -106,6 +134,7 @@ class LinearChannel:
     def __init__(self, offset, step, drift=0.0):
         self.offset, self.step, self.drift = offset, step, drift
         self.code, self.trials, self.started = trim.DEFAULT_CODE, 0, []
+        self.whole_ranges = 0
 
     def start(self, temperature, supply, code):
         self.temperature, self.supply, self.code = temperature, supply, code
@@ -118,7 +147,12 @@ class LinearChannel:
 
     def threshold(self, code, low=trim.SEARCH_UA[0], high=trim.SEARCH_UA[1], resolution=trim.RESOLUTION_UA):
         self.code = code
+        self.whole_ranges += 1
         return trim.bisect(self.fires, low, high, resolution)
+
+    def threshold_within(self, code, low, high, resolution=trim.RESOLUTION_UA):
+        self.code = code
+        return trim.bracketed(self.fires, low, high, resolution)
 
 
 def test_search_holds_the_code_and_reports_drift():
@@ -134,6 +168,25 @@ def test_search_falls_back_to_the_whole_range_after_a_large_drift():
     channel = LinearChannel(offset=0.18, step=0.12, drift=-0.4)
     result = trim.search(channel, 85.0, 3.6)
     assert abs(result.error_ua - (0.18 + 0.36 - 0.4 - 0.5)) < 0.01
+    # code 6 lies beyond its predicted bracket too, with a DAC this steep
+    assert channel.whole_ranges == 2
+
+
+def test_a_sample_inside_the_predicted_brackets_takes_twelve_trials():
+    # near the nominal sample at tt: code 1 at 0.40 uA, 0.066 uA a code
+    channel = LinearChannel(offset=0.334, step=0.066)
+    result = trim.search(channel, trim.TRIM_TEMP, trim.TRIM_VDD)
+    assert result.code == 3 and abs(result.error_ua - 0.032) < 0.01
+    assert channel.trials == 12 and channel.whole_ranges == 0
+
+
+def test_a_first_probe_outside_its_bracket_still_gives_the_code():
+    # code 1 at 0.09 uA, below the first probe's bracket, and a DAC so steep
+    # that code 6 misses its predicted bracket too
+    channel = LinearChannel(offset=0.005, step=0.085)
+    result = trim.search(channel, trim.TRIM_TEMP, trim.TRIM_VDD)
+    assert result.code == 6 and abs(result.error_ua - 0.015) < 0.01
+    assert channel.whole_ranges == 2
 
 
 def test_search_at_the_trim_conditions_has_no_drift():

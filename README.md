@@ -21,7 +21,7 @@ IN o-+--[CSA core]--X--+--[F2 x10]-+
                        +----------------------+
                  SENSE, THR --> [comparator] --o TOUT
 
- [bias generator with start-up] -> constant-gm and temperature-flat currents, VREF, VRF, VTRI
+ [bias generator with start-up] -> constant-gm and temperature-flat currents, VREF, VREFS, VREFB, VRF, VTRI
 ```
 
 ## 2. Blocks and ports
@@ -37,15 +37,15 @@ Each block is one subcircuit in one file under circuits/. The blocks are listed 
 | Front end | frontend.spice | IN VREF OUT SENSE THR FBR IBCSA IBF VRF VTRI START_N VDD VSS | CSA core and follower bank |
 | Operational amplifier | opamp.spice | INP INM O IB VDD VSS | two-stage Miller amplifier, A1 |
 | Class-AB amplifier | opamp_ab.spice | INP INM O IB VDD VSS | two-stage Miller amplifier with a class-AB output, A2 |
-| Shaper | shaper.spice | OUT EOUT VREF VRF IBSH VDD VSS | stage 1 (C_d and R_pz into A1, R_1 and C_1), stage 2 (A2 with gain, one pole and a baseline set by a resistor from VDD), a passive output pole |
+| Shaper | shaper.spice | OUT EOUT VREF VREFB VRF IBSH VDD VSS | stage 1 (C_d and R_pz into A1 about VREF, R_1 and C_1), stage 2 (A2 with gain and one pole about VREFB, which sets EOUT's baseline), a passive output pole |
 | Comparator | comparator.spice | INP INM OUT IB VDD VSS | continuous, latch-free, pMOS input, CMOS output |
 | Trim DAC | trim_dac.spice | D0 D1 D2 IOUT IREF VDD VSS | binary-weighted current sink from FBR, steered by the pins |
-| Bias generator | bias.spice | VDD VSS IBCSA IBF IBSH IBCMP IBDAC VREF VREFS VRF VTRI START_N | constant-gm core with start-up, temperature-flat current, VREF and the shaper's VREFS with their filters and bypass, VRF and VTRI servos, power-up timer |
+| Bias generator | bias.spice | VDD VSS IBCSA IBF IBSH IBCMP IBDAC VREF VREFS VREFB VRF VTRI START_N | constant-gm core with start-up, temperature-flat current, vref_raw from that current in an rppd string to VSS, VREF, the shaper's VREFS and VREFB with their filters and bypass on VSS, VRF and VTRI servos, power-up timer released above a VSS-referred supply level |
 | Channel | channel.spice | IN EOUT TOUT TRIM0 TRIM1 TRIM2 VDD VSS | top level |
 
 The follower bank is split from the front end so that the stability bench can open the CSA loop at X between the two. The shaper uses two amplifiers and a passive last pole in place of a third amplifier, because a third amplifier driving EOUT put its own noise on the output unfiltered. EOUT therefore has a 5.6 kOhm source impedance, and its last pole includes the 5 pF load. The shaper takes its own filtered copy of the reference (VREFS), because its amplifiers' input pairs kick their reference by 2 to 3 mV at full scale, which on the CSA's VREF would move IN and raise the charge gain by 4%.
 
-At power-up the bias generator holds START_N low for about 40 us. While it is low the CSA ties IN to VREF, shunts R_f and bypasses its gate filters, and VREF and VREFS are bypassed to their raw level, so the whole channel settles within the start-up row.
+At power-up the bias generator holds START_N low until VDD has passed a level near 2.75 V, compared with vref_raw and so referred to VSS, and then for about 40 us more while the currents and vref_raw settle. While it is low the CSA ties IN to VREF, shunts R_f and bypasses its gate filters, and VREF, VREFS and VREFB are bypassed to their raw levels, so the whole channel settles within the start-up row. The references stand above VSS, to which the detector returns, so supply ripple does not reach IN as signal.
 
 The bias generator sinks every reference current out of a pMOS diode in the block that uses it, except IBDAC, which it sources into the DAC's nMOS diode. The bias pins are listed in the following table.
 
@@ -55,10 +55,11 @@ The bias generator sinks every reference current out of a pMOS diode in the bloc
 | IBCMP | constant-gm, sunk | 5 uA |
 | IBF | temperature-flat, sunk | 5 uA |
 | IBDAC | temperature-flat, sourced | 1.2 uA |
-| VREF, VREFS | VDD less 1.4 V, filtered near 5 Hz | 1.9 V at 3.3 V |
-| VRF | gate of every rf_unit, servoed to a replica of 50 x 100 kOhm | 0.40 V at tt |
-| VTRI | gate of MS and MR, servoed to a replica at 0.35 V | |
-| START_N | low during power-up, full supply after | |
+| VREF, VREFS | above VSS, the temperature-flat current in an rppd string, filtered near 5 Hz on VSS | 1.56 V at tt |
+| VREFB | A2's reference, 0.11 V below VREFS from the same string, filtered near 5 Hz on VSS | 1.44 V at tt |
+| VRF | gate of every rf_unit, servoed to a replica of 50 x 100 kOhm | 0.48 V at tt |
+| VTRI | gate of MS and MR, servoed to a replica at 0.35 V, clamped from a VDD-referred gate | 2.11 V at tt |
+| START_N | low during power-up, full supply after | released at 2.88 V of VDD on a 1 ms ramp, tt |
 
 ## 3. Results
 
@@ -90,7 +91,7 @@ The figures below come from single bench runs with `signoff sim signoff/roastrip
 
 The charge gain sits within 0.5% of both ends of its row, because the kit's cap_cmim corners move C_f by 10% either way, which is the row's whole width. At two of the crossings the gain falls just outside the row (doc/crossings.rst), which signoff/pending lists. channel.sp judges every event of 500 fC or more by its EOUT amplitude, which must be 0.667 mV/fC within 20%, as well as by its peak time and return to baseline.
 
-Planted faults check that the sign-off catches a slip. In signoff/roastrip.toml the shaper's R_pz gates wired to VREF must fail the tail row, and the shaper's gate pin wired to VTRI at the top level must fail the model's agreement. In signoff/frontend.toml rows drawn 3 um apart must fail DRC.
+Planted faults check that the sign-off catches a slip. In signoff/roastrip.toml the shaper's R_pz gates wired to VREF must fail the tail row, the shaper's gate pin wired to VTRI at the top level must fail the model's agreement, and one of VREF's filter capacitors returned to VDD must fail the supply-rejection row. In signoff/frontend.toml rows drawn 3 um apart must fail DRC.
 
 ## 4. Sign-off and tests
 
