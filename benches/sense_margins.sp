@@ -73,6 +73,8 @@ save @n.xchannel.xfrontend.xbank.xms.nsg13_hv_nmos[vds] @n.xchannel.xfrontend.xb
 save @n.xchannel.xfrontend.xbank.xmr.nsg13_hv_nmos[vds] @n.xchannel.xfrontend.xbank.xmr.nsg13_hv_nmos[vdss]
 save @n.xchannel.xfrontend.xbank.xf1.xm1.nsg13_hv_pmos[vds] @n.xchannel.xfrontend.xbank.xf1.xm1.nsg13_hv_pmos[vdss]
 save @n.xchannel.xfrontend.xbank.xf1c.xm1.nsg13_hv_pmos[vds] @n.xchannel.xfrontend.xbank.xf1c.xm1.nsg13_hv_pmos[vdss]
+* fold cascode XM5, which the constant-gm tail squeezes at ss, 85 C, 3.0 V, bcs
+save @n.xchannel.xfrontend.xcsa.xm5.nsg13_hv_nmos[vds] @n.xchannel.xfrontend.xcsa.xm5.nsg13_hv_nmos[vdss]
 tran 2n 11u 0 5n
 let ms_ratio = @n.xchannel.xfrontend.xbank.xms.nsg13_hv_nmos[vds] / @n.xchannel.xfrontend.xbank.xms.nsg13_hv_nmos[vdss]
 let mr_ratio = @n.xchannel.xfrontend.xbank.xmr.nsg13_hv_nmos[vds] / @n.xchannel.xfrontend.xbank.xmr.nsg13_hv_nmos[vdss]
@@ -82,6 +84,10 @@ meas tran ms_triode_ratio max ms_ratio from=0.2u to=11u
 meas tran mr_triode_ratio max mr_ratio from=0.2u to=11u
 meas tran f1_margin_v min f1_margin from=0.2u to=11u
 meas tran f1_copy_margin_v min f1c_margin from=0.2u to=11u
+let xm5_margin = @n.xchannel.xfrontend.xcsa.xm5.nsg13_hv_nmos[vds] - @n.xchannel.xfrontend.xcsa.xm5.nsg13_hv_nmos[vdss]
+meas tran xm5_vds_v find @n.xchannel.xfrontend.xcsa.xm5.nsg13_hv_nmos[vds] at=0.95u
+meas tran xm5_vdsat_v find @n.xchannel.xfrontend.xcsa.xm5.nsg13_hv_nmos[vdss] at=0.95u
+meas tran xm5_margin_v min xm5_margin from=0.2u to=11u
 meas tran sense_idle_v find v(xchannel.sense) at=0.95u
 meas tran thr_idle_v find v(xchannel.thr) at=0.95u
 meas tran fb_idle_v find v(xchannel.xfrontend.fb) at=0.95u
@@ -97,6 +103,7 @@ let sense_drift_mv = 1e3 * (sense_late_v - sense_idle_v)
 let vtri_drift_mv = 1e3 * (vtri_late_v - vtri_idle_v)
 let vtri_swing_mv = 1e3 * (vtri_top_v - vtri_bottom_v)
 print ms_triode_ratio mr_triode_ratio f1_margin_v f1_copy_margin_v
+print xm5_vds_v xm5_vdsat_v xm5_margin_v
 print sense_idle_v thr_idle_v fb_idle_v vtri_idle_v sense_low_v
 print sense_drift_mv vtri_drift_mv vtri_swing_mv
 

@@ -121,12 +121,11 @@ The three sign-off corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V,
 ==========
 
 The results at the three corners are listed in the following table. Each
-figure comes from one run of `signoff sim signoff/roastrip.toml BENCH
---corner CORNER` on commit 25aa0ff, with the csa and follower_bank cells
-simulated from their extracted layout and the other blocks from their
-schematics, unless a row names another source. The whole sign-off run (`signoff run
-signoff/roastrip.toml`) judges the same rows, and signoff/pending lists what
-is not met.
+figure comes from the whole sign-off run of CI on commit 81f265d (`signoff
+run signoff/roastrip.toml` within `make check`, clean clone, eight cores),
+with the csa and follower_bank cells simulated from their extracted layout
+and the other blocks from their schematics. Every row listed is met there,
+and signoff/pending lists what is not met.
 
 .. list-table::
    :header-rows: 1
@@ -138,49 +137,44 @@ is not met.
      - fast_hot
    * - Charge gain at OUT, 200 fC (gain)
      - 0.45 to 0.55 mV/fC
-     - 0.4946
-     - 0.4514
-     - 0.5474
+     - 0.4951
+     - 0.4515
+     - 0.5481
    * - Shaper peak INL, 10 fC to 1.5 pC, of full scale (inl)
      - 0.5%, stretch 0.2%
-     - 0.096%
-     - 0.145%
-     - 0.072%
-   * - EOUT gain, slope of the INL fit (inl)
-     - none
-     - 0.672 mV/fC
-     - 0.612 mV/fC
-     - 0.745 mV/fC
+     - 0.075%
+     - 0.133%
+     - 0.034%
    * - ENC at 85 C, .noise estimate (enc)
      - 1000 e, stretch 600 e
      - 840 e
-     - 862 e
-     - 813 e
-   * - Threshold error after trim, 30 samples (trim, whole sign-off run, section 6)
+     - 873 e
+     - 811 e
+   * - Threshold error after trim, 30 samples (trim, section 6)
      - within 0.1 uA
-     - -0.035 to +0.033 uA
-     - -0.027 to +0.058 uA
-     - -0.039 to +0.047 uA
+     - -0.035 to +0.039 uA
+     - -0.020 to +0.060 uA
+     - -0.050 to +0.034 uA
    * - CSA 10-90% rise, 200 fC in 1 ns (rise)
      - 60 ns
-     - 36.2 ns
-     - 38.3 ns
-     - 33.1 ns
+     - 35.8 ns
+     - 38.4 ns
+     - 32.6 ns
    * - TOUT delay from pulse onset, 200 fC in 1 ns (rise)
      - 40 ns
      - 20.8 ns
-     - 28.1 ns
+     - 28.0 ns
      - 19.2 ns
    * - EOUT 10 us after 1.5 pC, of its peak (tail)
      - within 1%
-     - 0.092%
-     - 0.101%
-     - 0.082%
+     - 0.051%
+     - 0.054%
+     - 0.047%
    * - Supply power at idle (power)
      - 6 mW at tt
-     - 5.14 mW
-     - 3.70 mW
-     - 7.14 mW
+     - 5.20 mW
+     -
+     -
    * - Whole channel, errors (channel)
      - 0
      - 0
@@ -188,37 +182,47 @@ is not met.
      - 0
    * - CSA phase margin (stability)
      - 45 deg
-     - 71.8 deg
-     - 72.2 deg
-     - 71.4 deg
+     - 71.6 deg
+     - 72.1 deg
+     - 71.2 deg
    * - Shaper amplifiers, worst phase margin (stability)
      - 45 deg
-     - 71.1 deg
-     - 71.3 deg
-     - 70.0 deg
+     - 59.8 deg
+     - 55.3 deg
+     - 61.6 deg
    * - VRF and VTRI servos, worst phase margin (stability)
      - 45 deg
      - 88.4 deg
-     - 86.4 deg
-     - 89.7 deg
+     - 86.5 deg
+     - 89.6 deg
    * - Start-up after 1 us and 1 ms supply ramps (startup)
      - 100 us
-     - 31.5 us
-     - 48.6 us
-     - 50.0 us
-   * - EOUT baseline against VREF per volt of VDD (supply)
+     - 43.7 us
+     - 47.1 us
+     - 39.0 us
+   * - EOUT per volt of VDD at its peak from 100 Hz to 10 MHz, against VSS
+       (psrr, section 8)
+     - 0.1 V/V
+     - 0.033 V/V at 237 kHz
+     - 0.029 V/V at 200 kHz
+     - 0.039 V/V at 282 kHz
+   * - EOUT against VSS per volt of VDD, settled (supply)
      - within 50 mV/V
-     - 12.0 mV/V
-     - 12.1 mV/V
-     - 11.8 mV/V
+     - 2.8 mV/V
+     - 2.3 mV/V
+     - 6.6 mV/V
+   * - TOUT pulses on a 10 mV supply step in 100 ns (supply)
+     - 0
+     - 0
+     - 0
+     - 0
    * - Model EOUT peak against the transistors, 500 fC (model)
      - within 3%
-     - -0.12%
-     - -0.05%
-     - -0.18%
+     - 0.19%
+     - 0.32%
+     - -0.03%
 
-The power row holds at tt only, as the specification states, and the
-fast_hot figure is given for reference. The ENC and INL stretch rows are
+The power row holds at tt only, as the specification states. The ENC and INL stretch rows are
 printed and gate nothing; INL meets its stretch row and ENC does not.
 
 5. Noise
@@ -226,8 +230,9 @@ printed and gate nothing; INL meets its stretch row and ENC does not.
 
 ENC is a .noise estimate at EOUT, integrated from 100 Hz to 100 MHz, over
 the EOUT peak per electron (enc bench, 85 C at each corner, extracted front
-end). The shares of each group of sources, added in quadrature to the
-total, are listed in the following table.
+end, whole sign-off run of CI on commit 81f265d). The shares of each group
+of sources, added in quadrature to the total, are listed in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -238,46 +243,50 @@ total, are listed in the following table.
      - fast_hot (e)
    * - Detector leakage and series resistance
      - 393
-     - 430
+     - 429
      - 358
    * - Input pair
-     - 411
-     - 401
+     - 412
+     - 402
      - 425
    * - Feedback resistor R_f
-     - 303
-     - 289
-     - 294
+     - 304
+     - 319
+     - 288
    * - Rest of the CSA (fold sinks, mirror, cascodes, bias)
-     - 229
+     - 228
      - 226
-     - 232
+     - 231
    * - Followers and sense devices
-     - 115
-     - 122
-     - 109
+     - 116
+     - 123
+     - 110
    * - Shaper stage 1 (C_d, R_pz, A1, R_1)
      - 374
-     - 390
-     - 355
-   * - Shaper stage 2, baseline resistor and output pole
-     - 287
-     - 306
-     - 269
+     - 393
+     - 354
+   * - Shaper stage 2 and output pole
+     - 276
+     - 293
+     - 260
    * - References (bias generator)
-     - 45
-     - 47
-     - 46
+     - 88
+     - 89
+     - 88
+   * - of which VREFB, A2's reference
+     - 59
+     - 59
+     - 60
    * - Total
      - 840
-     - 862
-     - 813
+     - 873
+     - 811
 
 The 600 e stretch row is not met. The input pair, the detector and the
-shaper's first stage give the largest shares. The baseline current of stage
-2 is set by a resistor from VDD into A2's virtual ground, so the bias's 1/f
-noise does not reach EOUT, and the design review's decks give 894 to 912 e
-integrated from 10 Hz (design review, section 4).
+shaper's first stage give the largest shares. EOUT's baseline comes from
+VREFB at A2's non-inverting input, 0.11 V below VREFS from the same rppd
+string and filtered near 5 Hz, in place of a resistor from VDD into A2's
+virtual ground, and its own share is about 59 e of the references' 88 e.
 
 .. image:: plots/enc.png
 
@@ -295,8 +304,9 @@ procedure drives IN through the detector with 100 ns current pulses, one
 every 8 us, and reads whether TOUT passes half the supply within 400 ns. It
 checks that TOUT stays low with no signal at code 0, finds the firing
 current at codes 1 and 6 by bisection, and holds the code whose threshold on
-the line through them lies nearest 0.5 uA, then measures the held code. It
-takes about 0.42 ms a part.
+the line through them lies nearest 0.5 uA, then measures the held code.
+Each threshold after the first is bisected inside a bracket predicted from
+the probes, so the search takes 12 pulses, and about 0.32 ms a part.
 The pulses, the steps, the printed figures and the runtimes are given in
 the trim procedure (roastrip trigger threshold and trim, sections 2 to 4).
 
@@ -312,7 +322,7 @@ temperature and supply.
 
 The threshold row asks for the error after trim within 0.1 uA over 30
 mismatch samples at each corner. The trim bench gives the figures in the
-following table (whole sign-off run of CI on commit ef4c38a, extracted
+following table (whole sign-off run of CI on commit 81f265d, extracted
 front end).
 
 .. list-table::
@@ -327,23 +337,23 @@ front end).
      - 30 of 30
      - 30 of 30
    * - Error after trim (uA)
-     - -0.035 to +0.033
-     - -0.027 to +0.058
-     - -0.039 to +0.047
+     - -0.035 to +0.039
+     - -0.020 to +0.060
+     - -0.050 to +0.034
    * - Error at code 4, before trim (uA)
-     - -0.075 to +0.200
-     - -0.089 to +0.172
-     - -0.051 to +0.257
+     - -0.083 to +0.199
+     - -0.080 to +0.192
+     - -0.064 to +0.236
    * - Drift of the held code from 27 C, 3.3 V (uA)
      - 0
-     - -0.012 to +0.043
-     - -0.027 to +0.012
+     - -0.015 to +0.045
+     - -0.025 to +0.015
    * - Samples whose code sits at 0 or 7
      - 0
      - 0
      - 0
 
-The drift at slow_cold exceeds 0.04 uA on 1 of 30 samples. Every sample
+The drift at slow_cold exceeds 0.04 uA on 3 of 30 samples. Every sample
 holds a code from 1 to 5.
 
 .. image:: plots/threshold.png
@@ -352,8 +362,8 @@ holds a code from 1 to 5.
 =========
 
 The CSA rises in 33 to 38 ns for 200 fC in 1 ns, and TOUT fires 19 to
-28 ns after the onset of that pulse (rise bench, extracted front end), at
-code 4. The delay grows at small overdrive, because the comparator then
+28 ns after the onset of that pulse (rise bench, extracted front end, whole
+sign-off run on commit 81f265d), at code 4. The delay grows at small overdrive, because the comparator then
 switches on a smaller current difference. The trigger delay against
 charge is plotted from the model at tt below. The model's TOUT is about
 12 ns early (section 10), so the plot shows the trend and not the figure.
@@ -364,8 +374,10 @@ charge is plotted from the model at tt below. The model's TOUT is about
 ========
 
 The channel draws its supply current as listed in the following table
-(power bench, average over an idle transient, extracted front end). The
-specification bounds it at tt only.
+(power bench, average over an idle transient, extracted front end: tt from
+the whole sign-off run on commit 81f265d, slow_cold and fast_hot from
+`signoff sim signoff/roastrip.toml power --corner slow_cold,fast_hot` on the
+same netlists). The specification bounds it at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -375,16 +387,68 @@ specification bounds it at tt only.
      - slow_cold
      - fast_hot
    * - Supply current (mA)
-     - 1.557
-     - 1.235
-     - 1.983
+     - 1.575
+     - 1.244
+     - 2.007
    * - Power (mW)
-     - 5.14
-     - 3.70
-     - 7.14
+     - 5.20
+     - 3.73
+     - 7.23
 
 The input pair's tail (550 uA) and the fold sinks take most of it, because
 the input pair's noise sets the ENC with a 20 pF detector.
+
+Supply rejection
+----------------
+
+VREF, VREFS and VREFB stand above VSS, to which the detector returns, so a
+move of VDD reaches IN only through the devices' own output conductance.
+The psrr bench drives VDD with a 1 V AC source and reads EOUT, OUT and IN
+against VSS from 100 Hz to 10 MHz; the supply bench settles the channel at
+two supplies 0.1 V apart and steps VDD by 10 mV in 100 ns. Their figures
+are listed in the following table (whole sign-off run on commit 81f265d,
+extracted front end).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - EOUT per volt of VDD at its peak (V/V), row at most 0.1
+     - 0.033
+     - 0.029
+     - 0.039
+   * - Frequency of that peak (kHz)
+     - 237
+     - 200
+     - 282
+   * - IN per volt of VDD (mV/V)
+     - 1.52
+     - 1.39
+     - 1.70
+   * - OUT per volt of VDD (mV/V)
+     - 10.6
+     - 8.2
+     - 13.6
+   * - EOUT's settled baseline per volt of VDD (mV/V), row within 50
+     - 2.8
+     - 2.3
+     - 6.6
+   * - EOUT's settled baseline (V)
+     - 1.210
+     - 1.235
+     - 1.199
+   * - TOUT pulses on the 10 mV step, row 0
+     - 0
+     - 0
+     - 0
+
+EOUT per volt of VDD against frequency at the three corners is plotted
+below (psrr bench, `make plots`).
+
+.. image:: plots/psrr.png
 
 9. Drawn front end
 ==================
@@ -513,8 +577,8 @@ build-up of the C_f current. No row judges the model's timing.
   miss their isolated peak by more than 1% (channel records, section 5).
 - The shaper saturates near 2 pC (model, 1% below the line at 1.8 pC at
   fast_hot and 2.3 pC at slow_cold).
-- VREF and VREFS follow VDD through their capacitors, and IN follows VREF,
-  so supply ripple reaches EOUT through the detector's own capacitance. The
-  design review's AC runs give 18.6 to 22.7 V/V of EOUT per volt of VDD
-  near 160 to 250 kHz (design review, finding 37). VDD must be filtered on
-  the board in that band. The supply row judges the DC move only.
+- Supply ripple reaches EOUT at 0.029 to 0.039 V/V at its peak near 200 to
+  280 kHz, and IN at 1.4 to 1.7 mV/V (section 8, plotted there). 1 mV of
+  ripple on VDD therefore moves EOUT by at most 39 uV, about 0.06 fC of
+  signal at 0.67 mV/fC, and IN by under 2 uV, 0.03 fC on the detector's
+  20 pF.

@@ -258,6 +258,11 @@ end.
   gave 90 values with no restart and no bracket missed, errors from -0.050
   to +0.060 uA after trim, and 3961 CPU-seconds in 536 s (signoff sim,
   eight at once), a sample taking a median of 30, 51 and 52 s.
+- With the brackets, .ci/run on commit 81f265d in a clean clone with an
+  empty HOME took 13.5 minutes and 5467 CPU-seconds on eight cores, and
+  43.1 minutes and 5074 CPU-seconds held to two cores (taskset -c 0,1, a
+  second clean clone), both green. The trim bench gave the same 90 values
+  in both runs, with no restart.
 
 1.6 References above VSS
 ------------------------
@@ -361,7 +366,7 @@ Each note below is a failure met on the extracted front end, with its cause
 and its fix.
 
 - The CSA loop read a phase past 180 degrees from 10 Hz to 20 kHz with
-  |T| near 2,500, so the stability bench gave no margin (stability, tt,
+  a loop gain near 2,500, so the stability bench gave no margin (stability, tt,
   extracted), while the schematic gave 73 degrees. The extraction showed
   11 fF between the X and VREF trunks, which ran side by side over the
   cell's height. VREF is held by 20 pF and 1.6 GOhm, so X drove it at 5e-4
@@ -394,28 +399,31 @@ These are not mended yet. Each is listed in signoff/pending where it
 touches a row, and the review findings are in the design review record
 (section 3).
 
-- Every binding row is met at the three corners on the extracted front
-  end in the whole sign-off run of CI on commit ef4c38a, the threshold row
-  with all 90 samples and no power-up run again.
-- A trim sample takes 60 to 96 s at slow_cold and fast_hot in that run,
-  eight at once, above the plan's 60 s a sample, while the whole run keeps
-  within its 10,000 CPU-seconds (7,560). Each of the sample's two power-ups
-  spends about 16 s in the 20 ns pacing from 3 to 16 us (slow_cold
-  sample 1, run alone). A coarser pacing needs all 90 samples run again
-  before it can be trusted (section 1.5).
-- ENC meets 1000 e at 85 C at the three corners (enc, extracted front end,
-  840 e at tt, 862 e at slow_cold, 813 e at fast_hot, integrated from
-  100 Hz), within the plan's aim of 900 e. The 600 e stretch row is not
-  met. The input pair, the detector and the shaper's first stage are the
-  largest shares.
-- The VRF servo's loop gain at DC is 7 to 14, so R_f sits 2 to 4% from its
-  replica target at the three corners. At 85 C with ss transistors, or ff at
-  3.0 V, the servo leaves its range (review finding 24).
-- At the crossings (channel crossings) the charge gain reads 0.4497 mV/fC at
-  ff_wcs and 0.5503 at ss_bcs, each within 0.07% outside the row. The
-  cap_cmim corners alone span the whole row, so the crossings leave C_f no
-  window. Three attempts are recorded in section 5. The plan's fallback
-  is a one-bit C_f trim set by a pin, which needs its own review first.
+- Every binding row and the three supply rows are met at the three corners
+  on the extracted front end in the whole sign-off run of CI on commit
+  81f265d, the threshold row with all 90 samples and no power-up run
+  again.
+- A trim sample takes 44 to 60 s at slow_cold and fast_hot in that run,
+  eight at once, and 25 to 30 s at tt. The whole run took 5467
+  CPU-seconds on eight cores. Each power-up still spends most of its time
+  in the 20 ns pacing from 3 to 16 us, and a coarser pacing needs all 90
+  samples run again before it can be trusted (section 1.5).
+- ENC meets 1000 e at 85 C at the three corners (enc, same run, 840 e at
+  tt, 873 e at slow_cold, 811 e at fast_hot, integrated from 100 Hz),
+  within the plan's aim of 900 e. The 600 e stretch row is not met. The
+  input pair, the detector and the shaper's first stage are the largest
+  shares, and VREFB adds about 59 e.
+- The VRF servo now stays in its range at the corners and crossings (VRF
+  0.435 to 0.537 V at the four crossings, bias_block), so review finding
+  24 is closed, and the fold cascode XM5 keeps 57 mV from triode at ss,
+  85 C, 3.0 V, bcs (sense_margins, schematic), which closes finding 27.
+- At the crossings (channel crossings: make crossings on the netlists of
+  commit 81f265d, with the crossings' pseudo-transient at 130 us) the
+  charge gain reads 0.4498 mV/fC at ss_hot and 0.5502 at ss_bcs, each
+  within 0.05% outside the row. The cap_cmim corners alone span the whole
+  row, so the crossings leave C_f no window. Three attempts are recorded
+  in section 5. The plan's fallback is a one-bit C_f trim set by a pin,
+  which needs its own review first.
 
 5. Attempts on open rows
 ========================

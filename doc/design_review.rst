@@ -30,10 +30,13 @@ is listed with its fix and the bench or run that covers it.
        the loop loss held under 0.1%. A one-bit C_f trim is the fallback after
        three recorded attempts.
      - gain.sp prints the gain with the effective C_f, tau_f and the pulse
-       droop: 0.4946 mV/fC at tt, 0.4514 at slow_cold and 0.5474 at
-       fast_hot (extracted front end, commit 25aa0ff). At the ff/wcs and
-       ss/bcs crossings it reads 0.4497 and 0.5503 (make crossings), which
-       stays open in signoff/pending with three recorded attempts.
+       droop: 0.4951 mV/fC at tt, 0.4515 at slow_cold and 0.5481 at
+       fast_hot (whole sign-off run of CI on commit 81f265d, extracted front
+       end, C_f re-centred at 36.195 um). At the ss_hot and ss_bcs
+       crossings it reads 0.4498 and 0.5502, and 0.4500 and 0.5481 at
+       ff_wcs and ff_hot_low (make crossings on the same netlists, with a
+       130 us pseudo-transient), which stays open in signoff/pending with
+       three recorded attempts.
    * - 2
      - A trim DAC mirrored from the constant-gm current moves 0.6 to 1.6 times
        over corners, so the codes cannot reach 0.5 uA at slow_cold for one
@@ -42,9 +45,9 @@ is listed with its fix and the bench or run that covers it.
      - The DAC, F1 and its copy run from the temperature-flat current. Step
        0.12 uA, codes centred near 0.575 uA.
      - trim.py prints the chosen code and flags a code at either rail. In
-       the whole sign-off run of CI on commit ef4c38a the 90 samples hold
-       codes 1 to 5, none at a rail, with errors after trim of -0.039 to
-       +0.058 uA (extracted front end).
+       the whole sign-off run of CI on commit 81f265d the 90 samples hold
+       codes 1 to 5, none at a rail, with errors after trim of -0.050 to
+       +0.060 uA (extracted front end).
    * - 3
      - A bias replica of F1 that drains into THR near 1.2 V, while F1 drains
        into FB near 2 V, shifts the threshold by 0.24 to 0.48 uA through the
@@ -52,8 +55,8 @@ is listed with its fix and the bench or run that covers it.
      - high
      - THR comes from a full copy of the F1 branch (load, follower gated by X,
        MR), with the DAC draining its source node FBR.
-     - trim.py's untrimmed error: -0.089 to +0.257 uA over the 90 samples
-       of the three corners (whole sign-off run, commit ef4c38a). SENSE less
+     - trim.py's untrimmed error: -0.083 to +0.236 uA over the 90 samples
+       of the three corners (whole sign-off run, commit 81f265d). SENSE less
        THR with the DAC off over 3.0 to 3.6 V has no bench of its own.
    * - 4
      - F1 biased from the constant-gm core carries up to 47 uA at fast_hot, so
@@ -61,10 +64,10 @@ is listed with its fix and the bench or run that covers it.
      - high
      - F1 runs from the temperature-flat current, and VTRI comes from a servo
        that holds a replica MS at 0.80 V, clamped at 3.3 V.
-     - rise.sp prints FB less SENSE: 1.69 V at tt, 1.36 V at slow_cold and
-       1.99 V at fast_hot (whole sign-off run, commit ef4c38a). The case
-       that came back at slow_cold, MS near saturation, is finding 15. The
-       ff, 85 C, 3.0 V crossing runs rise.sp in make crossings.
+     - rise.sp prints FB less SENSE: 1.32 V at tt, 1.36 V at slow_cold and
+       1.30 V at fast_hot (whole sign-off run, commit 81f265d), and 1.25 to
+       1.40 V at the four crossings (make crossings, same netlists). The case
+       that came back at slow_cold, MS near saturation, is finding 15.
    * - 5
      - The noise budget did not close (1030 to 1070 e at 85 C) with a fold
        without degeneration, a 2 kHz VREF filter and a stage-1 ratio of 5.
@@ -72,8 +75,9 @@ is listed with its fix and the bench or run that covers it.
      - C_d/C_f and F2/F1 raised to 10, degenerated fold sinks, 500 uA tail,
        VREF filtered near 20 Hz on at least 20 pF.
      - enc.sp prints the ENC with each group's share, at 85 C: 840 e at
-       tt, 862 e at slow_cold and 813 e at fast_hot (extracted front end,
-       commit 25aa0ff), after findings 10, 11 and 25.
+       tt, 873 e at slow_cold and 811 e at fast_hot (whole sign-off run,
+       commit 81f265d, extracted front end), after findings 10, 11, 25 and
+       46.
    * - 6
      - FB's own capacitance besides C_f draws signal current through F1, so
        the comparator fires at the DAC current over 1.15.
@@ -81,7 +85,11 @@ is listed with its fix and the bench or run that covers it.
      - FB's extra capacitance kept under 5% of C_f, and the DAC codes centred
        on the remaining factor.
      - sense_margins.sp prints the ratio of F1's current change to the
-       detector current: 1.040 at tt (schematic, commit 25aa0ff).
+       detector current: 1.040 at tt (schematic, commit 25aa0ff), and 0.979
+       and 1.035 at ss, 85 C, 3.0 V with bcs and wcs passives (schematic,
+       signoff sim signoff/crossings.toml sense_margins, commit 81f265d
+       with that bench added). The held threshold is measured, not
+       computed from this ratio, so the trim row covers it.
    * - 7
      - A 2 kHz VREF filter needs about 370 us to settle after a 1 us supply
        ramp, and a start-up bench that watched only the reference currents
@@ -89,19 +97,20 @@ is listed with its fix and the bench or run that covers it.
      - medium
      - The start-up circuit holds a bypass switch across the filter until the
        core has settled. VREF, VRF and VTRI are among the settled nodes.
-     - startup.sp with 1 us and 1 ms ramps, settling VREF at the front end's
-       pin: 31.5 us at tt, 48.6 us at slow_cold and 50.0 us at fast_hot
-       (extracted front end, commit 25aa0ff), after finding 18. Each node is
-       still judged against its own final value (finding 42).
+     - startup.sp with 1 us and 1 ms ramps, judging VREF, VREFS and IN
+       against vref_raw (finding 42): 43.7 us at tt, 47.1 us at slow_cold
+       and 39.0 us at fast_hot (whole sign-off run, commit 81f265d), and 30
+       to 62 us at the crossings (make crossings), after finding 18.
    * - 8
      - Bisecting all eight codes takes about 58 transients a sample, 3.6 CPU
        hours for 90 samples, which fills CI.
      - medium
      - Bisect at two codes, interpolate, bisect once more at the chosen code.
-     - trim.py prints the trials it ran, 25 a sample at tt and 33
-       elsewhere. A sample takes 34 to 44 s at tt and 60 to 96 s at the
-       other corners, and all 90 give a value (whole sign-off run of CI on
-       commit ef4c38a, eight at once).
+     - trim.py prints the trials it ran, 12 a sample at tt and 16
+       elsewhere, each threshold bisected inside a predicted bracket. A
+       sample takes 25 to 30 s at tt and 44 to 60 s at the other corners,
+       and all 90 give a value with no restart (whole sign-off run of CI on
+       commit 81f265d, eight at once).
    * - 9
      - At 3.6 V the comparator's output stage and the trim switches see the
        full supply on their gate oxide, above the 3.3 V rating, and no row
@@ -112,7 +121,7 @@ is listed with its fix and the bench or run that covers it.
      - channel.sp prints the largest gate-source voltage of each class. At
        fast_hot the logic class reaches 3.607 V as intended and the analog
        class 2.727 V, after finding 21 (whole sign-off run, commit
-       ef4c38a).
+       81f265d).
    * - 22
      - The trim code is set once by pins, but a search that chooses a new code
        at each corner's own temperature and supply reports only the
@@ -122,9 +131,9 @@ is listed with its fix and the bench or run that covers it.
      - Each sample's code is chosen at its own process corner, 27 C and
        3.3 V, and held while the threshold is measured at the corner's own
        temperature and supply.
-     - trim.py, in its search. The held code drifts -0.027 to +0.043 uA
-       and the error after trim stays within -0.039 to +0.058 uA over the
-       90 samples (whole sign-off run of CI on commit ef4c38a).
+     - trim.py, in its search. The held code drifts -0.025 to +0.045 uA
+       and the error after trim stays within -0.050 to +0.060 uA over the
+       90 samples (whole sign-off run of CI on commit 81f265d).
    * - 23
      - The C_f current rings with the CSA loop, so after a 1.5 pC event it can
        come back above a low threshold and fire TOUT a second time, while a
@@ -206,9 +215,9 @@ bench runs while the corners were closed, not from the whole sign-off run.
      - high
      - Comparator preamp for a fast decision, DAC re-centred on the
        measured mean, drift printed per sample.
-     - trim at the three corners, 30 samples each: -0.039 to +0.058 uA
-       after trim, and the held code drifts -0.027 to +0.043 uA (whole
-       sign-off run of CI on commit ef4c38a).
+     - trim at the three corners, 30 samples each: -0.050 to +0.060 uA
+       after trim, and the held code drifts -0.025 to +0.045 uA (whole
+       sign-off run of CI on commit 81f265d).
    * - 17
      - VRF rises 0.27 V at 1.5 pC and rings for microseconds, and no row
        shows the servos' stability.
@@ -271,12 +280,15 @@ listed in the following table.
        high (7.4 MOhm at ss, 3.0 V, 85 C, bcs). At the three corners the
        loop holds with 17 to 23 dB, which leaves R_f 2 to 4% high.
      - medium
-     - None yet. The fix is a wider or shorter R_f unit (and the same for
-       R_pz) so that VRF stays above 0.35 V there, which redraws csa. It is
-       recorded as open in the design notes.
-     - make crossings (ss_hot, ff_hot_low) prints the gain and tail there;
-       stability gives servo_pm_deg 86 to 90 degrees at the three corners
-       (extracted front end).
+     - R_f, R_pz and the replicas shortened near 50 um with the references
+       above VSS (finding 43), csa redrawn, so VRF stays above 0.35 V.
+       Closed.
+     - bias_block at the crossings: VRF 0.485 V at ss_hot, 0.435 V at
+       ff_hot_low, 0.448 V at ff_wcs and 0.537 V at ss_bcs, R_f within
+       0.70 to 1.41% of its target and XMEL2 0.19 to 0.32 V from triode
+       (signoff sim signoff/crossings.toml bias_block, commit 81f265d with
+       the bench added); stability gives servo_pm_deg 86.5 to 89.6 degrees
+       at the three corners (whole sign-off run on that commit).
    * - 25
      - The 1/f noise of the bias's flat current reaches SUM2 through the
        4 x IBBL mirror, whose gate filter corner is 8 kHz, and stage 2 has
@@ -306,9 +318,14 @@ listed in the following table.
        0.199 V of VDS,sat. The CSA loop gain drops to 50 dB at 1 kHz, with
        75 degrees of margin.
      - medium
-     - None yet. Lowering VCN by 60 to 80 mV (a shorter XRB5) redraws csa
-       and moves the charge gain, which is centred within 0.5%.
-     - make crossings (ss_hot) prints the gain and rise there.
+     - No change was needed: with IN held near 1.6 V above VSS the fold's
+       room at 3.0 V moved, and XM5 is now in saturation there. Closed.
+     - sense_margins.sp prints XM5's VDS and VDS,sat: at ss, 85 C, 3.0 V,
+       bcs 0.254 V against 0.197 V at idle and 57 mV of margin at least
+       through a 1.5 pC event, and 185 mV with wcs passives (schematic csa,
+       signoff sim signoff/crossings.toml sense_margins --schematic, commit
+       81f265d with the bench and that corner added). make crossings
+       (ss_hot) prints the gain and rise there.
    * - 28
      - The IBBL filter XMFB and XCB is not bypassed at power-up, so V2 is
        still 10 mV off 100 us after a 1 us ramp at ss corners, and the
@@ -459,16 +476,26 @@ findings are listed in the following table.
        moves 20.8 V/V near 100 to 200 kHz, and a 10 mV step in 100 ns
        throws EOUT up by 149 mV and fires TOUT at tt.
      - high
-     - VREF, VREFS and EOUT's baseline referred to VSS.
-     - Not built yet (signoff/pending, supply_rejection). psrr.sp and
-       supply.sp against VSS are to be rows of the project's own.
+     - VREF, VREFS and EOUT's baseline referred to VSS: vref_raw is the
+       temperature-flat current in an rppd string to VSS, and every
+       reference filter and bypass returns to VSS.
+     - psrr.sp, row eout_supply_rejection (at most 0.1 V/V): EOUT 0.033,
+       0.029 and 0.039 V/V at its peak near 237, 200 and 282 kHz, IN 1.52,
+       1.39 and 1.70 mV/V at tt, slow_cold and fast_hot; supply.sp, row
+       supply_step_tout: no TOUT pulse on the 10 mV step at any corner
+       (whole sign-off run of CI on commit 81f265d, extracted front end).
+       The planted fault vref_filter_to_vdd, a VREF filter capacitor
+       returned to VDD, fails eout_supply_rejection with 5.0 to 5.95 V/V
+       (fault check of the same run).
    * - 39
      - The row eout_baseline_supply judges EOUT against VREF, an internal
        node, and reads 11.9 mV/V at tt, while EOUT against VSS moves
        999 mV/V.
      - high
      - Rows judge outputs at their pins against VSS.
-     - Not built yet (signoff/pending, supply_rejection).
+     - supply.sp, row eout_baseline_supply, EOUT against VSS per volt of VDD
+       from two settled operating points 0.1 V apart: 2.8, 2.3 and 6.6 mV/V
+       against a limit of 50 mV/V (whole sign-off run on commit 81f265d).
    * - 40
      - The whole CI used 757 CPU-minutes and took 107 minutes on 8 cores,
        against an aim of 30, and a 2-core machine stopped at 120 minutes
@@ -478,16 +505,19 @@ findings are listed in the following table.
        the whole run near 10,000 CPU-seconds. The drawn cells are
        simulated with their parallel fingers merged (design notes,
        section 1.5).
-     - .ci/run in a clean clone with an empty HOME on 8 cores: 17.8
-       minutes and 126 CPU-minutes (commit ef4c38a). The slowest bench is
-       stability, 115 s at slow_cold, and a trim sample takes up to 96 s.
-       A 2-core run was not made; its CPU time gives about 65 minutes.
+     - .ci/run in a clean clone with an empty HOME on commit 81f265d: 13.5
+       minutes and 5467 CPU-seconds on 8 cores, and 43.1 minutes and 5074
+       CPU-seconds held to 2 cores (taskset -c 0,1, second clean clone). The slowest bench is stability, 113 s
+       at slow_cold, and a trim sample takes at most 60 s, with 12 trials
+       at tt and 16 elsewhere (design notes, section 1.5).
    * - 41
      - Rows 1 to 9 and 16 of this record said "pending" or "still to run"
        while the README showed them met.
      - low
      - Each row's last column names the run that covers it now.
-     - Rows 1 to 9, 16 and 22 of sections 1 and 2, read again.
+     - Rows 1 to 9, 16 and 22 of sections 1 and 2 name the whole sign-off
+       run of CI on commit 81f265d, or the crossing and block runs on that
+       commit, for their figures.
    * - 42
      - Referred to VSS, vref_raw passes the power-up timer's trip level at
        a supply of 1.22 to 1.42 V, and the filters then hold VREF hundreds
@@ -496,34 +526,53 @@ findings are listed in the following table.
      - high
      - START_N released only above a VSS-referred supply near 2.8 V with
        vref_raw settled, and VREF, VREFS and IN judged against vref_raw.
-     - Not built yet (signoff/pending, supply_rejection).
+     - startup.sp judges the references against vref_raw and prints VDD at
+       the release: settled in 43.7, 47.1 and 39.0 us after a 1 us ramp,
+       START_N released at 2.88, 2.94 and 2.85 V of VDD on the 1 ms ramp,
+       VREF within 1.3 mV of vref_raw (whole sign-off run on commit
+       81f265d). At the crossings the supply level trips at 2.56 to
+       2.94 V of VDD on the 1 ms ramp, the release follows at 2.74 to
+       3.0 V, and the channel settles within 62 us after the 1 us ramp
+       (bias_block and make crossings).
    * - 43
      - The R_f replicas need about 1.61 V of gate drive at tt, so with
        vref_raw near 1.6 V above VSS VRF falls to 0.14 to 0.16 V, the VRF
        servo's mirror reaches triode and R_f sits 13 to 27% high.
      - high
      - R_f, R_pz and the replicas shortened near 50 um before VREF moves,
-       and the VTRI clamp's gate on a VDD-referred node.
-     - Not built yet (signoff/pending, supply_rejection).
+       and the VTRI clamp's gate on a VDD-referred node; csa redrawn and
+       C_f re-centred on the extraction.
+     - bias_block: VRF 0.483, 0.526 and 0.438 V at tt, slow_cold and
+       fast_hot (commit 4ecacb1), and 0.485, 0.435, 0.448 and 0.537 V at
+       ss_hot, ff_hot_low, ff_wcs and ss_bcs, with R_f within 1.41% of its
+       target and XMEL2 0.19 to 0.32 V from triode (signoff sim
+       signoff/crossings.toml bias_block, commit 81f265d with the bench
+       added to that configuration).
    * - 44
      - One channel's channel.sp takes 133 s at tt, so a 16-channel chip run
        the same way costs at least 35 minutes a corner.
      - high
      - The chip bench starts from one channel's operating point copied to
        all 16 and runs about 20 us; scans and rates on the model.
-     - Not built yet (signoff/pending, readout). channel.sp now takes
-       27 s at tt (commit 25aa0ff).
+     - Not built yet (signoff/pending, readout), for the chip's part of
+       the peak-and-hold issue and the issues after it. channel.sp takes
+       27 to 29 s a corner (whole sign-off run on commit 81f265d).
    * - 45
      - A reset landing on an event's falling tail charges C_H to the tail
        and reads a false event, about a third of resets at 100 kHz.
      - high
      - After a reset the peak-and-hold arms only near EOUT's baseline, and
        PEAK counts only after EOUT has risen through that level.
-     - Not built yet (signoff/pending, peak_hold).
+     - Not built yet (signoff/pending, peak_hold); the peak-and-hold issue
+       builds the block with this arming and its reset test.
    * - 46
      - A MOS baseline current adds about 150 e, and a 10 pF C_H about
        208 e, so the total at AOUT nears 900 e.
      - medium
      - A2's own reference 0.11 V below VREFS from the same rppd, and C_H of
        20 to 25 pF.
-     - Not built yet (signoff/pending, supply_rejection and peak_hold).
+     - The baseline part is built: VREFB from the rppd string, filtered
+       near 5 Hz, with XRBS gone; enc.sp prints its share, 59 e of 840 e
+       at tt (59 and 60 e of 873 and 811 e at slow_cold and fast_hot, whole
+       sign-off run on commit 81f265d). C_H is not built yet
+       (signoff/pending, peak_hold), for the peak-and-hold issue.

@@ -174,15 +174,15 @@ a power-up and 4 pulses at each further condition.
 
 The simulation of one sample is slower, because the whole transient of each
 condition is computed. Its runtimes are listed in the following table
-(trim bench, signoff sim at the three corners with 30 samples each, eight
-samples at once, extracted front end with its parallel fingers merged, on
-the commit that brought the brackets). A sample runs one transient and 12
-trials at tt, where the corner is the trim condition, and two transients
-and 16 trials elsewhere. Each power-up takes about 19 s of a sample alone,
-most of it in the 20 ns pacing from 3 to 16 us (section 6), and each trial
-about 0.75 s (tt sample 1, run alone). The earlier search took 25 and 33
-trials, and 39, 80 and 76 s a sample (medians, whole CI run on commit
-ef4c38a).
+(trim bench in the whole sign-off run of CI on commit 81f265d, eight runs
+at once, extracted front end with its parallel fingers merged). A sample
+runs one transient and 12 trials at tt, where the corner is the trim
+condition, and two transients and 16 trials elsewhere. Run alone on one
+core, fast_hot sample 1 takes 41.5 s, of which 15.7 and 14.7 s are its two
+power-ups, most of each in the 20 ns pacing from 3 to 16 us (section 6),
+and each trial takes about 0.75 s (tt sample 1 alone). The earlier search
+took 25 and 33 trials, and 39, 80 and 76 s a sample (medians, whole CI run
+on commit ef4c38a).
 
 .. list-table::
    :header-rows: 1
@@ -191,21 +191,21 @@ ef4c38a).
      - Runtime a sample
      - 30 samples
    * - tt
-     - 26 to 36 s, median 30 s
-     - 15 CPU-minutes
+     - 25 to 30 s, median 28 s
+     - 14 CPU-minutes
    * - slow_cold
-     - 46 to 58 s, median 51 s
+     - 44 to 56 s, median 49 s
      - 25 CPU-minutes
    * - fast_hot
-     - 43 to 63 s, median 52 s
-     - 27 CPU-minutes
+     - 47 to 60 s, median 51 s
+     - 26 CPU-minutes
 
 5. Results
 ==========
 
 The figures of 30 mismatch samples at each corner are listed in the
-following table. They come from the run of section 4 (trim bench, signoff
-sim at tt, slow_cold and fast_hot, 30 samples each, extracted front end).
+following table. They come from the run of section 4 (trim bench, whole
+sign-off run of CI on commit 81f265d, extracted front end).
 No sample was powered up again, and every probe and held code fell inside
 its bracket.
 

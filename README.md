@@ -70,24 +70,26 @@ The csa and follower_bank cells are drawn by layout/frontend.py, while the other
 | csa | 163.2 x 535.3 um | 87,357 um2 |
 | follower_bank | 226.8 x 219.4 um | 49,771 um2 |
 
-The figures below come from single bench runs with `signoff sim signoff/roastrip.toml BENCH --corner CORNER` on commit 25aa0ff, with the csa and follower_bank cells simulated from their merged extraction and the other blocks from their schematics. The whole sign-off run judges the same rows at the three corners, and signoff/pending lists what is not met. doc/datasheet.rst gives the full tables, the noise shares and the plots.
+The figures below come from the whole sign-off run of CI on commit 81f265d (`make check` in a clean clone with an empty HOME, eight cores), with the csa and follower_bank cells simulated from their merged extraction and the other blocks from their schematics; every row listed is met there, and signoff/pending lists what is not. doc/datasheet.rst gives the full tables, the noise shares and the plots.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Charge gain at OUT, 200 fC (gain) | 0.45 to 0.55 mV/fC | 0.4946 | 0.4514 | 0.5474 |
-| Shaper peak INL, 10 fC to 1.5 pC (inl) | 0.5%, stretch 0.2% | 0.096% | 0.145% | 0.072% |
-| ENC at 85 C, .noise estimate (enc) | 1000 e, stretch 600 e | 840 e | 862 e | 813 e |
-| Threshold error after trim, 30 samples (trim, whole sign-off run on commit ef4c38a) | within 0.1 uA | -0.035 to +0.033 uA | -0.027 to +0.058 uA | -0.039 to +0.047 uA |
-| CSA 10-90% rise, 200 fC in 1 ns (rise) | 60 ns | 36.2 ns | 38.3 ns | 33.1 ns |
-| TOUT delay, 200 fC in 1 ns (rise) | 40 ns | 20.8 ns | 28.1 ns | 19.2 ns |
-| EOUT 10 us after 1.5 pC (tail) | within 1% | 0.092% | 0.101% | 0.082% |
-| Supply power (power) | 6 mW at tt | 5.14 mW | 3.70 mW | 7.14 mW |
+| Charge gain at OUT, 200 fC (gain) | 0.45 to 0.55 mV/fC | 0.4951 | 0.4515 | 0.5481 |
+| Shaper peak INL, 10 fC to 1.5 pC (inl) | 0.5%, stretch 0.2% | 0.075% | 0.133% | 0.034% |
+| ENC at 85 C, .noise estimate (enc) | 1000 e, stretch 600 e | 840 e | 873 e | 811 e |
+| Threshold error after trim, 30 samples (trim) | within 0.1 uA | -0.035 to +0.039 uA | -0.020 to +0.060 uA | -0.050 to +0.034 uA |
+| CSA 10-90% rise, 200 fC in 1 ns (rise) | 60 ns | 35.8 ns | 38.4 ns | 32.6 ns |
+| TOUT delay, 200 fC in 1 ns (rise) | 40 ns | 20.8 ns | 28.0 ns | 19.2 ns |
+| EOUT 10 us after 1.5 pC (tail) | within 1% | 0.051% | 0.054% | 0.047% |
+| Supply power (power) | 6 mW at tt | 5.20 mW | | |
 | Whole channel, errors (channel) | 0 | 0 | 0 | 0 |
-| Phase margins, CSA, shaper, servos (stability) | 45 deg | 71.8, 71.1, 88.4 deg | 72.2, 71.3, 86.4 deg | 71.4, 70.0, 89.7 deg |
-| Start-up after 1 us and 1 ms ramps (startup) | 100 us | 31.5 us | 48.6 us | 50.0 us |
-| EOUT baseline against VSS per volt of VDD (supply) | within 50 mV/V | about 970 mV/V, not met (signoff/pending) | | |
-| Model EOUT peak against the transistors, 500 fC (model) | within 3% | -0.12% | -0.05% | -0.18% |
-| Front end alone, charge gain (frontend_gain, signoff/frontend.toml) | 0.45 to 0.55 mV/fC | 0.4958 | 0.4530 | 0.5478 |
+| Phase margins, CSA, shaper, servos (stability) | 45 deg | 71.6, 59.8, 88.4 deg | 72.1, 55.3, 86.5 deg | 71.2, 61.6, 89.6 deg |
+| Start-up after 1 us and 1 ms ramps (startup) | 100 us | 43.7 us | 47.1 us | 39.0 us |
+| EOUT per volt of VDD, peak from 100 Hz to 10 MHz (psrr) | 0.1 V/V | 0.033 V/V at 237 kHz | 0.029 V/V at 200 kHz | 0.039 V/V at 282 kHz |
+| EOUT against VSS per volt of VDD, settled (supply) | within 50 mV/V | 2.8 mV/V | 2.3 mV/V | 6.6 mV/V |
+| TOUT pulses on a 10 mV supply step in 100 ns (supply) | 0 | 0 | 0 | 0 |
+| Model EOUT peak against the transistors, 500 fC (model) | within 3% | 0.19% | 0.32% | -0.03% |
+| Front end alone, charge gain (frontend_gain, signoff/frontend.toml) | 0.45 to 0.55 mV/fC | 0.4960 | 0.4530 | 0.5480 |
 
 The charge gain sits within 0.5% of both ends of its row, because the kit's cap_cmim corners move C_f by 10% either way, which is the row's whole width. At two of the crossings the gain falls just outside the row (doc/crossings.rst), which signoff/pending lists. channel.sp judges every event of 500 fC or more by its EOUT amplitude, which must be 0.667 mV/fC within 20%, as well as by its peak time and return to baseline.
 
@@ -109,24 +111,26 @@ The project also needs ngspice with its shared library, OpenVAF for the model, t
 | `make trim-model` | runs the trim procedure on model samples whose offsets come from the trim bench's mismatch run (doc/trim_samples.csv, collected again when a whole sign-off run is in build/), outside CI, and writes doc/trim_model.rst |
 | `make plots` | draws the datasheet plots in doc/plots from the records and from ENC runs on the transistors at each corner, outside CI |
 
-CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make` and then `make check`. In a clean clone with an empty HOME on eight cores it took 17.8 minutes and 126 CPU-minutes (commit ef4c38a), and nearly four fifths of the CPU time went to the trim bench's 90 mismatch samples. On two cores it should take about 65 minutes, an estimate from the CPU time, since that run was not made. Each bench's time on one core at each corner, from the runs of that CI, is listed in the following table, where the trim bench's time is that of one mismatch sample.
+CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make` and then `make check`. On commit 81f265d, in a clean clone with an empty HOME, it took 13.5 minutes (812 s) and 5467 CPU-seconds on eight cores, and 43.1 minutes (2586 s) and 5074 CPU-seconds with the run held to two cores (`taskset -c 0,1 bash .ci/run` in a second clean clone with an empty HOME), both with SIGNOFF PASS on both configurations. The trim bench's 90 mismatch samples took about 3870 of the eight-core run's CPU-seconds, the sum of their runs' times. Each bench's time at each corner, from the eight-core run, is listed in the following table, where the trim bench's time is that of one mismatch sample.
 
-| Bench | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| gain | 17 s | 19 s | 18 s |
-| inl | 89 s | 94 s | 85 s |
-| enc (85 C) | 28 s | 27 s | 24 s |
-| rise | 45 s | 47 s | 43 s |
-| tail | 16 s | 16 s | 13 s |
-| power | 16 s | | |
-| channel | 31 s | 25 s | 28 s |
-| stability | 107 s | 115 s | 109 s |
-| startup | 40 s | 47 s | 38 s |
-| supply | 13 s | 14 s | 13 s |
-| model | 35 s | 39 s | 29 s |
-| trim, one sample (median of 30, longest) | 39 s, 44 s | 80 s, 92 s | 76 s, 96 s |
+| Bench | tt | slow_cold | fast_hot | Slowest corner |
+|---|---|---|---|---|
+| gain | 14 s | 15 s | 14 s | 15 s |
+| inl | 77 s | 80 s | 75 s | 80 s |
+| enc (85 C) | 17 s | 20 s | 16 s | 20 s |
+| rise | 37 s | 41 s | 40 s | 41 s |
+| tail | 14 s | 13 s | 14 s | 14 s |
+| power | 13 s | | | 13 s |
+| channel | 27 s | 25 s | 29 s | 29 s |
+| stability | 103 s | 113 s | 94 s | 113 s |
+| startup | 39 s | 44 s | 41 s | 44 s |
+| psrr | 12 s | 10 s | 9 s | 12 s |
+| supply | 28 s | 29 s | 24 s | 29 s |
+| model | 33 s | 34 s | 29 s | 34 s |
+| trim, one sample (median of 30, longest) | 28 s, 30 s | 49 s, 56 s | 51 s, 60 s | 60 s |
+| frontend_gain (signoff/frontend.toml) | 2 s | 2 s | 2 s | 2 s |
 
-The figures are wall times of each run with eight runs at once, so a run alone takes less. A trim sample at slow_cold and fast_hot powers the channel up twice, once at 27 C and 3.3 V and once at the corner's own conditions, and most of each power-up goes to the 20 ns pacing from 3 to 16 us (doc/trim.rst, section 6).
+The figures are wall times of each run, from its deck's start to its log's end, with eight runs at once, so a run alone takes less. A trim sample at slow_cold and fast_hot powers the channel up twice, once at 27 C and 3.3 V and once at the corner's own conditions, and most of each power-up goes to the 20 ns pacing from 3 to 16 us (doc/trim.rst, section 6). The planted faults took 51 s and the front end's DRC, LVS and extraction are in the rest.
 
 ## 5. Documents
 
