@@ -109,7 +109,7 @@ The project also needs ngspice with its shared library, OpenVAF for the model, t
 | `make crossings` | runs the shortest bench of each block at the crossing corners, outside CI, and writes doc/crossings.rst |
 | `make records` | runs the model bench at each corner, then the model's long records (linearity to 3 pC, EOUT load, threshold against code, rate), outside CI, and writes doc/records.rst |
 | `make trim-model` | runs the trim procedure on model samples whose offsets come from the trim bench's mismatch run (doc/trim_samples.csv, collected again when a whole sign-off run is in build/), outside CI, and writes doc/trim_model.rst |
-| `make plots` | draws the datasheet plots in doc/plots from the records and from ENC runs on the transistors at each corner, outside CI |
+| `make plots` | draws the datasheet plots in doc/plots from the records and from ENC and supply-rejection (psrr) runs on the transistors at each corner, outside CI |
 
 CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make` and then `make check`. On commit 81f265d, in a clean clone with an empty HOME, it took 13.5 minutes (812 s) and 5467 CPU-seconds on eight cores, and 43.1 minutes (2586 s) and 5074 CPU-seconds with the run held to two cores (`taskset -c 0,1 bash .ci/run` in a second clean clone with an empty HOME), both with SIGNOFF PASS on both configurations. The trim bench's 90 mismatch samples took about 3870 of the eight-core run's CPU-seconds, the sum of their runs' times. Each bench's time at each corner, from the eight-core run, is listed in the following table, where the trim bench's time is that of one mismatch sample.
 
