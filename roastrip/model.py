@@ -183,6 +183,16 @@ class Section:
     tau_pz: float = math.inf
 
 
+def section_response(time, x, section):
+    """Output change of a section for an input change x, both against time."""
+    y = lowpass(time, x, section.tau)
+    if math.isfinite(section.tau_pz):
+        y = x - y + section.tau / section.tau_pz * y
+    if section.tau_fast > 0:
+        y = lowpass(time, y, section.tau_fast)
+    return section.gain * y
+
+
 def integral(time, values):
     """Running trapezoidal integral from the first point."""
     result = numpy.zeros_like(values)
@@ -482,11 +492,13 @@ def shaper_parameters(plot):
 
 def stage1_response(time, drive, shaper):
     """Stage 1's linear output change for a change of its input, from its fitted section."""
-    slow = lowpass(time, drive, shaper["tau1"])
-    wide = shaper["gain1"] * (drive - slow + shaper["tau1"] / shaper["tau_pz"] * slow)
-    if shaper["tau_amplifier1"] > 0:
-        wide = lowpass(time, wide, shaper["tau_amplifier1"])
-    return -wide
+    section = Section(-shaper["gain1"], shaper["tau1"], shaper["tau_amplifier1"], shaper["tau_pz"])
+    return section_response(time, drive, section)
+
+
+def stage2_response(time, drive, shaper):
+    """Stage 2's linear output change for a change of V1, from its fitted section."""
+    return section_response(time, drive, Section(-shaper["gain2"], shaper["tau2"], shaper["tau_amplifier2"]))
 
 
 def swing_parameters(plot, supply, shaper):
@@ -499,10 +511,7 @@ def swing_parameters(plot, supply, shaper):
     time = plot["time"]
     selected = window(time, SWING_UP - SWING_RAMP, BLOCKS_STOP)
     moments, first, output = time[selected], plot["v(xshaper.v1)"][selected], plot["v(xshaper.v2)"][selected]
-    linear = lowpass(moments, first - first[0], shaper["tau2"])
-    if shaper["tau_amplifier2"] > 0:
-        linear = lowpass(moments, linear, shaper["tau_amplifier2"])
-    linear = output[0] - shaper["gain2"] * linear
+    linear = output[0] + stage2_response(moments, first - first[0], shaper)
     highest = float(numpy.max(output))
     if not output[0] < highest <= supply:
         raise ModelError(f"A2's output tops out at {highest:.3f} V, outside its rest at {output[0]:.3f} V and the {supply:g} V supply")

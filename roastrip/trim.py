@@ -36,7 +36,7 @@ PROBE_RESOLUTION_UA = 0.02
 # from -0.020 to +0.043 uA. A bracket of width W at resolution r takes
 # log2(W / r) trials, and each checked end one more.
 FIRST_PROBE_BRACKET_UA = (0.10, 0.74)
-PROBE_STEP_UA = 0.33 / (PROBE_CODES[1] - PROBE_CODES[0])
+PROBE_GAP_UA = 0.33
 PROBE_SPAN_UA = 0.08
 CHOSEN_SPAN_UA = 0.04
 HELD_SPAN_UA = 0.08
@@ -154,13 +154,20 @@ def bisect(fires, low, high, resolution=RESOLUTION_UA, widest=WIDEST_UA):
         if high >= widest:
             raise TrimError(f"the output never fires up to {high:g} uA")
         low, high = high, min(2 * high, widest)
-    while high - low > resolution:
+    low, high, _, _ = halve(fires, low, high, resolution)
+    return 0.5 * (low + high)
+
+
+def halve(fires, low, high, resolution):
+    """Bisect (low, high] down to resolution; also whether any trial stayed quiet and any fired."""
+    quiet = loud = False
+    while high - low > resolution * (1 + 1e-9):
         middle = 0.5 * (low + high)
         if fires(middle):
-            high = middle
+            high, loud = middle, True
         else:
-            low = middle
-    return 0.5 * (low + high)
+            low, quiet = middle, True
+    return low, high, quiet, loud
 
 
 def bracketed(fires, low, high, resolution=RESOLUTION_UA):
@@ -169,13 +176,7 @@ def bracketed(fires, low, high, resolution=RESOLUTION_UA):
     Neither end is checked, so where every trial fired, or none did, the
     threshold may lie outside the bracket, and None is returned.
     """
-    quiet = loud = False
-    while high - low > resolution * (1 + 1e-9):
-        middle = 0.5 * (low + high)
-        if fires(middle):
-            high, loud = middle, True
-        else:
-            low, quiet = middle, True
+    low, high, quiet, loud = halve(fires, low, high, resolution)
     return 0.5 * (low + high) if quiet and loud else None
 
 
@@ -391,7 +392,7 @@ def search(bench, corner_temperature, corner_supply):
     if bench.fires(0.0):
         raise TrimError("TOUT fires with no signal at the lowest code")
     first = threshold_near(bench, PROBE_CODES[0], *FIRST_PROBE_BRACKET_UA, PROBE_RESOLUTION_UA)
-    guess = first + PROBE_STEP_UA * (PROBE_CODES[1] - PROBE_CODES[0])
+    guess = first + PROBE_GAP_UA
     second = threshold_near(bench, PROBE_CODES[1], guess - PROBE_SPAN_UA, guess + PROBE_SPAN_UA, PROBE_RESOLUTION_UA)
     probes = (first, second)
     offset, slope = line_through(PROBE_CODES, probes)
