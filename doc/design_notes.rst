@@ -567,3 +567,14 @@ the trim bench (slow_cold sample 1 at 27 C, code 1 to 6, trim deck of
 commit 1afafc0 with every node saved) reaches the new levels within 2 ns of
 the latch, IN moves 1.6 mV in the 13 us before the next pulse, and TOUT
 stays low.
+
+The trim bench with its bracketed search was run again at its largest
+error, slow_cold sample 13 (0.060 uA), with TOUT, IN, EOUT, SENSE, THR,
+VDD, VREF and VRF written out from both transients (roastrip.trim on the
+netlists of the CI run on commit 81f265d, one core). TOUT pulses only
+during the power-up, while START_N holds the CSA, and then once for each
+trial that fires; one trial near threshold at 27 C reaches 2.6 V and is
+counted as fired. From 105 us on, IN stays within 0.7 mV at 27 C and
+0.5 mV at -40 C, VREF within 0.04 mV, THR moves only at the code changes,
+and EOUT rests at its baseline between the trials' small bumps. The sample
+gave the same figures as in the CI run.

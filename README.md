@@ -61,6 +61,8 @@ The bias generator sinks every reference current out of a pMOS diode in the bloc
 | VTRI | gate of MS and MR, servoed to a replica at 0.35 V, clamped from a VDD-referred gate | 2.11 V at tt |
 | START_N | low during power-up, full supply after | released at 2.88 V of VDD on a 1 ms ramp, tt |
 
+The nominal levels are those of the bias_block bench at tt (schematic bias block, commit 4ecacb1, unchanged since), and START_N's release that of the startup bench at tt in the whole sign-off run on commit 81f265d.
+
 ## 3. Results
 
 The csa and follower_bank cells are drawn by layout/frontend.py, while the other blocks are schematic. Every bench simulates the drawn cells from Magic's extraction, in which `make layout` merges the parallel fingers of each device into one instance of m copies (roastrip/fingers.py), because Magic writes one device for each finger and the 677 separate fingers made each bench four to seven times slower. The kit's model simulates m copies exactly as that many fingers, except that they draw one mismatch together, and the merged netlist keeps every extracted capacitance. The drawn cells are DRC- and LVS-clean, with the areas in the following table (`signoff run signoff/frontend.toml`).
@@ -130,7 +132,7 @@ CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls
 | trim, one sample (median of 30, longest) | 28 s, 30 s | 49 s, 56 s | 51 s, 60 s | 60 s |
 | frontend_gain (signoff/frontend.toml) | 2 s | 2 s | 2 s | 2 s |
 
-The figures are wall times of each run, from its deck's start to its log's end, with eight runs at once, so a run alone takes less. A trim sample at slow_cold and fast_hot powers the channel up twice, once at 27 C and 3.3 V and once at the corner's own conditions, and most of each power-up goes to the 20 ns pacing from 3 to 16 us (doc/trim.rst, section 6). The planted faults took 51 s and the front end's DRC, LVS and extraction are in the rest.
+The figures are wall times of each run, from its deck's start to its log's end, with eight runs at once, so a run alone takes less. Outside CI, `make crossings` runs gain, rise, tail and startup at the four crossings in at most 15, 42, 13 and 28 s a run, and the block benches added to signoff/crossings.toml take at most 34 s (bias_block) and 46 s (sense_margins, --schematic) a corner, six runs at once on the netlists of commit 81f265d. A trim sample at slow_cold and fast_hot powers the channel up twice, once at 27 C and 3.3 V and once at the corner's own conditions, and most of each power-up goes to the 20 ns pacing from 3 to 16 us (doc/trim.rst, section 6). The planted faults took 51 s and the front end's DRC, LVS and extraction are in the rest.
 
 ## 5. Documents
 
