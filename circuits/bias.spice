@@ -212,9 +212,14 @@ XMCL   VSS clamp_gate VTRI VTRI sg13_hv_pmos w=1u l=4u       $ sinks the OTA's o
 * ----------------------------------------------------------------------------
 
 * supply_ref hangs a fixed drop below VDD, so it passes vref_raw once VDD
-* is near 2.75 V. clamp_gate lies lower, near VDD - 1.36 V.
-XRT1   VDD supply_ref VSS rppd w=1u l=898u                   $ 232 kOhm, 1.16 V at 5 uA
-XRT2   supply_ref clamp_gate VSS rppd w=1u l=156u            $ 40 kOhm, 0.2 V
+* is near 2.5 V at tt. The drop and vref_raw both scale with the flat
+* current's product with an rppd, which spreads by 10% over the corners, so
+* the level sits this low to trip below 2.8 V at ss, 85 C with bcs passives.
+* A lower level would release START_N earlier on a slow ramp, and vref_raw's
+* rise over the rest of the ramp would stay on VREF behind its filter.
+* clamp_gate lies lower, near VDD - 1.36 V.
+XRT1   VDD supply_ref VSS rppd w=1u l=710u                   $ 183 kOhm, 0.92 V at 5 uA
+XRT2   supply_ref clamp_gate VSS rppd w=1u l=344u            $ 89 kOhm, 0.44 V
 XMNT   tmid flat_n VSS    VSS sg13_hv_nmos w=20u l=4u ng=4   $ 5 uA
 XMNCT  clamp_gate ncasc tmid VSS sg13_hv_nmos w=10u l=2u ng=2 $ cascode
 

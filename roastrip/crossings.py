@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ("ss_hot", "ff_hot_low", "ff_wcs", "ss_bcs")
+CORNERS = ("ss_hot", "ff_hot_low", "ff_wcs", "ss_hot_bcs", "ss_bcs")
 HEADER = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 
 
@@ -72,8 +72,9 @@ def page(names, values, table, command):
         "The shortest bench of each block was run once, outside CI, at the",
         "crossings of the specification's ranges that the three sign-off corners",
         "leave out. The corners are ss at 85 C and 3.0 V (ss_hot), ff at 85 C and",
-        "3.0 V (ff_hot_low), ff at 85 C and 3.6 V with wcs passives (ff_wcs) and ss at",
-        "-40 C and 3.0 V with bcs passives (ss_bcs). The drawn cells are simulated",
+        "3.0 V (ff_hot_low), ff at 85 C and 3.6 V with wcs passives (ff_wcs), ss at",
+        "85 C and 3.0 V with bcs passives (ss_hot_bcs) and ss at -40 C and 3.0 V",
+        "with bcs passives (ss_bcs). The drawn cells are simulated",
         "from their extraction and the other blocks from their schematics. The",
         "results are listed in the following table, failures included, with the",
         "status words that signoff prints.",
