@@ -302,6 +302,17 @@ end.
   36.195 um, and gain reads 0.45155, 0.49515 and 0.54814 mV/fC at
   slow_cold, tt and fast_hot, 0.34% inside either end (gain, commit
   beefe51).
+- At ss, 85 C and 3.0 V with bcs passives START_N was never released
+  (startup, ss_hot_bcs, commit b8129b4), and at ss_bcs it rose only once
+  the 1 ms ramp had ended. The supply monitor's drop and vref_raw are both
+  the flat current times an rppd, which spreads by 10% over the corners, and
+  a level near 2.75 V at tt left less than that below 3.0 V. XRT1 now drops
+  0.92 V in place of 1.16 V and XRT2 takes the rest of clamp_gate's 1.36 V,
+  so the release on the 1 ms ramp lies at 2.50 to 2.86 V over the corners
+  and crossings (startup and make crossings, commit ff18e4b). The level is
+  not taken lower, because vref_raw still rises by about 0.2%/V of VDD after
+  the release and VREF's filter keeps that rise as an offset, 2.5 mV at
+  ff_wcs on the ramp to 3.6 V against the bench's 5 mV band.
 
 2. Corners on the schematic
 ===========================
@@ -578,3 +589,12 @@ counted as fired. From 105 us on, IN stays within 0.7 mV at 27 C and
 0.5 mV at -40 C, VREF within 0.04 mV, THR moves only at the code changes,
 and EOUT rests at its baseline between the trials' small bumps. The sample
 gave the same figures as in the CI run.
+
+The startup bench's transients at ss_hot_bcs and ff_wcs (make crossings,
+commit ff18e4b, extracted front end) and at fast_hot (signoff sim, same
+commit) were looked at for VDD, START_N, vref_raw, VREF, VREFS, VREFB, IN,
+VRF and VTRI. On the 1 ms ramp START_N rises at 2.86, 2.50 and 2.60 V of
+VDD. After the release VREF less vref_raw steps by about 1 mV and then
+drifts to -2.5 mV at ff_wcs and -1.2 mV at fast_hot while VDD climbs on to
+3.6 V, and stays there. VTRI follows VDD up to the end of the ramp. Nothing
+rings, and every node is flat after the ramp.

@@ -524,16 +524,20 @@ findings are listed in the following table.
        of millivolts low for hundreds of milliseconds, which a start-up
        bench that judges each node against its own final value passes.
      - high
-     - START_N released only above a VSS-referred supply near 2.8 V with
-       vref_raw settled, and VREF, VREFS and IN judged against vref_raw.
-     - startup.sp judges the references against vref_raw and prints VDD at
-       the release: settled in 43.7, 47.1 and 39.0 us after a 1 us ramp,
-       START_N released at 2.88, 2.94 and 2.85 V of VDD on the 1 ms ramp,
-       VREF within 1.3 mV of vref_raw (whole sign-off run on commit
-       81f265d). At the crossings the supply level trips at 2.56 to
-       2.94 V of VDD on the 1 ms ramp, the release follows at 2.74 to
-       3.0 V, and the channel settles within 62 us after the 1 us ramp
-       (bias_block and make crossings).
+     - START_N released only above a VSS-referred supply with vref_raw
+       settled, and VREF, VREFS and IN judged against vref_raw. The level,
+       near 2.75 V at tt, follows vref_raw's 10% spread and was not reached
+       at 3.0 V at ss_hot_bcs (startup, commit b8129b4). It now lies near
+       2.5 V at tt.
+     - startup.sp judges the references against vref_raw and its row
+       holds VDD at the release under 3.0 V: settled in 43.7, 47.1 and
+       39.0 us after a 1 us ramp (whole sign-off run on commit 81f265d),
+       released at 2.63, 2.68 and 2.60 V of VDD on the 1 ms ramp at tt,
+       slow_cold and fast_hot, and at 2.50 to 2.86 V at the five
+       crossings, with VREF within 2.5 mV of vref_raw (startup and make
+       crossings, commit ff18e4b). The level trips at 2.34 to 2.77 V,
+       and at 2.75 to 2.82 V over eight mismatch samples at ss_hot_bcs
+       (bias_block, same commit).
    * - 43
      - The R_f replicas need about 1.61 V of gate drive at tt, so with
        vref_raw near 1.6 V above VSS VRF falls to 0.14 to 0.16 V, the VRF
