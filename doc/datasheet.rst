@@ -243,9 +243,18 @@ lies at 2.50 to 2.86 V (channel crossings).
 
 ENC is a .noise estimate at EOUT, integrated from 100 Hz to 100 MHz, over
 the EOUT peak per electron (enc bench, 85 C at each corner, extracted front
-end, whole sign-off run of CI on commit 81f265d). The shares of each group
-of sources, added in quadrature to the total, are listed in the following
-table.
+end, whole sign-off run of CI on commit 81f265d).
+
+Below 100 Hz, EOUT's baseline also carries the flicker noise of the
+references, which the shaper passes at DC. A pulse height must therefore be
+read against a baseline taken within a few milliseconds of the event.
+Against a pedestal taken once a second, the ENC at 85 C exceeds 1000 e.
+Integrated from 1 Hz it is 1259 e at tt, 1341 e at slow_cold and 1182 e at
+fast_hot (a copy of the enc bench with its sweep started at 1 Hz, commit
+c8bd456, extracted front end).
+
+The shares of each group of sources in the ENC from 100 Hz, added in
+quadrature to the total, are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -583,8 +592,12 @@ build-up of the C_f current. No row judges the model's timing.
   peak-and-hold must be calibrated with its own input capacitance.
 - The charge gain sits within 0.5% of both ends of its row at the corners,
   because the kit's cap_cmim corners move C_f by 10% either way, exactly the
-  width of the row. At the crossings of the ranges the gain leaves the row
-  (channel crossings).
+  width of the row. At the crossings of the ranges the gain leaves the row.
+  It falls below the row at ss, 85 C and 3.0 V (ss_hot) and rises above it
+  at ss, -40 C and 3.0 V with bcs passives (ss_bcs), both in the channel
+  crossings. It also rises above the row with ff transistors at 3.6 V and
+  -40 C with bcs passives, to 0.5507 mV/fC (gain bench at fast_hot moved to
+  -40 C, commit c8bd456, extracted front end).
 - EOUT returns within 1% of its peak 4.2 to 7.0 us after an event (model).
   At a mean rate of 10 kHz with random arrivals, 13 of 250 events at tt
   miss their isolated peak by more than 1% (channel records, section 5).

@@ -78,7 +78,7 @@ The figures below come from the whole sign-off run of CI on commit 81f265d (`mak
 |---|---|---|---|---|
 | Charge gain at OUT, 200 fC (gain) | 0.45 to 0.55 mV/fC | 0.4951 | 0.4515 | 0.5481 |
 | Shaper peak INL, 10 fC to 1.5 pC (inl) | 0.5%, stretch 0.2% | 0.075% | 0.133% | 0.034% |
-| ENC at 85 C, .noise estimate (enc) | 1000 e, stretch 600 e | 840 e | 873 e | 811 e |
+| ENC at 85 C (100 Hz to 100 MHz), .noise estimate (enc) | 1000 e, stretch 600 e | 840 e | 873 e | 811 e |
 | Threshold error after trim, 30 samples (trim) | within 0.1 uA | -0.035 to +0.039 uA | -0.020 to +0.060 uA | -0.050 to +0.034 uA |
 | CSA 10-90% rise, 200 fC in 1 ns (rise) | 60 ns | 35.8 ns | 38.4 ns | 32.6 ns |
 | TOUT delay, 200 fC in 1 ns (rise) | 40 ns | 20.8 ns | 28.0 ns | 19.2 ns |
@@ -94,7 +94,7 @@ The figures below come from the whole sign-off run of CI on commit 81f265d (`mak
 | Model EOUT peak against the transistors, 500 fC (model) | within 3% | 0.19% | 0.32% | -0.03% |
 | Front end alone, charge gain (frontend_gain, signoff/frontend.toml) | 0.45 to 0.55 mV/fC | 0.4960 | 0.4530 | 0.5480 |
 
-The charge gain sits within 0.5% of both ends of its row, because the kit's cap_cmim corners move C_f by 10% either way, which is the row's whole width. At two of the crossings the gain falls just outside the row (doc/crossings.rst), which signoff/pending lists. channel.sp judges every event of 500 fC or more by its EOUT amplitude, which must be 0.667 mV/fC within 20%, as well as by its peak time and return to baseline.
+The charge gain sits within 0.5% of both ends of its row, because the kit's cap_cmim corners move C_f by 10% either way, which is the row's whole width. The gain falls just outside the row at three crossings, below it at ss_hot and above it at ss_bcs (doc/crossings.rst) and with ff transistors at 3.6 V and -40 C with bcs passives (0.5507 mV/fC, gain bench at fast_hot moved to -40 C, commit c8bd456), which signoff/pending lists. channel.sp judges every event of 500 fC or more by its EOUT amplitude, which must be 0.667 mV/fC within 20%, as well as by its peak time and return to baseline.
 
 Planted faults check that the sign-off catches a slip. In signoff/roastrip.toml the shaper's R_pz gates wired to VREF must fail the tail row, the shaper's gate pin wired to VTRI at the top level must fail the model's agreement, and one of VREF's filter capacitors returned to VDD must fail the supply-rejection row. In signoff/frontend.toml rows drawn 3 um apart must fail DRC.
 
