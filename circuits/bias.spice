@@ -218,8 +218,8 @@ XMCL   VSS clamp_gate VTRI VTRI sg13_hv_pmos w=1u l=4u       $ sinks the OTA's o
 * A lower level would release START_N earlier on a slow ramp, and vref_raw's
 * rise over the rest of the ramp would stay on VREF behind its filter.
 * clamp_gate lies lower, near VDD - 1.36 V.
-XRT1   VDD supply_ref VSS rppd w=1u l=710u                   $ 183 kOhm, 0.92 V at 5 uA
-XRT2   supply_ref clamp_gate VSS rppd w=1u l=344u            $ 89 kOhm, 0.44 V
+XRT1   VDD supply_ref VSS rppd w=1u l=720u                   $ 186 kOhm, 0.93 V at 5 uA
+XRT2   supply_ref clamp_gate VSS rppd w=1u l=334u            $ 86 kOhm, 0.43 V
 XMNT   tmid flat_n VSS    VSS sg13_hv_nmos w=20u l=4u ng=4   $ 5 uA
 XMNCT  clamp_gate ncasc tmid VSS sg13_hv_nmos w=10u l=2u ng=2 $ cascode
 
