@@ -46,8 +46,8 @@ detector returns: vref_raw is the temperature-flat current in an rppd
 string to VSS, and each reference is filtered near 5 Hz on VSS. The bias
 generator holds START_N low until VDD has passed a level near 2.5 V at
 tt, compared with vref_raw, and then for about 40 us more. The level
-follows vref_raw from 2.34 V at ff_wcs to 2.77 V at ss_hot_bcs (bias_block,
-1 ms ramp, commit ff18e4b), so START_N is released at a supply of 3.0 V
+follows vref_raw from 2.35 V at ff_wcs to 2.79 V at ss_hot_bcs (bias_block,
+1 ms ramp, commit a5ef1e6), so START_N is released at a supply of 3.0 V
 at every corner and crossing. While it is low the
 CSA ties IN to VREF, shunts R_f and bypasses its gate filters, and the
 references are bypassed to their raw levels, so the channel settles within
@@ -204,11 +204,11 @@ and signoff/pending lists what is not met.
      - 47.1 us
      - 39.0 us
    * - VDD at the release of START_N on a 1 ms ramp (startup, commit
-       ff18e4b)
+       a5ef1e6)
      - 3.0 V
-     - 2.63 V
-     - 2.68 V
-     - 2.60 V
+     - 2.64 V
+     - 2.69 V
+     - 2.61 V
    * - EOUT per volt of VDD at its peak from 100 Hz to 10 MHz, against VSS
        (psrr, section 8)
      - 0.1 V/V
@@ -234,9 +234,9 @@ and signoff/pending lists what is not met.
 The power row holds at tt only, as the specification states. The ENC and INL stretch rows are
 printed and gate nothing; INL meets its stretch row and ENC does not.
 The release row of START_N came with the supply monitor's present level,
-and its figures come from the startup bench alone on commit ff18e4b
+and its figures come from the startup bench alone on commit a5ef1e6
 (signoff sim, extracted front end). At the five crossings the release
-lies at 2.50 to 2.86 V (channel crossings).
+lies at 2.51 to 2.88 V (channel crossings).
 
 5. Noise
 ========

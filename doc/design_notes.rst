@@ -307,12 +307,22 @@ end.
   the 1 ms ramp had ended. The supply monitor's drop and vref_raw are both
   the flat current times an rppd, which spreads by 10% over the corners, and
   a level near 2.75 V at tt left less than that below 3.0 V. XRT1 now drops
-  0.92 V in place of 1.16 V and XRT2 takes the rest of clamp_gate's 1.36 V,
-  so the release on the 1 ms ramp lies at 2.50 to 2.86 V over the corners
-  and crossings (startup and make crossings, commit ff18e4b). The level is
+  0.93 V in place of 1.16 V and XRT2 takes the rest of clamp_gate's 1.36 V,
+  so the release on the 1 ms ramp lies at 2.51 to 2.88 V over the corners
+  and crossings (startup and make crossings, commit a5ef1e6). The level is
   not taken lower, because vref_raw still rises by about 0.2%/V of VDD after
   the release and VREF's filter keeps that rise as an offset, 2.5 mV at
   ff_wcs on the ramp to 3.6 V against the bench's 5 mV band.
+- With XRT1 at 710 um the fault copy with one of VREF's filter capacitors
+  on VDD stopped in the pseudo-transient operating point at tt ("Transient
+  op failed, timestep too small", psrr, commit 701bb7a), so the fault check
+  could not judge its row. The stop comes between 15 and 30 us of the
+  200 ns pseudo-transient, before START_N rises, and moves with the
+  resistor's length alone: on psrr's deck at tt the fault copy stopped at
+  690 and 710 um and the product at 700 um, while 705, 715, 720, 730 and
+  898 um converged in both. XRT1 is 720 um, where both converge at the
+  three corners. The operating point's sensitivity to such a change is not
+  mended and can return with any other one.
 
 2. Corners on the schematic
 ===========================
@@ -591,9 +601,9 @@ and EOUT rests at its baseline between the trials' small bumps. The sample
 gave the same figures as in the CI run.
 
 The startup bench's transients at ss_hot_bcs and ff_wcs (make crossings,
-commit ff18e4b, extracted front end) and at fast_hot (signoff sim, same
+commit a5ef1e6, extracted front end) and at fast_hot (signoff sim, same
 commit) were looked at for VDD, START_N, vref_raw, VREF, VREFS, VREFB, IN,
-VRF and VTRI. On the 1 ms ramp START_N rises at 2.86, 2.50 and 2.60 V of
+VRF and VTRI. On the 1 ms ramp START_N rises at 2.88, 2.51 and 2.61 V of
 VDD. After the release VREF less vref_raw steps by about 1 mV and then
 drifts to -2.5 mV at ff_wcs and -1.2 mV at fast_hot while VDD climbs on to
 3.6 V, and stays there. VTRI follows VDD up to the end of the ramp. Nothing

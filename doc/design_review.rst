@@ -532,11 +532,11 @@ findings are listed in the following table.
      - startup.sp judges the references against vref_raw and its row
        holds VDD at the release under 3.0 V: settled in 43.7, 47.1 and
        39.0 us after a 1 us ramp (whole sign-off run on commit 81f265d),
-       released at 2.63, 2.68 and 2.60 V of VDD on the 1 ms ramp at tt,
-       slow_cold and fast_hot, and at 2.50 to 2.86 V at the five
+       released at 2.64, 2.69 and 2.61 V of VDD on the 1 ms ramp at tt,
+       slow_cold and fast_hot, and at 2.51 to 2.88 V at the five
        crossings, with VREF within 2.5 mV of vref_raw (startup and make
-       crossings, commit ff18e4b). The level trips at 2.34 to 2.77 V,
-       and at 2.75 to 2.82 V over eight mismatch samples at ss_hot_bcs
+       crossings, commit a5ef1e6). The level trips at 2.35 to 2.79 V,
+       and at 2.77 to 2.84 V over eight mismatch samples at ss_hot_bcs
        (bias_block, same commit).
    * - 43
      - The R_f replicas need about 1.61 V of gate drive at tt, so with

@@ -45,7 +45,7 @@ Each block is one subcircuit in one file under circuits/. The blocks are listed 
 
 The follower bank is split from the front end so that the stability bench can open the CSA loop at X between the two. The shaper uses two amplifiers and a passive last pole in place of a third amplifier, because a third amplifier driving EOUT put its own noise on the output unfiltered. EOUT therefore has a 5.6 kOhm source impedance, and its last pole includes the 5 pF load. The shaper takes its own filtered copy of the reference (VREFS), because its amplifiers' input pairs kick their reference by 2 to 3 mV at full scale, which on the CSA's VREF would move IN and raise the charge gain by 4%.
 
-At power-up the bias generator holds START_N low until VDD has passed a level near 2.5 V at tt, compared with vref_raw and so referred to VSS, and then for about 40 us more while the currents and vref_raw settle. The level follows vref_raw over the corners and crossings, from 2.34 V at ff_wcs to 2.77 V at ss_hot_bcs, and reaches 2.82 V in eight mismatch samples at ss_hot_bcs (bias_block on its 1 ms ramp, commit ff18e4b), so START_N is released at a supply of 3.0 V everywhere. While it is low the CSA ties IN to VREF, shunts R_f and bypasses its gate filters, and VREF, VREFS and VREFB are bypassed to their raw levels, so the whole channel settles within the start-up row. The references stand above VSS, to which the detector returns, so supply ripple does not reach IN as signal.
+At power-up the bias generator holds START_N low until VDD has passed a level near 2.5 V at tt, compared with vref_raw and so referred to VSS, and then for about 40 us more while the currents and vref_raw settle. The level follows vref_raw over the corners and crossings, from 2.35 V at ff_wcs to 2.79 V at ss_hot_bcs, and reaches 2.84 V in eight mismatch samples at ss_hot_bcs (bias_block on its 1 ms ramp, commit a5ef1e6), so START_N is released at a supply of 3.0 V everywhere. While it is low the CSA ties IN to VREF, shunts R_f and bypasses its gate filters, and VREF, VREFS and VREFB are bypassed to their raw levels, so the whole channel settles within the start-up row. The references stand above VSS, to which the detector returns, so supply ripple does not reach IN as signal.
 
 The bias generator sinks every reference current out of a pMOS diode in the block that uses it, except IBDAC, which it sources into the DAC's nMOS diode. The bias pins are listed in the following table.
 
@@ -59,9 +59,9 @@ The bias generator sinks every reference current out of a pMOS diode in the bloc
 | VREFB | A2's reference, 0.11 V below VREFS from the same string, filtered near 5 Hz on VSS | 1.44 V at tt |
 | VRF | gate of every rf_unit, servoed to a replica of 50 x 100 kOhm | 0.48 V at tt |
 | VTRI | gate of MS and MR, servoed to a replica at 0.35 V, clamped from a VDD-referred gate | 2.11 V at tt |
-| START_N | low during power-up, full supply after | released at 2.63 V of VDD on a 1 ms ramp, tt |
+| START_N | low during power-up, full supply after | released at 2.64 V of VDD on a 1 ms ramp, tt |
 
-The nominal levels are those of the bias_block bench at tt (schematic bias block, commit 4ecacb1, and the same on commit ff18e4b), and START_N's release that of the startup bench at tt on commit ff18e4b (signoff sim, extracted front end).
+The nominal levels are those of the bias_block bench at tt (schematic bias block, commit 4ecacb1, and the same on commit a5ef1e6), and START_N's release that of the startup bench at tt on commit a5ef1e6 (signoff sim, extracted front end).
 
 ## 3. Results
 
@@ -72,7 +72,7 @@ The csa and follower_bank cells are drawn by layout/frontend.py, while the other
 | csa | 163.2 x 535.3 um | 87,357 um2 |
 | follower_bank | 226.8 x 219.4 um | 49,771 um2 |
 
-The figures below come from the whole sign-off run of CI on commit 81f265d (`make check` in a clean clone with an empty HOME, eight cores), with the csa and follower_bank cells simulated from their merged extraction and the other blocks from their schematics; every row listed is met there, and signoff/pending lists what is not. The release row of START_N came with the supply monitor's present level on commit ff18e4b, and its figures are the startup bench's on that commit (signoff sim, same netlists). doc/datasheet.rst gives the full tables, the noise shares and the plots.
+The figures below come from the whole sign-off run of CI on commit 81f265d (`make check` in a clean clone with an empty HOME, eight cores), with the csa and follower_bank cells simulated from their merged extraction and the other blocks from their schematics; every row listed is met there, and signoff/pending lists what is not. The release row of START_N came with the supply monitor's present level, and its figures are the startup bench's on commit a5ef1e6 (signoff sim, same netlists). doc/datasheet.rst gives the full tables, the noise shares and the plots.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -87,7 +87,7 @@ The figures below come from the whole sign-off run of CI on commit 81f265d (`mak
 | Whole channel, errors (channel) | 0 | 0 | 0 | 0 |
 | Phase margins, CSA, shaper, servos (stability) | 45 deg | 71.6, 59.8, 88.4 deg | 72.1, 55.3, 86.5 deg | 71.2, 61.6, 89.6 deg |
 | Start-up after 1 us and 1 ms ramps (startup) | 100 us | 43.7 us | 47.1 us | 39.0 us |
-| VDD at the release of START_N on a 1 ms ramp (startup) | 3.0 V | 2.63 V | 2.68 V | 2.60 V |
+| VDD at the release of START_N on a 1 ms ramp (startup) | 3.0 V | 2.64 V | 2.69 V | 2.61 V |
 | EOUT per volt of VDD, peak from 100 Hz to 10 MHz (psrr) | 0.1 V/V | 0.033 V/V at 237 kHz | 0.029 V/V at 200 kHz | 0.039 V/V at 282 kHz |
 | EOUT against VSS per volt of VDD, settled (supply) | within 50 mV/V | 2.8 mV/V | 2.3 mV/V | 6.6 mV/V |
 | TOUT pulses on a 10 mV supply step in 100 ns (supply) | 0 | 0 | 0 | 0 |
@@ -133,7 +133,7 @@ CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls
 | trim, one sample (median of 30, longest) | 28 s, 30 s | 49 s, 56 s | 51 s, 60 s | 60 s |
 | frontend_gain (signoff/frontend.toml) | 2 s | 2 s | 2 s | 2 s |
 
-The figures are wall times of each run, from its deck's start to its log's end, with eight runs at once, so a run alone takes less. Outside CI, `make crossings` runs gain, rise, tail and startup at the five crossings in at most 17, 48, 20 and 41 s a run, eight at once on the netlists of commit ff18e4b. The block benches added to signoff/crossings.toml take at most 47 s (bias_block, commit ff18e4b) and 46 s (sense_margins, --schematic, six runs at once on commit 81f265d) a corner. A trim sample at slow_cold and fast_hot powers the channel up twice, once at 27 C and 3.3 V and once at the corner's own conditions, and most of each power-up goes to the 20 ns pacing from 3 to 16 us (doc/trim.rst, section 6). The planted faults took 51 s and the front end's DRC, LVS and extraction are in the rest.
+The figures are wall times of each run, from its deck's start to its log's end, with eight runs at once, so a run alone takes less. Outside CI, `make crossings` runs gain, rise, tail and startup at the five crossings in at most 20, 50, 19 and 40 s a run, eight at once on the netlists of commit a5ef1e6. The block benches added to signoff/crossings.toml take at most 62 s (bias_block, commit a5ef1e6, eight at once) and 46 s (sense_margins, --schematic, six runs at once on commit 81f265d) a corner. A trim sample at slow_cold and fast_hot powers the channel up twice, once at 27 C and 3.3 V and once at the corner's own conditions, and most of each power-up goes to the 20 ns pacing from 3 to 16 us (doc/trim.rst, section 6). The planted faults took 51 s and the front end's DRC, LVS and extraction are in the rest.
 
 ## 5. Documents
 
