@@ -8,7 +8,6 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 OPENVAF        ?= openvaf
 CONFIGS        := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 RUN            := build/signoff/roastrip.sim.channel/spec/channel/tt
-CROSSINGS      := ss_hot,ff_hot_low,ff_wcs,ss_hot_bcs,ss_bcs
 PACKAGES       := numpy pytest matplotlib
 MODEL_OSDI     := build/models/roastrip.osdi
 TRIM_RUNS      ?= build/signoff/roastrip/spec/trim
@@ -62,7 +61,7 @@ test: tools
 
 # shortest bench of each block at the crossings, failures too, outside CI
 crossings:
-	-$(SIGNOFF) sim signoff/crossings.toml gain rise tail startup --corner $(CROSSINGS) --out build/crossings
+	-$(SIGNOFF) sim signoff/crossings.toml gain rise tail startup --out build/crossings
 	$(PYTHON) -m roastrip.crossings signoff/crossings.toml build/crossings/spec doc/crossings.rst "make crossings"
 
 # long records on the model, with the block runs of each corner, outside CI

@@ -212,12 +212,11 @@ XMCL   VSS clamp_gate VTRI VTRI sg13_hv_pmos w=1u l=4u       $ sinks the OTA's o
 * ----------------------------------------------------------------------------
 
 * supply_ref hangs a fixed drop below VDD, so it passes vref_raw once VDD
-* is near 2.5 V at tt. The drop and vref_raw both scale with the flat
-* current's product with an rppd, which spreads by 10% over the corners, so
-* the level sits this low to trip below 2.8 V at ss, 85 C with bcs passives.
-* A lower level would release START_N earlier on a slow ramp, and vref_raw's
-* rise over the rest of the ramp would stay on VREF behind its filter.
-* clamp_gate lies lower, near VDD - 1.36 V.
+* is near 2.5 V at tt and 2.8 V at ss, 85 C with bcs passives, since the
+* drop and vref_raw both follow the flat current times an rppd. A lower
+* level releases START_N earlier on a slow ramp, and VREF's filter then
+* keeps vref_raw's further rise as an offset. clamp_gate lies near
+* VDD - 1.36 V.
 XRT1   VDD supply_ref VSS rppd w=1u l=720u                   $ 186 kOhm, 0.93 V at 5 uA
 XRT2   supply_ref clamp_gate VSS rppd w=1u l=334u            $ 86 kOhm, 0.43 V
 XMNT   tmid flat_n VSS    VSS sg13_hv_nmos w=20u l=4u ng=4   $ 5 uA

@@ -8,7 +8,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ("ss_hot", "ff_hot_low", "ff_wcs", "ss_hot_bcs", "ss_bcs")
 HEADER = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 
 
@@ -45,18 +44,27 @@ def read_table(text):
     return rows
 
 
-def row_names(text):
-    """Names of the configuration's rows, in the order of its table."""
+def _names(text, key):
     try:
-        rows = tomllib.loads(text).get("spec", [])
+        entries = tomllib.loads(text).get(key, [])
     except tomllib.TOMLDecodeError as problem:
         raise CrossingsError(f"the configuration is not TOML: {problem}") from None
-    if not rows:
-        raise CrossingsError("the configuration has no [[spec]] row")
-    return [row["name"] for row in rows]
+    if not entries:
+        raise CrossingsError(f"the configuration has no [[{key}]] entry")
+    return [entry["name"] for entry in entries]
 
 
-def page(names, values, table, command):
+def row_names(text):
+    """Names of the configuration's rows, in the order of its table."""
+    return _names(text, "spec")
+
+
+def corner_names(text):
+    """Names of the configuration's corners, in its order."""
+    return tuple(_names(text, "corner"))
+
+
+def page(names, corners, values, table, command):
     if len(table) != len(names):
         raise CrossingsError(f"table.md lists {len(table)} rows and the configuration {len(names)}")
     unknown = set(values) - set(names)
@@ -84,11 +92,11 @@ def page(names, values, table, command):
         "",
         "   * - Row",
         "     - Limit",
-        *[f"     - {corner}" for corner in CORNERS],
+        *[f"     - {corner}" for corner in corners],
         "     - Status",
     ]
     for name, (about, limit, unit, status) in zip(names, table):
-        cells = [f"{values[name][corner]:.4g}" if corner in values.get(name, {}) else "no value" for corner in CORNERS]
+        cells = [f"{values[name][corner]:.4g}" if corner in values.get(name, {}) else "no value" for corner in corners]
         lines += [f"   * - {about}", f"     - {limit} {unit}".rstrip(), *[f"     - {cell}" for cell in cells], f"     - {status}"]
     return "\n".join(lines) + "\n"
 
@@ -99,10 +107,11 @@ def main(arguments):
         return 2
     config, folder, target, command = Path(arguments[0]), Path(arguments[1]), Path(arguments[2]), arguments[3]
     try:
-        names = row_names(config.read_text())
+        text = config.read_text()
+        names, corners = row_names(text), corner_names(text)
         values = read_values((folder / "values.csv").read_text())
         table = read_table((folder / "table.md").read_text())
-        target.write_text(page(names, values, table, command))
+        target.write_text(page(names, corners, values, table, command))
     except (OSError, CrossingsError) as problem:
         print(f"crossings: {problem}", file=sys.stderr)
         return 1
