@@ -128,7 +128,11 @@ figure comes from the whole sign-off run of CI on commit 81f265d (`signoff
 run signoff/roastrip.toml` within `make check`, clean clone, eight cores),
 with the csa and follower_bank cells simulated from their extracted layout
 and the other blocks from their schematics. Every row listed is met there,
-and signoff/pending lists what is not met.
+and signoff/pending lists what is not met. With the gate filter capacitors
+of csa drawn in a row of their own (section 9), every bench but trim was run
+again at the three corners on the extraction as drawn now (`signoff sim`
+with the configuration's own corners), and gave the figures of this table
+to the digits given; the trim bench was not run again for this.
 
 .. list-table::
    :header-rows: 1
@@ -481,8 +485,13 @@ by `make layout`. The input pair and the load mirrors are common-centroid
 with dummies, the F1 load is interleaved with its copy's load, and MS with
 MR. Both cells pass the kit's DRC deck with no error and match their
 schematics in LVS (`signoff run signoff/frontend.toml`), and every bench
-simulates them from Magic's extraction, which holds 2.8 pF of wiring
-capacitance in csa and 1.8 pF in follower_bank. `make layout` merges the
+simulates them from Magic's extraction, which holds 2.7 pF of wiring
+capacitance in csa and 1.8 pF in follower_bank. The kit's deck flags an N+
+active under LU.b only when all of it lies beyond 20 um of a substrate tie;
+roastrip/latchup.py checks every part of every active against LU.a and LU.b,
+and finds none beyond reach in either cell (tests/test_latchup.py). The gate
+filter capacitors of csa, whose actives are 33 um tall, have a row of their
+own for that, with a tap strip above and below. `make layout` merges the
 parallel fingers of each device in it into one instance of m copies, which
 the kit's model simulates exactly as separate fingers, except that they
 draw one mismatch together. Their sizes are listed in
@@ -495,15 +504,16 @@ the following table.
      - Size
      - Area
    * - csa
-     - 163.2 x 535.3 um
-     - 87,357 um2
+     - 163.2 x 576.0 um
+     - 93,998 um2
    * - follower_bank
      - 226.8 x 219.4 um
      - 49,771 um2
 
 The front end alone, fed with the bias block's references at each corner,
 gives the charge gains in the following table (frontend_gain bench of
-signoff/frontend.toml, extracted).
+`signoff run signoff/frontend.toml`, on the extraction of the cells as drawn
+now).
 
 .. list-table::
    :header-rows: 1
@@ -513,9 +523,9 @@ signoff/frontend.toml, extracted).
      - slow_cold
      - fast_hot
    * - Charge gain at OUT (mV/fC)
-     - 0.4958
+     - 0.4960
      - 0.4530
-     - 0.5478
+     - 0.5480
 
 .. image:: ../layout/csa.png
    :width: 45%

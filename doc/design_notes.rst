@@ -323,6 +323,17 @@ end.
   898 um converged in both. XRT1 is 720 um, where both converge at the
   three corners. The operating point's sensitivity to such a change is not
   mended and can return with any other one.
+- With the gate filter capacitors XMC2 and XMC3 in a row of their own
+  (section 3), the stability bench's operating point stopped at tt with a
+  time step too small between 10 and 20 us of the 200 ns pseudo-transient,
+  while 100, 150, 250, 300 and 400 ns steps and a plain transient of the same
+  power-up ran through (the bench's deck at tt, run by hand). Every other
+  bench converged at the three corners. The stability bench now takes such
+  a stop once more on the circuit loaded afresh, with 250 ns steps for the
+  same 100 us, and prints op_retried; at tt it then gives 71.58, 59.83 and
+  88.44 degrees for the CSA, the shaper and the servos, the figures of the
+  sign-off run on commit 81f265d to the README's digits (signoff sim
+  stability at tt, extracted front end).
 
 2. Corners on the schematic
 ===========================
@@ -412,6 +423,13 @@ and its fix.
   C_d it read 1.1% above gain.sp, because A1 lets SUM1 rise by 23 mV over
   the pulse and then pulls it back through OUT. About 1.2 kOhm in series
   with C_d stands for it, and the two benches then agree within 0.4%.
+- The upper half of each gate filter capacitor, XMC2 and XMC3, lay beyond
+  20 um of any substrate tie (LU.b), because their 33 um actives shared a
+  row with the 120 um bias resistors, whose upper tap strip is above the
+  resistors. The kit's deck in the sign-off flags an active only when all of
+  it is beyond reach, so it passed. The two capacitors now have a row of
+  their own, with every part of each active within 19.5 um of a tie, and
+  roastrip/latchup.py checks every part of every active (tests/test_latchup.py).
 
 4. Open findings
 ================

@@ -369,15 +369,20 @@ def draw_csa():
     sizes = SIZES["csa"]
     rows = []
 
-    # gate filter capacitors and the bias resistors
+    # bias resistors
     row = Row(drawing, sizes)
-    row.mos("XMC2", "VSS", "VBN", "VSS")
-    row.mos("XMC3", "VSS", "VCN", "VSS")
     row.resistor("XRB4", "REPLICA", "VSS")
     row.resistor("XRB5", "CASCODE", "VSS")
     row.resistor("XRB6", "LOAD", "VSS")
     row.resistor("XR3", "SINK1", "VSS")
     row.resistor("XR4", "SINK2", "VSS")
+    rows.append(row)
+
+    # gate filter capacitors, in a row of their own so that every part of
+    # their 33 um actives lies within 20 um of a tap strip (LU.b)
+    row = Row(drawing, sizes)
+    row.mos("XMC2", "VSS", "VBN", "VSS")
+    row.mos("XMC3", "VSS", "VCN", "VSS")
     rows.append(row)
 
     # gate filter devices and the nMOS bias diodes

@@ -39,6 +39,13 @@ SERVO_SITES = ("vrf", "vtri")
 PLAIN_FILES = ("benches/detector.spice", "benches/loads.spice", "circuits/follower_bank.spice", "circuits/channel.spice")
 SWEEP = "dec 40 10 1g"
 
+# The sign-off's pseudo-transient operating point (200 ns steps for 100 us)
+# can stop with a time step too small on one netlist and not on the next,
+# while a plain transient of the same power-up runs through (design notes,
+# section 1.5). Such a stop is tried once more on the circuit loaded afresh,
+# with 250 ns steps for the same 100 us, and the figure op_retried says so.
+RETRY_OPTRAN = "optran 0 0 0 250n 100u 0"
+
 
 class StabilityError(ValueError):
     pass
@@ -173,6 +180,23 @@ def measure(session, site, net, folder=None):
     return phase_margin(frequency, loop)
 
 
+def operating_point(session, deck):
+    """Takes the operating point; 1 if it took the retry, 0 if not."""
+    try:
+        session.command("op")
+        return 0
+    except SimulationError as problem:
+        if "timestep too small" not in str(problem).lower():
+            raise
+        print(f"note: the pseudo-transient operating point stopped with a time step too small;"
+              f" it is taken again with '{RETRY_OPTRAN}'", file=sys.stderr)
+    session.command("remcirc")
+    session.command(f"source {deck}")
+    session.command(RETRY_OPTRAN)
+    session.command("op")
+    return 1
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -186,7 +210,7 @@ def main():
         deck.write_text(deck_text(header, Path.cwd(), probed))
         session = Session(folder / "ngspice.log")
         session.command(f"source {deck}")
-        session.command("op")
+        retried = operating_point(session, deck)
         results = {}
         for site in SITES:
             try:
@@ -196,6 +220,7 @@ def main():
     except (StabilityError, SimulationError, OSError) as problem:
         print(f"stability: {problem}", file=sys.stderr)
         return 1
+    print(f"op_retried = {retried}")
     for name, (margin, crossing) in results.items():
         print(f"{name}_pm_deg = {margin:.2f}")
         print(f"{name}_crossover_mhz = {crossing * 1e-6:.4g}")

@@ -106,3 +106,38 @@ def test_a_phase_that_turns_past_180_degrees_before_the_crossover_is_refused():
     loop = 1e4 / ((1 + s / (2 * math.pi * 1e4)) * (1 + s / (2 * math.pi * 1e5)) * (1 + s / (2 * math.pi * 1e6)))
     with pytest.raises(stability.StabilityError, match="passes 180"):
         stability.phase_margin(frequency, loop)
+
+
+class FakeSession:
+    """Stands in for a Session: each op raises the next of the given problems, or passes."""
+
+    def __init__(self, problems):
+        self.problems, self.commands = list(problems), []
+
+    def command(self, text):
+        self.commands.append(text)
+        if text == "op" and self.problems:
+            problem = self.problems.pop(0)
+            if problem:
+                raise stability.SimulationError(problem)
+        return []
+
+
+def test_an_operating_point_that_converges_is_not_taken_again():
+    session = FakeSession([None])
+    assert stability.operating_point(session, "deck.sp") == 0
+    assert session.commands == ["op"]
+
+
+def test_a_time_step_too_small_is_taken_again_once_on_the_reloaded_circuit():
+    session = FakeSession(["ngspice failed on 'op': stderr doAnalyses: OP:  Timestep too small", None])
+    assert stability.operating_point(session, "deck.sp") == 1
+    assert session.commands == ["op", "remcirc", "source deck.sp", stability.RETRY_OPTRAN, "op"]
+
+
+def test_a_second_stop_or_another_failure_is_raised():
+    session = FakeSession(["Timestep too small", "Timestep too small"])
+    with pytest.raises(stability.SimulationError):
+        stability.operating_point(session, "deck.sp")
+    with pytest.raises(stability.SimulationError, match="singular"):
+        stability.operating_point(FakeSession(["singular matrix"]), "deck.sp")

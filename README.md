@@ -65,14 +65,14 @@ The nominal levels are those of the bias_block bench at tt (schematic bias block
 
 ## 3. Results
 
-The csa and follower_bank cells are drawn by layout/frontend.py, while the other blocks are schematic. Every bench simulates the drawn cells from Magic's extraction, in which `make layout` merges the parallel fingers of each device into one instance of m copies (roastrip/fingers.py), because Magic writes one device for each finger and the 677 separate fingers made each bench four to seven times slower. The kit's model simulates m copies exactly as that many fingers, except that they draw one mismatch together, and the merged netlist keeps every extracted capacitance. The drawn cells are DRC- and LVS-clean, with the areas in the following table (`signoff run signoff/frontend.toml`).
+The csa and follower_bank cells are drawn by layout/frontend.py, while the other blocks are schematic. Every bench simulates the drawn cells from Magic's extraction, in which `make layout` merges the parallel fingers of each device into one instance of m copies (roastrip/fingers.py), because Magic writes one device for each finger and the 677 separate fingers made each bench four to seven times slower. The kit's model simulates m copies exactly as that many fingers, except that they draw one mismatch together, and the merged netlist keeps every extracted capacitance. The drawn cells are DRC- and LVS-clean, with the areas in the following table (`signoff run signoff/frontend.toml`). The kit's deck that the sign-off runs flags an N+ active under LU.b only when all of it lies beyond 20 um of a substrate tie, so roastrip/latchup.py checks every part of every active against LU.a and LU.b, and tests/test_latchup.py finds no part of either cell beyond reach.
 
 | Cell | Size | Area |
 |---|---|---|
-| csa | 163.2 x 535.3 um | 87,357 um2 |
+| csa | 163.2 x 576.0 um | 93,998 um2 |
 | follower_bank | 226.8 x 219.4 um | 49,771 um2 |
 
-The figures below come from the whole sign-off run of CI on commit 81f265d (`make check` in a clean clone with an empty HOME, eight cores), with the csa and follower_bank cells simulated from their merged extraction and the other blocks from their schematics; every row listed is met there, and signoff/pending lists what is not. The release row of START_N came with the supply monitor's present level, and its figures are the startup bench's on commit a5ef1e6 (signoff sim, same netlists). doc/datasheet.rst gives the full tables, the noise shares and the plots.
+The figures below come from the whole sign-off run of CI on commit 81f265d (`make check` in a clean clone with an empty HOME, eight cores), with the csa and follower_bank cells simulated from their merged extraction and the other blocks from their schematics; every row listed is met there, and signoff/pending lists what is not. The release row of START_N came with the supply monitor's present level, and its figures are the startup bench's on commit a5ef1e6 (signoff sim, same netlists). doc/datasheet.rst gives the full tables, the noise shares and the plots. With the gate filter capacitors of csa drawn in a row of their own, every bench but trim was run again at the three corners on the extraction as drawn now (`signoff sim` with the configuration's own corners), and gave the figures of this table to the digits given; the stability bench's operating point at tt then stopped once with a time step too small and was taken again with 250 ns steps (roastrip/stability.py, design notes section 1.4), and that run took 199 s alone on one core. The trim bench was not run again for this.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -96,7 +96,7 @@ The figures below come from the whole sign-off run of CI on commit 81f265d (`mak
 
 The charge gain sits within 0.5% of both ends of its row, because the kit's cap_cmim corners move C_f by 10% either way, which is the row's whole width. The gain falls just outside the row at three crossings, below it at ss_hot and above it at ss_bcs (doc/crossings.rst) and with ff transistors at 3.6 V and -40 C with bcs passives (0.5507 mV/fC, gain bench at fast_hot moved to -40 C, commit c8bd456), which signoff/pending lists. channel.sp judges every event of 500 fC or more by its EOUT amplitude, which must be 0.667 mV/fC within 20%, as well as by its peak time and return to baseline.
 
-Planted faults check that the sign-off catches a slip. In signoff/roastrip.toml the shaper's R_pz gates wired to VREF must fail the tail row, the shaper's gate pin wired to VTRI at the top level must fail the model's agreement, and one of VREF's filter capacitors returned to VDD must fail the supply-rejection row. In signoff/frontend.toml rows drawn 3 um apart must fail DRC.
+Planted faults check that the sign-off catches a slip. In signoff/roastrip.toml the shaper's R_pz gates wired to VREF must fail the tail row, the shaper's gate pin wired to VTRI at the top level must fail the model's agreement, and one of VREF's filter capacitors returned to VDD must fail the supply-rejection row. In signoff/frontend.toml rows drawn 3 um apart must fail DRC. In tests/test_latchup.py the gate filter capacitors drawn at the end of the bias resistors' row must leave part of their actives beyond 20 um of a substrate tie (LU.b).
 
 ## 4. Sign-off and tests
 
