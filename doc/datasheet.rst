@@ -124,15 +124,13 @@ The three sign-off corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V,
 ==========
 
 The results at the three corners are listed in the following table. Each
-figure comes from the whole sign-off run of CI on commit 81f265d (`signoff
+figure comes from the whole sign-off run of CI on commit d4ea283 (`signoff
 run signoff/roastrip.toml` within `make check`, clean clone, eight cores),
 with the csa and follower_bank cells simulated from their extracted layout
 and the other blocks from their schematics. Every row listed is met there,
-and signoff/pending lists what is not met. With the gate filter capacitors
-of csa drawn in a row of their own (section 9), every bench but trim was run
-again at the three corners on the extraction as drawn now (`signoff sim`
-with the configuration's own corners), and gave the figures of this table
-to the digits given; the trim bench was not run again for this.
+and signoff/pending lists what is not met. The stability bench's operating
+point at tt stopped there once with a time step too small and was taken
+again with 250 ns steps (roastrip/stability.py).
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +158,7 @@ to the digits given; the trim bench was not run again for this.
    * - Threshold error after trim, 30 samples (trim, section 6)
      - within 0.1 uA
      - -0.035 to +0.039 uA
-     - -0.020 to +0.060 uA
+     - -0.020 to +0.052 uA
      - -0.050 to +0.034 uA
    * - CSA 10-90% rise, 200 fC in 1 ns (rise)
      - 60 ns
@@ -207,8 +205,7 @@ to the digits given; the trim bench was not run again for this.
      - 43.7 us
      - 47.1 us
      - 39.0 us
-   * - VDD at the release of START_N on a 1 ms ramp (startup, commit
-       a5ef1e6)
+   * - VDD at the release of START_N on a 1 ms ramp (startup)
      - 3.0 V
      - 2.64 V
      - 2.69 V
@@ -237,10 +234,8 @@ to the digits given; the trim bench was not run again for this.
 
 The power row holds at tt only, as the specification states. The ENC and INL stretch rows are
 printed and gate nothing; INL meets its stretch row and ENC does not.
-The release row of START_N came with the supply monitor's present level,
-and its figures come from the startup bench alone on commit a5ef1e6
-(signoff sim, extracted front end). At the five crossings the release
-lies at 2.51 to 2.88 V (channel crossings).
+At the five crossings the release of START_N lies at 2.51 to 2.88 V
+(channel crossings).
 
 5. Noise
 ========
@@ -348,7 +343,7 @@ temperature and supply.
 
 The threshold row asks for the error after trim within 0.1 uA over 30
 mismatch samples at each corner. The trim bench gives the figures in the
-following table (whole sign-off run of CI on commit 81f265d, extracted
+following table (whole sign-off run of CI on commit d4ea283, extracted
 front end).
 
 .. list-table::
@@ -364,7 +359,7 @@ front end).
      - 30 of 30
    * - Error after trim (uA)
      - -0.035 to +0.039
-     - -0.020 to +0.060
+     - -0.020 to +0.052
      - -0.050 to +0.034
    * - Error at code 4, before trim (uA)
      - -0.083 to +0.199
@@ -373,7 +368,7 @@ front end).
    * - Drift of the held code from 27 C, 3.3 V (uA)
      - 0
      - -0.015 to +0.045
-     - -0.025 to +0.015
+     - -0.025 to +0.005
    * - Samples whose code sits at 0 or 7
      - 0
      - 0

@@ -333,7 +333,14 @@ end.
   same 100 us, and prints op_retried; at tt it then gives 71.58, 59.83 and
   88.44 degrees for the CSA, the shaper and the servos, the figures of the
   sign-off run on commit 81f265d to the README's digits (signoff sim
-  stability at tt, extracted front end).
+  stability at tt, extracted front end). The whole sign-off run of CI on
+  commit d4ea283 took the same retry at tt and gave the same figures.
+- On the same netlists `make crossings` with 200 ns steps in its 130 us
+  pseudo-transient stopped gain, rise and tail at ss_bcs with a time step
+  too small. The gain deck at ss_bcs, run by hand, converged with 100, 150
+  and 250 ns steps, each giving 0.5502 mV/fC, and stopped with 200 and
+  300 ns. signoff/crossings.toml now takes 250 ns steps, with which every
+  crossing run converges and gives the figures of doc/crossings.rst.
 
 2. Corners on the schematic
 ===========================
@@ -440,16 +447,17 @@ touches a row, and the review findings are in the design review record
 
 - Every binding row and the three supply rows are met at the three corners
   on the extracted front end in the whole sign-off run of CI on commit
-  81f265d, the threshold row with all 90 samples and no power-up run
+  d4ea283, the threshold row with all 90 samples and no power-up run
   again.
-- A trim sample takes 44 to 60 s at slow_cold and fast_hot in that run,
-  eight at once, and 25 to 30 s at tt. The whole run took 5467
-  CPU-seconds on eight cores. Each power-up still spends most of its time
-  in the 20 ns pacing from 3 to 16 us, and a coarser pacing needs all 90
-  samples run again before it can be trusted (section 1.5).
-- ENC meets 1000 e at 85 C at the three corners (enc, same run, 840 e at
-  tt, 873 e at slow_cold, 811 e at fast_hot, integrated from 100 Hz),
-  within the plan's aim of 900 e. The 600 e stretch row is not met. The
+- A trim sample took 44 to 60 s at slow_cold and fast_hot in the whole
+  sign-off run of CI on commit 81f265d, eight at once, and 25 to 30 s at
+  tt. That run took 5467 CPU-seconds on eight cores. Each power-up still
+  spends most of its time in the 20 ns pacing from 3 to 16 us, and a
+  coarser pacing needs all 90 samples run again before it can be trusted
+  (section 1.5).
+- ENC meets 1000 e at 85 C at the three corners (enc, CI on commit
+  d4ea283, 840 e at tt, 873 e at slow_cold, 811 e at fast_hot, integrated
+  from 100 Hz), within the plan's aim of 900 e. The 600 e stretch row is not met. The
   input pair, the detector and the shaper's first stage are the largest
   shares, and VREFB adds about 59 e.
 - The VRF servo now stays in its range at the corners and crossings (VRF
@@ -457,9 +465,9 @@ touches a row, and the review findings are in the design review record
   24 is closed, and the fold cascode XM5 keeps 57 mV from triode at ss,
   85 C, 3.0 V, bcs (sense_margins, schematic), which closes finding 27.
 - At the crossings (channel crossings: make crossings on the netlists of
-  commit 81f265d, with the crossings' pseudo-transient at 130 us) the
-  charge gain reads 0.4498 mV/fC at ss_hot and 0.5502 at ss_bcs, each
-  within 0.05% outside the row. The cap_cmim corners alone span the whole
+  commit d4ea283, with the crossings' pseudo-transient of 250 ns steps for
+  130 us) the charge gain reads 0.4498 mV/fC at ss_hot and 0.5502 at
+  ss_bcs, each within 0.05% outside the row. The cap_cmim corners alone span the whole
   row, so the crossings leave C_f no window. Three attempts are recorded
   in section 5. The plan's fallback is a one-bit C_f trim set by a pin,
   which needs its own review first.

@@ -45,9 +45,9 @@ is listed with its fix and the bench or run that covers it.
      - The DAC, F1 and its copy run from the temperature-flat current. Step
        0.12 uA, codes centred near 0.575 uA.
      - trim.py prints the chosen code and flags a code at either rail. In
-       the whole sign-off run of CI on commit 81f265d the 90 samples hold
+       the whole sign-off run of CI on commit d4ea283 the 90 samples hold
        codes 1 to 5, none at a rail, with errors after trim of -0.050 to
-       +0.060 uA (extracted front end).
+       +0.052 uA (extracted front end).
    * - 3
      - A bias replica of F1 that drains into THR near 1.2 V, while F1 drains
        into FB near 2 V, shifts the threshold by 0.24 to 0.48 uA through the
@@ -132,8 +132,8 @@ is listed with its fix and the bench or run that covers it.
        3.3 V, and held while the threshold is measured at the corner's own
        temperature and supply.
      - trim.py, in its search. The held code drifts -0.025 to +0.045 uA
-       and the error after trim stays within -0.050 to +0.060 uA over the
-       90 samples (whole sign-off run of CI on commit 81f265d).
+       and the error after trim stays within -0.050 to +0.052 uA over the
+       90 samples (whole sign-off run of CI on commit d4ea283).
    * - 23
      - The C_f current rings with the CSA loop, so after a 1.5 pC event it can
        come back above a low threshold and fire TOUT a second time, while a
@@ -215,9 +215,9 @@ bench runs while the corners were closed, not from the whole sign-off run.
      - high
      - Comparator preamp for a fast decision, DAC re-centred on the
        measured mean, drift printed per sample.
-     - trim at the three corners, 30 samples each: -0.050 to +0.060 uA
+     - trim at the three corners, 30 samples each: -0.050 to +0.052 uA
        after trim, and the held code drifts -0.025 to +0.045 uA (whole
-       sign-off run of CI on commit 81f265d).
+       sign-off run of CI on commit d4ea283).
    * - 17
      - VRF rises 0.27 V at 1.5 pC and rings for microseconds, and no row
        shows the servos' stability.

@@ -204,10 +204,10 @@ on commit ef4c38a).
 ==========
 
 The figures of 30 mismatch samples at each corner are listed in the
-following table. They come from the run of section 4 (trim bench, whole
-sign-off run of CI on commit 81f265d, extracted front end).
-No sample was powered up again, and every probe and held code fell inside
-its bracket.
+following table. They come from the trim bench in the whole sign-off run
+of CI on commit d4ea283 (extracted front end). No sample was powered up
+again, and every probe and held code fell inside its bracket: each sample
+took 12 trials at tt and 16 elsewhere.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +222,7 @@ its bracket.
      - 30 of 30
    * - Error after trim (uA), row within 0.1 uA
      - -0.035 to +0.039
-     - -0.020 to +0.060
+     - -0.020 to +0.052
      - -0.050 to +0.034
    * - Error at code 4, before trim (uA)
      - -0.083 to +0.199
@@ -231,14 +231,14 @@ its bracket.
    * - Drift of the held code from 27 C and 3.3 V (uA)
      - 0
      - -0.015 to +0.045
-     - -0.025 to +0.015
+     - -0.025 to +0.005
    * - Samples whose code sits at 0 or 7
      - 0
      - 0
      - 0
 
 The drift at slow_cold exceeds the plan's 0.04 uA on 3 of the 30 samples,
-and the error after trim still keeps 0.040 uA of margin to the row there.
+and the error after trim still keeps 0.048 uA of margin to the row there.
 Every sample holds a code from 1 to 5. Each merged device of the
 extraction draws one mismatch for all its fingers, so these samples are not
 the draws of the runs made before the merge, and the kit's 3 nm width and

@@ -72,14 +72,14 @@ The csa and follower_bank cells are drawn by layout/frontend.py, while the other
 | csa | 163.2 x 576.0 um | 93,998 um2 |
 | follower_bank | 226.8 x 219.4 um | 49,771 um2 |
 
-The figures below come from the whole sign-off run of CI on commit 81f265d (`make check` in a clean clone with an empty HOME, eight cores), with the csa and follower_bank cells simulated from their merged extraction and the other blocks from their schematics; every row listed is met there, and signoff/pending lists what is not. The release row of START_N came with the supply monitor's present level, and its figures are the startup bench's on commit a5ef1e6 (signoff sim, same netlists). doc/datasheet.rst gives the full tables, the noise shares and the plots. With the gate filter capacitors of csa drawn in a row of their own, every bench but trim was run again at the three corners on the extraction as drawn now (`signoff sim` with the configuration's own corners), and gave the figures of this table to the digits given; the stability bench's operating point at tt then stopped once with a time step too small and was taken again with 250 ns steps (roastrip/stability.py, design notes section 1.4), and that run took 199 s alone on one core. The trim bench was not run again for this.
+The figures below come from the whole sign-off run of CI on commit d4ea283 (`make check` in a clean clone with an empty HOME, eight cores), with the csa and follower_bank cells simulated from their merged extraction and the other blocks from their schematics; every row listed is met there, and signoff/pending lists what is not. In that run the stability bench's operating point at tt stopped once with a time step too small and was taken again with 250 ns steps (roastrip/stability.py, design notes section 1.4). doc/datasheet.rst gives the full tables, the noise shares and the plots.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Charge gain at OUT, 200 fC (gain) | 0.45 to 0.55 mV/fC | 0.4951 | 0.4515 | 0.5481 |
 | Shaper peak INL, 10 fC to 1.5 pC (inl) | 0.5%, stretch 0.2% | 0.075% | 0.133% | 0.034% |
 | ENC at 85 C (100 Hz to 100 MHz), .noise estimate (enc) | 1000 e, stretch 600 e | 840 e | 873 e | 811 e |
-| Threshold error after trim, 30 samples (trim) | within 0.1 uA | -0.035 to +0.039 uA | -0.020 to +0.060 uA | -0.050 to +0.034 uA |
+| Threshold error after trim, 30 samples (trim) | within 0.1 uA | -0.035 to +0.039 uA | -0.020 to +0.052 uA | -0.050 to +0.034 uA |
 | CSA 10-90% rise, 200 fC in 1 ns (rise) | 60 ns | 35.8 ns | 38.4 ns | 32.6 ns |
 | TOUT delay, 200 fC in 1 ns (rise) | 40 ns | 20.8 ns | 28.0 ns | 19.2 ns |
 | EOUT 10 us after 1.5 pC (tail) | within 1% | 0.051% | 0.054% | 0.047% |
@@ -114,7 +114,7 @@ The project also needs ngspice with its shared library, OpenVAF for the model, t
 | `make trim-model` | runs the trim procedure on model samples whose offsets come from the trim bench's mismatch run (doc/trim_samples.csv, collected again when a whole sign-off run is in build/), outside CI, and writes doc/trim_model.rst |
 | `make plots` | draws the datasheet plots in doc/plots from the records and from ENC and supply-rejection (psrr) runs on the transistors at each corner, outside CI |
 
-CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make` and then `make check`. On commit 81f265d, in a clean clone with an empty HOME, it took 13.5 minutes (812 s) and 5467 CPU-seconds on eight cores, and 43.1 minutes (2586 s) and 5074 CPU-seconds with the run held to two cores (`taskset -c 0,1 bash .ci/run` in a second clean clone with an empty HOME), both with SIGNOFF PASS on both configurations. The trim bench's 90 mismatch samples took about 3870 of the eight-core run's CPU-seconds, the sum of their runs' times. Each bench's time at each corner, from the eight-core run, is listed in the following table, where the trim bench's time is that of one mismatch sample.
+CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make` and then `make check`. On commit 81f265d, in a clean clone with an empty HOME, it took 13.5 minutes (812 s) and 5467 CPU-seconds on eight cores, and 43.1 minutes (2586 s) and 5074 CPU-seconds with the run held to two cores (`taskset -c 0,1 bash .ci/run` in a second clean clone with an empty HOME), both with SIGNOFF PASS on both configurations. On commit d4ea283, in the same way on eight cores, it took 21.9 minutes (1315 s) and 8675 CPU-seconds, with SIGNOFF PASS on both configurations; each bench ran about 1.6 times as long as in the table below, the longest being stability at tt (222 s, its operating point taken twice) and a trim sample at slow_cold (92 s). The trim bench's 90 mismatch samples took about 3870 of the eight-core run's CPU-seconds on commit 81f265d, the sum of their runs' times. Each bench's time at each corner, from that eight-core run, is listed in the following table, where the trim bench's time is that of one mismatch sample.
 
 | Bench | tt | slow_cold | fast_hot | Slowest corner |
 |---|---|---|---|---|
@@ -133,7 +133,7 @@ CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls
 | trim, one sample (median of 30, longest) | 28 s, 30 s | 49 s, 56 s | 51 s, 60 s | 60 s |
 | frontend_gain (signoff/frontend.toml) | 2 s | 2 s | 2 s | 2 s |
 
-The figures are wall times of each run, from its deck's start to its log's end, with eight runs at once, so a run alone takes less. Outside CI, `make crossings` runs gain, rise, tail and startup at the five crossings in at most 20, 50, 19 and 40 s a run, eight at once on the netlists of commit a5ef1e6. The block benches added to signoff/crossings.toml take at most 62 s (bias_block, commit a5ef1e6, eight at once) and 46 s (sense_margins, --schematic, six runs at once on commit 81f265d) a corner. A trim sample at slow_cold and fast_hot powers the channel up twice, once at 27 C and 3.3 V and once at the corner's own conditions, and most of each power-up goes to the 20 ns pacing from 3 to 16 us (doc/trim.rst, section 6). The planted faults took 51 s and the front end's DRC, LVS and extraction are in the rest.
+The figures are wall times of each run, from its deck's start to its log's end, with eight runs at once, so a run alone takes less. Outside CI, `make crossings` runs gain, rise, tail and startup at the five crossings in at most 25, 70, 25 and 58 s a run, eight at once on the netlists of commit d4ea283 with 250 ns steps in the pseudo-transient operating point. The block benches added to signoff/crossings.toml take at most 62 s (bias_block, commit a5ef1e6, eight at once) and 46 s (sense_margins, --schematic, six runs at once on commit 81f265d) a corner. A trim sample at slow_cold and fast_hot powers the channel up twice, once at 27 C and 3.3 V and once at the corner's own conditions, and most of each power-up goes to the 20 ns pacing from 3 to 16 us (doc/trim.rst, section 6). The planted faults took 51 s and the front end's DRC, LVS and extraction are in the rest.
 
 ## 5. Documents
 
