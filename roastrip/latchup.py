@@ -32,7 +32,8 @@ def disc(reach, dbu):
 
 
 def grown(ties, shape):
-    return ties.minkowski_sum(shape).merged() + ties
+    """The ties and all within reach of them; the shape holds its origin."""
+    return ties.minkowski_sum(shape).merged()
 
 
 def far_parts(layout, cell, reach=REACH):

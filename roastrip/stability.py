@@ -42,7 +42,7 @@ SWEEP = "dec 40 10 1g"
 # The sign-off's pseudo-transient operating point (200 ns steps for 100 us)
 # can stop with a time step too small on one netlist and not on the next,
 # while a plain transient of the same power-up runs through (design notes,
-# section 1.5). Such a stop is tried once more on the circuit loaded afresh,
+# section 1.4). Such a stop is tried once more on the circuit loaded afresh,
 # with 250 ns steps for the same 100 us, and the figure op_retried says so.
 RETRY_OPTRAN = "optran 0 0 0 250n 100u 0"
 
